@@ -1,0 +1,1 @@
+"""Measurements of the euphony-phase oscillator's outputs."""
