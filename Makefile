@@ -2,20 +2,53 @@
 SHELL := /bin/bash
 CELLS := miller_opamp loop_ota gain_ota mos_resistor resistor_servo gm_bias \
          trim_dac gain_mirror comparator release clock_gate
+CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/euphony.toml
 CORNER ?= tt
-PYTHON ?= python3
+SAMPLES ?= 20
+VENV := build/venv
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist typ corners mc trim check clean
+.PHONY: netlist typ corners mc trim test check clean
 
 netlist: $(NETLISTS)
 
 # xschem wants a writable ~/.xschem, so it gets one under build/
-build/netlist/%.spice: xschem/%.sch
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' \
 	  --rcfile xschem/xschemrc -o build/netlist $<
 	@test -s $@
+
+typ: netlist
+	signoff sim $(CONFIG) osc --corner tt
+
+corners: netlist
+	signoff sim $(CONFIG) osc
+
+mc: netlist
+	signoff sim $(CONFIG) osc --corner tt --samples $(SAMPLES)
+
+trim: netlist
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest numpy
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/pytest -q tests
+
+# the project's whole check: measurement tests, then sign-off of every configuration
+check: test netlist
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -5,16 +5,28 @@ Usage: python3 -m euphony.osc RAW [ENABLE_TIME_S]
 
 import sys
 
+import numpy as np
+
 from .measure import MeasureError, phase_figures
 from .raw import RawError, transient
 
 PHASES = ("v(pha)", "v(phb)", "v(phc)")
 
 
+def rail_room(time, phases, supply, enable):
+    """Closest approach of any phase output to either rail after enable, in mV."""
+    after = time >= enable
+    return 1e3 * min(min(np.min(v[after]), np.min(supply[after] - v[after])) for v in phases)
+
+
 def figures(path, enable):
     plot = transient(path)
     time = plot["time"]
-    return phase_figures(time, [plot[name] for name in PHASES], plot["v(vcm)"], enable)
+    phases = [plot[name] for name in PHASES]
+    result = phase_figures(time, phases, plot["v(vcm)"], enable)
+    if "v(vddpin)" in plot:
+        result["rail_room_mv"] = rail_room(time, phases, plot["v(vddpin)"], enable)
+    return result
 
 
 def main(argv):

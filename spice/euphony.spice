@@ -1,0 +1,25 @@
+* euphony: the whole IP (the test-mode counter is not built yet; GCLK carries its estimated input load)
+.subckt euphony VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
++ PHA PHB PHC SQA
+
+* references and bias
+Xmirror VDD VSS IREF EN NREF IB2A IB2B IB2C IREP ITEST gain_mirror
+Xbias VDD VSS EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT gm_bias
+Xdac VDD VSS NREF IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B IB1C trim_dac
+Xservo VDD VSS VCM VR IREP ITEST EN VC resistor_servo
+
+* oscillator and its start
+Xcore VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOA1 IBOA2 IBOA3 EN PRESET
++ PHA PHB PHC core
+Xrelease VDD VSS EN IREL PRESET release
+
+* test-mode path
+Xsquare VDD VSS PHA VCM SQA EN ICMP comparator
+Xgate VDD VSS CLK EN TM GCLK clock_gate
+Cwire_gclk GCLK VSS 20f
+
+* wire loads of the long nets, estimated
+Cwire_vr VR VSS 100f
+Cwire_vc VC VSS 60f
+Cwire_vcm VCM VSS 100f
+.ends euphony
