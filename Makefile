@@ -23,10 +23,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 typ: netlist
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 corners: netlist
-	signoff sim $(CONFIG) osc
+	signoff sim $(CONFIG) osc --samples 0
 
 mc: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples $(SAMPLES)
@@ -36,10 +36,10 @@ trim: netlist
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest numpy
+	$(VENV)/bin/pip install --quiet pytest numpy matplotlib
 
 test: $(VENV)/bin/pytest
-	$(VENV)/bin/pytest -q tests
+	$(VENV)/bin/python -m pytest -q tests
 
 # the project's whole check: measurement tests, then sign-off of every configuration
 check: test netlist

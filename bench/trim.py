@@ -1,7 +1,8 @@
 """Trim bench: choose the code at 27 C and 1.8 V, then hold it at the corner's supply and temperature.
 
-The code comes from the first-order law f proportional to (32 + TRIM), taken from one
-transistor run at the mid code, and is confirmed on transistors. THD, start-up and
+The first code comes from the first-order law f proportional to (32 + TRIM), taken from
+one transistor run at the mid code. Up to three transistor runs at 27 C and 1.8 V then
+refine it by secant steps, and the code nearest 2.0 MHz is kept. THD, start-up and
 amplitude are the worst over every transistor run at the chosen code.
 """
 
@@ -23,6 +24,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 ENABLE = 0.2e-6
 STOP = "12.2u"
+SEARCH_RUNS = 3
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -86,6 +88,24 @@ def first_order_code(f_mid):
     return min(63, max(0, code))
 
 
+def next_code(tried, code):
+    """Secant step through the two codes tried nearest the target, else one code on.
+
+    f is not quite proportional to (32 + TRIM), mostly at ff, so the first estimate
+    can miss by more than a step.
+    """
+    nearest = sorted(tried, key=lambda c: abs(tried[c]["freq_mhz"] - TARGET_MHZ))[:2]
+    (c1, f1), (c2, f2) = ((c, tried[c]["freq_mhz"]) for c in nearest)
+    guess = None
+    if f1 != f2:
+        guess = min(63, max(0, round(c1 + (TARGET_MHZ - f1) * (c2 - c1) / (f2 - f1))))
+    if guess is None or guess in tried:
+        guess = code + (1 if tried[code]["freq_mhz"] < TARGET_MHZ else -1)
+    if guess in tried or not 0 <= guess <= 63:
+        return None
+    return guess
+
+
 def error_pct(f):
     return 100 * abs(f - TARGET_MHZ) / TARGET_MHZ
 
@@ -109,15 +129,18 @@ def main():
         return runs[key]
 
     mid = run("mid", 32, TRIM_VDD, TRIM_TEMP)
+    tried = {32: mid}
     code = first_order_code(mid["freq_mhz"])
-    trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
-    step = trimmed["freq_mhz"] / (32 + code)
-    if abs(trimmed["freq_mhz"] - TARGET_MHZ) > step / 2:
-        neighbour = code + (1 if trimmed["freq_mhz"] < TARGET_MHZ else -1)
-        if 0 <= neighbour <= 63:
-            other = run(f"code{neighbour}", neighbour, TRIM_VDD, TRIM_TEMP)
-            if error_pct(other["freq_mhz"]) < error_pct(trimmed["freq_mhz"]):
-                code, trimmed = neighbour, other
+    for _ in range(SEARCH_RUNS):
+        tried[code] = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
+        frequency = tried[code]["freq_mhz"]
+        if abs(frequency - TARGET_MHZ) <= frequency / (32 + code) / 2:
+            break
+        code = next_code(tried, code)
+        if code is None:
+            break
+    code = min(tried, key=lambda c: error_pct(tried[c]["freq_mhz"]))
+    trimmed = tried[code]
 
     # held code at the corner's supply and temperature, and at its temperature alone
     with ThreadPoolExecutor(max_workers=2) as pool:

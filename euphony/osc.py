@@ -11,11 +11,14 @@ from .measure import MeasureError, phase_figures
 from .raw import RawError, transient
 
 PHASES = ("v(pha)", "v(phb)", "v(phc)")
+SETTLED = 4e-6
 
 
-def rail_room(time, phases, supply, enable):
-    """Closest approach of any phase output to either rail after enable, in mV."""
-    after = time >= enable
+def rail_room(time, phases, supply, start):
+    """Closest approach of any phase output to either rail from start on, in mV."""
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError("no samples after the start of the rail window")
     return 1e3 * min(min(np.min(v[after]), np.min(supply[after] - v[after])) for v in phases)
 
 
@@ -23,9 +26,11 @@ def figures(path, enable):
     plot = transient(path)
     time = plot["time"]
     phases = [plot[name] for name in PHASES]
-    result = phase_figures(time, phases, plot["v(vcm)"], enable)
+    result = phase_figures(time, phases, plot["v(vcm)"], enable, SETTLED)
     if "v(vddpin)" in plot:
-        result["rail_room_mv"] = rail_room(time, phases, plot["v(vddpin)"], enable)
+        supply = plot["v(vddpin)"]
+        result["rail_room_mv"] = rail_room(time, phases, supply, enable)
+        result["running_rail_room_mv"] = rail_room(time, phases, supply, time[-1] - SETTLED)
     return result
 
 

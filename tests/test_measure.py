@@ -96,3 +96,16 @@ def test_flat_record_is_no_oscillation():
     flat = np.full_like(t, 0.9)
     with pytest.raises(measure.MeasureError):
         measure.phase_figures(t, [flat, flat, flat], flat, ENABLE)
+
+
+def test_rail_room_takes_the_nearer_rail_and_its_window():
+    from euphony.osc import rail_room
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.full_like(time, 1.8)
+    early = np.where(time < 2e-6, 1.7, 0.9 + 0.2 * np.sin(2 * np.pi * 2e6 * time))
+    low = np.where(time < 2e-6, 0.9, 0.9 + 0.45 * np.sin(2 * np.pi * 2e6 * time))
+    assert rail_room(time, [early, low], supply, 0.0) == pytest.approx(100, abs=1)
+    assert rail_room(time, [early, low], supply, 3e-6) == pytest.approx(450, abs=2)
+    assert rail_room(time, [low, early], supply, 3e-6) == pytest.approx(450, abs=2)
+    with pytest.raises(measure.MeasureError):
+        rail_room(time, [early], supply, 11e-6)

@@ -1,0 +1,237 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {First placed by a short script in the first build session. The script was not kept, and this schematic is edited by hand since.} -600 -2200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l2 lab=VP}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VP}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDD}
+T {W/L 2.5/1: gm unit, half of the op-amp input device} -60 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -200 0 0 {name=M2[15:0] L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -230 0 1 {name=l5 lab=S2}
+C {devices/lab_pin.sym} 440 -170 0 1 {name=l6 lab=D2}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l7 lab=VP}
+C {devices/lab_pin.sym} 440 -200 0 1 {name=l8 lab=S2}
+T {16 gm units, K = 16: a larger I Rb dilutes the Vt mismatch} 360 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -200 0 0 {name=MC2 L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -230 0 1 {name=l9 lab=D2}
+C {devices/lab_pin.sym} 860 -170 0 1 {name=l10 lab=VN}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l11 lab=VP}
+C {devices/lab_pin.sym} 860 -200 0 1 {name=l12 lab=D2}
+T {lvt cascode: holds M2 at 0.4 V Vsd for supply rejection} 780 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -200 0 0 {name=RB L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 -230 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 1260 -170 0 1 {name=l14 lab=S2}
+C {devices/lab_pin.sym} 1240 -200 0 0 {name=l15 lab=VSS}
+T {Rb 46 k: 5 uA in the core, gm Rb = 1.77} 1200 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=M3 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l16 lab=VN}
+C {devices/lab_pin.sym} 1660 -200 0 0 {name=l17 lab=VN}
+C {devices/lab_pin.sym} 1700 -170 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1700 -200 0 1 {name=l19 lab=VSS}
+T {W/L 20/8: low Vov, M4 saturated at VP 0.35 V} 1620 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M4 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l20 lab=VP}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l21 lab=VN}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l23 lab=VSS}
+T {W/L 20/8: 1:1 with M3, long for supply rejection} 2040 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=M5 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l24 lab=PO}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l25 lab=VN}
+C {devices/lab_pin.sym} 20 -470 0 1 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l27 lab=VSS}
+T {W/L 20/8: core copy into the output diode} -60 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MPO L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l28 lab=VSO}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l29 lab=PO}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l30 lab=PO}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l31 lab=VDD}
+T {lvt 1/6 per finger at 0.5 uA: Vsg 0.85 V, M5 keeps headroom} -60 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -800 0 0 {name=MA L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -830 0 1 {name=l32 lab=VSO}
+C {devices/lab_pin.sym} 440 -770 0 1 {name=l33 lab=IBOA1}
+C {devices/lab_pin.sym} 400 -800 0 0 {name=l34 lab=PO}
+C {devices/lab_pin.sym} 440 -800 0 1 {name=l35 lab=VDD}
+T {10 fingers: 5 uA} 360 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -800 0 0 {name=MB L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -830 0 1 {name=l36 lab=VSO}
+C {devices/lab_pin.sym} 860 -770 0 1 {name=l37 lab=IBOA2}
+C {devices/lab_pin.sym} 820 -800 0 0 {name=l38 lab=PO}
+C {devices/lab_pin.sym} 860 -800 0 1 {name=l39 lab=VDD}
+T {10 fingers: 5 uA} 780 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -800 0 0 {name=MC L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -830 0 1 {name=l40 lab=VSO}
+C {devices/lab_pin.sym} 1280 -770 0 1 {name=l41 lab=IBOA3}
+C {devices/lab_pin.sym} 1240 -800 0 0 {name=l42 lab=PO}
+C {devices/lab_pin.sym} 1280 -800 0 1 {name=l43 lab=VDD}
+T {10 fingers: 5 uA} 1200 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -800 0 0 {name=MD L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -830 0 1 {name=l44 lab=VSO}
+C {devices/lab_pin.sym} 1700 -770 0 1 {name=l45 lab=ICMP}
+C {devices/lab_pin.sym} 1660 -800 0 0 {name=l46 lab=PO}
+C {devices/lab_pin.sym} 1700 -800 0 1 {name=l47 lab=VDD}
+T {10 fingers: 5 uA} 1620 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -800 0 0 {name=ME L=6 W=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -830 0 1 {name=l48 lab=VSO}
+C {devices/lab_pin.sym} 2120 -770 0 1 {name=l49 lab=IREL}
+C {devices/lab_pin.sym} 2080 -800 0 0 {name=l50 lab=PO}
+C {devices/lab_pin.sym} 2120 -800 0 1 {name=l51 lab=VDD}
+T {2 fingers: 1 uA} 2040 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1100 0 0 {name=MF L=6 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -1130 0 1 {name=l52 lab=VSO}
+C {devices/lab_pin.sym} 20 -1070 0 1 {name=l53 lab=IPTAT}
+C {devices/lab_pin.sym} -20 -1100 0 0 {name=l54 lab=PO}
+C {devices/lab_pin.sym} 20 -1100 0 1 {name=l55 lab=VDD}
+T {5 fingers: 2.5 uA} -60 -1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MU1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -1430 0 1 {name=l56 lab=VDD}
+C {devices/lab_pin.sym} 20 -1370 0 1 {name=l57 lab=XU}
+C {devices/lab_pin.sym} -20 -1400 0 0 {name=l58 lab=ENB}
+C {devices/lab_pin.sym} 20 -1400 0 1 {name=l59 lab=VDD}
+T {two W/L 0.42/20 in series: weak start-up pull-up} -60 -1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -1400 0 0 {name=MU4 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -1430 0 1 {name=l60 lab=XU}
+C {devices/lab_pin.sym} 440 -1370 0 1 {name=l61 lab=X}
+C {devices/lab_pin.sym} 400 -1400 0 0 {name=l62 lab=ENB}
+C {devices/lab_pin.sym} 440 -1400 0 1 {name=l63 lab=VDD}
+T {0.3 uA while the core runs} 360 -1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -1400 0 0 {name=MU2 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -1430 0 1 {name=l64 lab=X}
+C {devices/lab_pin.sym} 820 -1400 0 0 {name=l65 lab=VN}
+C {devices/lab_pin.sym} 860 -1370 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 860 -1400 0 1 {name=l67 lab=VSS}
+T {W/L 4/4: core copy beats the pull-up} 780 -1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -1400 0 0 {name=MU3 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -1430 0 1 {name=l68 lab=VP}
+C {devices/lab_pin.sym} 1240 -1400 0 0 {name=l69 lab=X}
+C {devices/lab_pin.sym} 1280 -1370 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1280 -1400 0 1 {name=l71 lab=VSS}
+T {W/L 0.42/1: pulls VP down until the core runs} 1200 -1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1700 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -1730 0 1 {name=l72 lab=ENB}
+C {devices/lab_pin.sym} -20 -1700 0 0 {name=l73 lab=EN}
+C {devices/lab_pin.sym} 20 -1670 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 20 -1700 0 1 {name=l75 lab=VSS}
+T {enable inverter, logic only} -60 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -1700 0 0 {name=MI2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -1730 0 1 {name=l76 lab=VDD}
+C {devices/lab_pin.sym} 440 -1670 0 1 {name=l77 lab=ENB}
+C {devices/lab_pin.sym} 400 -1700 0 0 {name=l78 lab=EN}
+C {devices/lab_pin.sym} 440 -1700 0 1 {name=l79 lab=VDD}
+T {W/L 0.84/0.15: logic only} 360 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 -1700 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -1730 0 1 {name=l80 lab=VDD}
+C {devices/lab_pin.sym} 860 -1670 0 1 {name=l81 lab=VP}
+C {devices/lab_pin.sym} 820 -1700 0 0 {name=l82 lab=EN}
+C {devices/lab_pin.sym} 860 -1700 0 1 {name=l83 lab=VDD}
+T {off state: VP high} 780 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -1700 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -1730 0 1 {name=l84 lab=VN}
+C {devices/lab_pin.sym} 1240 -1700 0 0 {name=l85 lab=ENB}
+C {devices/lab_pin.sym} 1280 -1670 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 1280 -1700 0 1 {name=l87 lab=VSS}
+T {off state: VN low} 1200 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -1700 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -1730 0 1 {name=l88 lab=X}
+C {devices/lab_pin.sym} 1660 -1700 0 0 {name=l89 lab=ENB}
+C {devices/lab_pin.sym} 1700 -1670 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1700 -1700 0 1 {name=l91 lab=VSS}
+T {off state: X low} 1620 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1700 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -1730 0 1 {name=l92 lab=VSO}
+C {devices/lab_pin.sym} 2120 -1670 0 1 {name=l93 lab=PO}
+C {devices/lab_pin.sym} 2080 -1700 0 0 {name=l94 lab=EN}
+C {devices/lab_pin.sym} 2120 -1700 0 1 {name=l95 lab=VDD}
+T {off state: output gates to their source} 2040 -1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -2000 0 0 {name=MS5 L=0.5 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -2030 0 1 {name=l96 lab=VDD}
+C {devices/lab_pin.sym} 20 -1970 0 1 {name=l97 lab=VSO}
+C {devices/lab_pin.sym} -20 -2000 0 0 {name=l98 lab=ENB}
+C {devices/lab_pin.sym} 20 -2000 0 1 {name=l99 lab=VDD}
+T {common source switch, standard Vt, L 0.5, 25 mV drop: lvt outputs leak 0.1 uA at ff, 125 C} -60 -2080 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -450 -400 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -300 -400 0 0 {name=p3 lab=EN}
+C {devices/opin.sym} -150 -400 0 0 {name=p4 lab=IBOA1}
+C {devices/opin.sym} -600 -450 0 0 {name=p5 lab=IBOA2}
+C {devices/opin.sym} -450 -450 0 0 {name=p6 lab=IBOA3}
+C {devices/opin.sym} -300 -450 0 0 {name=p7 lab=ICMP}
+C {devices/opin.sym} -150 -450 0 0 {name=p8 lab=IREL}
+C {devices/opin.sym} -600 -500 0 0 {name=p9 lab=IPTAT}
