@@ -39,7 +39,7 @@ of the whole configuration.
        current and f to IB1.
      - ``trim``: code 26 at tt (error 0.83 %), code 40 at ss (0.63 %). At ff
        the first-order law missed by 3.4 %, so the search now takes secant
-       steps on transistor runs.
+       steps on transistor runs and chooses code 12 (0.93 %).
    * - 3
      - serious
      - The ideal pole with a 40 MHz second pole, the Miller zero and

@@ -44,18 +44,19 @@ Each section is one `section` subcircuit:
 
 ## Results
 
-Figures from the sign-off run of this revision (`signoff run signoff/euphony.toml`), all
-on the schematic netlists with estimated wire loads. The typical column is the osc,
-trim or block bench at tt (1.8 V, 27 C); the worst column is the worst over tt, ss_hot,
-ss_cold, ff_cold and ff_hot, or over 20 mismatch samples at tt where the row says so.
+Figures from the sign-off run of this revision (`signoff run signoff/euphony.toml`, as
+CI runs it on a clean clone), all on the schematic netlists with estimated wire loads.
+The tt column is the osc, trim or block bench at tt (1.8 V, 27 C). The worst column is
+the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot, or over 20 mismatch samples at tt
+where the row says so.
 
 | Row | Limit | tt | Worst | Bench | Status |
 |---|---|---|---|---|---|
 | Frequency at the mid code (frequency_typ) | 1.7 to 2.3 MHz | 2.209 MHz | | osc | met |
 | Frequency before trim (freq_untrimmed) | reported | 2.209 MHz | 1.579 to 2.856 MHz | osc | |
-| Frequency after trim, error (freq_trimmed) | 3 % | 0.83 % (code 26) | FREQ_TRIMMED_WORST | trim | FREQ_TRIMMED_STATUS |
+| Frequency after trim, error (freq_trimmed) | 3 % | 0.83 % (code 26) | 0.93 % at ff_cold (code 12) | trim | met |
 | Frequency with trim held (freq_held) | 10 % | 0.83 % | 12.95 % at ss_cold | trim | pending |
-| Frequency held over temperature (freq_held_temp, stretch) | 4 % | 0.83 % | 10.45 % at ff_hot | trim | stretch, missed |
+| Frequency held over temperature (freq_held_temp, stretch) | 4 % | 0.83 % | 11.26 % at ff_hot | trim | stretch, missed |
 | Start-up, EN to 10 % of final amplitude (startup) | 10 us | 2.98 us | 2.98 us at tt | trim | met |
 | THD, worst phase (thd) | 3 % | 1.95 % | 2.40 % at ss_cold | trim | met |
 | THD at typical (thd_typ, stretch) | 1 % | 1.95 % | | trim | stretch, missed |
@@ -63,7 +64,7 @@ ss_cold, ff_cold and ff_hot, or over 20 mismatch samples at tt where the row say
 | Amplitude (amplitude) | 100 mV min | 182 mV | 172 mV at ss_hot | osc | met |
 | Amplitude over mismatch (own row) | 100 mV min | | 81.7 mV, sample 13 of 20 | osc | pending |
 | Start-up over mismatch (own row) | 10 us | | 5.20 us, sample 18 of 20 | osc | met |
-| Offset of a phase output from VCM (offset) | reported | 1.5 mV | 7.2 mV at the corners, 100 mV over mismatch | osc | |
+| Offset of a phase output from VCM (offset) | reported | 1.5 mV | 7.2 mV at the corners; 100 mV over 20 mismatch samples (`make mc`) | osc | |
 | Power at tt (power) | 3 mW | 1.49 mW | | osc | met |
 | Power-down current, CLK running (powerdown) | 5 uA | 0.0026 uA | 1.52 uA at ff_hot | powerdown | met |
 | Section loop phase margin (section_stability) | 60 deg min | 86.4 deg | 84.1 deg at ff_hot | section_loop | met |
