@@ -18,17 +18,17 @@ gain. The body now sits at VDD.
 **DC gain short.** The first sizing gave 59.5 dB of DC gain. The NMOS load grew to W 8 L 2,
 which gives 61.8 dB at tt and 56 dB at 125 C.
 
-**Nulling resistor ten times too large.** Rz was drawn at L 10 from a sheet figure that
-left out the ends. res_high_po_0p35 gives about 1 kOhm per um plus about 1 kOhm of ends
-(L 10 gives 10.9 kOhm, L 50 gives 50.7 kOhm, from single-resistor operating points).
-Rz is now L 2.5, 3.4 kOhm, near 1/gm6.
+**Nulling resistor three times too large.** Rz was first drawn at L 10, which gives
+10.9 kOhm, about three times 1/gm6. res_high_po_0p35 gives about 1 kOhm per um plus about
+1 kOhm of ends (L 10 gives 10.9 kOhm, L 50 gives 50.7 kOhm, from single-resistor
+operating points). Rz is now L 2.5, 3.4 kOhm, near 1/gm6.
 
 ## Comparator
 
 **Hysteresis jumped between width bins.** pfet_01v8_lvt changes its model bin between
 W 0.5 and W 0.55, so the cross-coupled pair's ratio set by width gave a hysteresis far
-from 10 mV. Every finger of the load is now W 0.5 or W 0.6 of one kind, and the ratio
-comes from the finger count. The comparator's bench gives 9.6 mV.
+from 10 mV. Every finger of the load is now W 0.5 at L 0.6, and the ratio comes from the
+finger count. The comparator's bench gives 9.6 mV.
 
 **Slow decision.** The first sizing took 22 to 25 ns. Smaller fingers and an output
 mirror M8 twice M7 bring it to about 12 ns.
