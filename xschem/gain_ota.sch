@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {First placed by a short script in the first build session. The script was not kept, and this schematic is edited by hand since.} -400 -420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -280 -300 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -160 -300 0 0 {name=p3 lab=INP}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {First placed by a short script in the first build session. The script was not kept, and this schematic is edited by hand since.} -600 -2200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1 L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

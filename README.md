@@ -105,8 +105,6 @@ is signed off. `SIGNOFF OPEN` means that everything that failed is on the pendin
 | `tests/` | pytest tests, `cases/` (synthetic raw files and their generator), `faults/` (planted bugs) |
 | `doc/` | the review table, the design notes and the plot script with its plot |
 
-The schematics were first placed by a short script in the first build session. That
-script was not kept, so the `.sch` files are the source now and are edited by hand.
 
 ## Pending
 
