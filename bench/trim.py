@@ -1,30 +1,24 @@
-"""Trim bench: choose the code at 27 C and 1.8 V, then hold it at the corner's supply and temperature.
-
-The first code comes from the first-order law f proportional to (32 + TRIM), taken from
-one transistor run at the mid code. Up to three transistor runs at 27 C and 1.8 V then
-refine it by secant steps, and the code nearest 2.0 MHz is kept. THD, start-up and
-amplitude are the worst over every transistor run at the chosen code.
-"""
+"""Trim bench: the code at 27 C and 1.8 V, then held at the corner's supply and temperature."""
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from euphony.measure import MeasureError, worst  # noqa: E402
+from euphony.measure import SETTLED_PERIODS, MeasureError, RecordTooShort, worst  # noqa: E402
 from euphony.osc import figures  # noqa: E402
 from euphony.raw import RawError  # noqa: E402
 
 TARGET_MHZ = 2.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-ENABLE = 0.2e-6
-STOP = "12.2u"
 SEARCH_RUNS = 3
+# enable and start-up ahead of the settled periods, for a slow ring that needs a longer run
+STARTUP_ALLOWANCE = 6e-6
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -40,46 +34,53 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck(name, code, vdd, temp):
+def osc_deck(name, code, vdd, temp, stop=None):
+    """The osc bench's own deck at another code, supply, temperature and length."""
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    levels = "".join(f".include {ROOT / 'spice' / level}.spice\n"
-                     for level in ("section", "core", "euphony"))
-    return f"""euphony-phase trim run {name}
-.include {header}
-.temp {temp}
-.param vdd={vdd}
-.include {netlist}
-{levels}
-.param code={code} ten={ENABLE} tm=0 en_dc=0
-.include {ROOT / 'bench' / 'fixture.spice'}
-.include {ROOT / 'bench' / 'whole_ip.spice'}
-.save v(pha) v(phb) v(phc) v(vcm) v(vddpin)
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    drawn = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M))
+    lines = (ROOT / "bench" / "osc.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
 
-.control
-set filetype=binary
-tran 1n {STOP} 0 2n
-write {name}.raw v(pha) v(phb) v(phc) v(vcm) v(vddpin)
-.endc
-.end
-"""
+    body = []
+    for line in lines[1:]:
+        level = re.match(r"\.include\s+\S*/spice/(\w+)\.spice", line)
+        if level and level.group(1).lower() in {cell.lower() for cell in drawn}:
+            continue
+        if line.startswith(".param code="):
+            line = re.sub(r"\bcode=\S+", f"code={code}", line)
+            if stop is not None:
+                line = re.sub(r"\bstop=\S+", f"stop={stop:.4g}", line)
+        body.append(line)
+    return "\n".join([f"euphony-phase trim run {name}", f".include {header}", f".temp {temp}",
+                      f".param vdd={vdd}", f".include {netlist}", *body]) + "\n"
 
 
 def simulate(folder, name, code, vdd, temp):
-    (folder / f"{name}.sp").write_text(deck(name, code, vdd, temp))
-    raw = folder / f"{name}.raw"
-    if raw.exists():
-        raw.unlink()
-    log(f"trim run {name} code {code} at {temp} C and {vdd} V")
-    with open(folder / f"{name}.log", "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise TrimError(f"ngspice failed on {name} (exit {done.returncode}), see {name}.log")
-    try:
-        return figures(raw, ENABLE)
-    except (RawError, MeasureError) as error:
-        raise TrimError(f"run {name}: {error}") from None
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    stop = None
+    for _ in range(2):
+        (run / "osc.sp").write_text(osc_deck(name, code, vdd, temp, stop))
+        raw = run / "osc.raw"
+        if raw.exists():
+            raw.unlink()
+        log(f"trim run {name} code {code} at {temp} C and {vdd} V")
+        with open(run / "osc.log", "w") as output:
+            done = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=run,
+                                  stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise TrimError(f"ngspice failed on {name} (exit {done.returncode}), see {name}/osc.log")
+        try:
+            return figures(raw)
+        except RecordTooShort as error:
+            if stop is not None:
+                raise TrimError(f"run {name}: {error}") from None
+            stop = STARTUP_ALLOWANCE + SETTLED_PERIODS / error.frequency
+            log(f"run {name}: {error}; again with {stop * 1e6:.3g} us")
+        except (RawError, MeasureError) as error:
+            raise TrimError(f"run {name}: {error}") from None
+    raise TrimError(f"run {name}: no figures")
 
 
 def first_order_code(f_mid):
@@ -118,7 +119,6 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    (folder / ".spiceinit").write_text(SPICEINIT)
 
     runs = {}
 
@@ -143,10 +143,8 @@ def main():
     trimmed = tried[code]
 
     # held code at the corner's supply and temperature, and at its temperature alone
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        held_job = pool.submit(run, f"held{code}", code, vdd, temp)
-        temp_job = pool.submit(run, f"temp{code}", code, TRIM_VDD, temp)
-        held, at_temp = held_job.result(), temp_job.result()
+    held = run(f"held{code}", code, vdd, temp)
+    at_temp = run(f"temp{code}", code, TRIM_VDD, temp)
 
     chosen = [trimmed, held, at_temp]
     print(f"code = {code}")

@@ -12,7 +12,16 @@ class MeasureError(Exception):
     pass
 
 
+class RecordTooShort(MeasureError):
+    """The record holds too few settled periods; frequency is the coarse estimate in Hz."""
+
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
+
+
 HARMONICS = 9
+SETTLED_PERIODS = 8
 
 
 def uniform(time, value, points_per_period, period, start, stop):
@@ -128,16 +137,22 @@ def worst(values, larger_is_worse=True):
     return max(values) if larger_is_worse else min(values)
 
 
-def phase_figures(time, phases, vcm, enable, settle_window=4e-6):
-    """All figures of the three phases, taken over the last settle_window of the record.
+def phase_figures(time, phases, vcm, enable, periods=SETTLED_PERIODS):
+    """All figures of the three phases, taken over the last whole periods of the record.
 
     phases are the three voltage records A, B, C on a common time axis and vcm
     the reference record. Returns a dict in MHz, mV, percent, degrees and us.
     """
     stop = time[-1]
-    start = stop - settle_window
+    if stop <= enable:
+        raise MeasureError("record ends before enable")
+
+    # the window is a count of periods of the frequency found in the record's second half
+    coarse = 1.0 / coarse_period(time, phases[0], enable + (stop - enable) / 2, stop)
+    start = stop - periods / coarse
     if start <= enable:
-        raise MeasureError("record too short for a settled window")
+        raise RecordTooShort(f"record too short for {periods} periods at {coarse / 1e6:.4f} MHz: "
+                             f"{(stop - enable) * 1e6:.3g} us after enable", coarse)
 
     frequencies = [refine_frequency(time, v, start, stop) for v in phases]
     frequency = float(np.mean(frequencies))
@@ -145,7 +160,7 @@ def phase_figures(time, phases, vcm, enable, settle_window=4e-6):
         raise MeasureError("the three phases run at different frequencies: "
                            + ", ".join(f"{f / 1e6:.4f} MHz" for f in frequencies))
 
-    periods = int(settle_window * frequency)
+    periods = int((stop - start) * frequency)
     window = stop - periods / frequency
     coefficient = [coefficients(time, v, frequency, window, periods) for v in phases]
     reference = coefficients(time, vcm, frequency, window, periods)[0].real

@@ -16,7 +16,7 @@ GROWTH_TAU = 0.8e-6
 
 
 def case(name):
-    return figures(CASES / name, ENABLE)
+    return figures(CASES / name)
 
 
 def test_three_phase_known_answers():
@@ -50,6 +50,35 @@ def test_dying_ring_never_starts():
     result = case("dying_ring.raw")
     assert result["startup_us"] == pytest.approx(12.0 - ENABLE * 1e6, abs=0.01)
     assert result["amplitude_mv"] < 100
+
+
+def test_slow_ring_gets_a_window_of_whole_periods():
+    result = case("three_phase_slow.raw")
+    assert result["freq_mhz"] == pytest.approx(0.8, rel=1e-4)
+    assert result["amplitude_mv"] == pytest.approx(150.0, rel=2e-3)
+    assert result["thd_pct"] == pytest.approx(1.0, rel=0.02)
+    assert result["phase_error_deg"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_slow_ring_in_a_short_record_fails():
+    with pytest.raises(measure.RecordTooShort) as error:
+        case("slow_short_record.raw")
+    assert error.value.frequency == pytest.approx(0.8e6, rel=0.01)
+
+
+def test_record_without_enable_fails():
+    with pytest.raises(measure.MeasureError, match="v\\(en\\)"):
+        case("no_enable.raw")
+
+
+def test_enable_time_from_the_pin():
+    from euphony.osc import enable_time
+    time = np.linspace(0, 2e-6, 2001)
+    supply = np.full_like(time, 1.8)
+    enable = np.where(time >= 0.75e-6, 1.8, 0.0)
+    assert enable_time(time, enable, supply) == pytest.approx(0.75e-6, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        enable_time(time, np.zeros_like(time), supply)
 
 
 @pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw"])

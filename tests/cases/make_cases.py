@@ -12,6 +12,8 @@ HERE = pathlib.Path(__file__).parent
 VCM = 0.9
 STEP = 8e-9
 STOP = 12e-6
+SLOW_STOP = 16e-6
+SHORT_STOP = 8e-6
 ENABLE = 0.5e-6
 RISE = 1.0e-6
 TAU = 0.8e-6
@@ -44,10 +46,16 @@ def write(name, vectors, ascii=False, cut=None):
     (HERE / name).write_bytes(data)
 
 
+def pins(t):
+    """VCM, the supply and EN with a 1 ns edge at ENABLE."""
+    supply = np.full_like(t, 2 * VCM)
+    enable = supply * np.clip((t - ENABLE) / 1e-9 + 0.5, 0.0, 1.0)
+    return {"time": t, "v(vcm)": np.full_like(t, VCM), "v(vddpin)": supply, "v(en)": enable}
+
+
 def main():
     t = np.arange(0, STOP + STEP / 2, STEP)
-    vcm = np.full_like(t, VCM)
-    base = dict(time=t, **{"v(vcm)": vcm})
+    base = pins(t)
 
     # three phases at 2 MHz: A leads, B lags A by 120, C lags B by 120
     good = dict(base)
@@ -70,6 +78,23 @@ def main():
     for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
         dying[key] = phase(t, 2.0e6, 0.150, 0.0, lag, decay=4e-6)
     write("dying_ring.raw", dying)
+
+    # 0.8 MHz, the lowest code at ss: a longer record holds its eight settled periods
+    slow_time = np.arange(0, SLOW_STOP + STEP / 2, STEP)
+    slow = pins(slow_time)
+    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
+        slow[key] = phase(slow_time, 0.8e6, 0.150, 0.0, lag, hd3=0.01)
+    write("three_phase_slow.raw", slow)
+
+    # the same ring in an 8 us record: eight periods do not fit after enable
+    short_time = np.arange(0, SHORT_STOP + STEP / 2, STEP)
+    short = pins(short_time)
+    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
+        short[key] = phase(short_time, 0.8e6, 0.150, 0.0, lag)
+    write("slow_short_record.raw", short)
+
+    no_enable = {key: value for key, value in good.items() if key != "v(en)"}
+    write("no_enable.raw", no_enable)
 
     write("truncated.raw", good, cut=20000)
     (HERE / "garbled.raw").write_bytes(b"Title: synthetic case garbled.raw\nDate: none\n"

@@ -1,9 +1,7 @@
 # Design notes
 
-Each entry is a failure that we met while building the first cut, with the run that showed
+Each entry is a failure that we met while building the circuit, with the run that showed
 it, its cause and the fix. All runs are schematic runs at tt unless an entry says otherwise.
-The op-amp and comparator figures come from the blocks' own AC and transient benches of
-the first build session, which were not kept in the repository.
 
 ## Op-amp
 
@@ -28,10 +26,12 @@ operating points). Rz is now L 2.5, 3.4 kOhm, near 1/gm6.
 **Hysteresis jumped between width bins.** pfet_01v8_lvt changes its model bin between
 W 0.5 and W 0.55, so the cross-coupled pair's ratio set by width gave a hysteresis far
 from 10 mV. Every finger of the load is now W 0.5 at L 0.6, and the ratio comes from the
-finger count. The comparator's bench gives 9.6 mV.
+finger count. The comparator bench (`signoff sim signoff/euphony.toml comparator`,
+schematic) gives 9.85 mV at tt.
 
 **Slow decision.** The first sizing took 22 to 25 ns. Smaller fingers and an output
-mirror M8 twice M7 bring it to about 12 ns.
+mirror M8 twice M7 bring it to 9.37 ns at tt on PHA's 2 MHz, 180 mV swing (comparator
+bench, schematic).
 
 ## Hierarchy and benches
 
