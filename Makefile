@@ -11,7 +11,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist typ corners mc trim test check clean
+CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator osc trim
+
+.PHONY: netlist typ corners mc trim crossings test check clean
 
 netlist: $(NETLISTS)
 
@@ -33,6 +36,15 @@ mc: netlist
 
 trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# outside CI: a failed or missed run is recorded, not fatal
+crossings: netlist
+	@for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 \
+	    || echo "crossings: $$corner exited with an error, see build/crossings.$$corner.log"; \
+	done
+	python3 bench/crossings_table.py build/crossings > doc/crossings.md
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
