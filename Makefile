@@ -42,7 +42,7 @@ crossings: netlist
 	@for corner in $(CROSSINGS); do \
 	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 \
-	    || echo "crossings: $$corner exited with an error, see build/crossings.$$corner.log"; \
+	    || echo "crossings: $$corner exited non-zero (a missed row or a failed run), see build/crossings.$$corner.log"; \
 	done
 	python3 bench/crossings_table.py build/crossings > doc/crossings.md
 
