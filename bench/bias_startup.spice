@@ -24,16 +24,19 @@ xbias vdd 0 en iboa1 iboa2 iboa3 icmp irel iptat gm_bias
 xgain vdd 0 iref en nref ib2a ib2b ib2c irep itest gain_mirror
 xdac vdd 0 nref iptat trim5 trim4 trim3 trim2 trim1 trim0 en ib1a ib1b ib1c trim_dac
 
-* receiving diodes
+* receiving diodes, the op-amps' PMOS diodes on the sunk outputs
 .subckt bias_load in vss
 xdiode in in vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 .ends
-vprobe_boa iboa1 load_boa 0
+.subckt bias_load_p in vdd
+xdiode in in vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+.ends
+vprobe_boa load_boa iboa1 0
 vprobe_b2 ib2a load_b2 0
 vprobe_b1 ib1a load_b1 0
-xload1 load_boa 0 bias_load
-xload2 iboa2 0 bias_load
-xload3 iboa3 0 bias_load
+xload1 load_boa vdd bias_load_p
+xload2 iboa2 vdd bias_load_p
+xload3 iboa3 vdd bias_load_p
 xload4 icmp 0 bias_load
 xload5 irel 0 bias_load
 xload6 load_b2 0 bias_load

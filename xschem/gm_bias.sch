@@ -40,25 +40,25 @@ C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=M3 L=8 W=20 nf=4 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 -230 0 1 {name=l16 lab=VN}
+C {devices/lab_pin.sym} 1700 -230 0 1 {name=l16 lab=K3}
 C {devices/lab_pin.sym} 1660 -200 0 0 {name=l17 lab=VN}
 C {devices/lab_pin.sym} 1700 -170 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1700 -200 0 1 {name=l19 lab=VSS}
-T {W/L 20/8: low Vov, M4 saturated at VP 0.35 V} 1620 -280 0 0 0.2 0.2 {}
+T {W/L 20/8: diode of the NMOS side, drain held low by MC3} 1620 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=M4 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -230 0 1 {name=l20 lab=VP}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l20 lab=K4}
 C {devices/lab_pin.sym} 2080 -200 0 0 {name=l21 lab=VN}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l23 lab=VSS}
-T {W/L 20/8: 1:1 with M3, long for supply rejection} 2040 -280 0 0 0.2 0.2 {}
+T {W/L 20/8: 1:1 with M3} 2040 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=M5 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l24 lab=PO}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l24 lab=K5}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l25 lab=VN}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l27 lab=VSS}
@@ -72,33 +72,6 @@ C {devices/lab_pin.sym} 20 -770 0 1 {name=l29 lab=PO}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l30 lab=PO}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l31 lab=VDD}
 T {lvt 1/6 per finger at 0.5 uA: Vsg 0.85 V, M5 keeps headroom} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -800 0 0 {name=MA L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 -830 0 1 {name=l32 lab=VSO}
-C {devices/lab_pin.sym} 440 -770 0 1 {name=l33 lab=IBOA1}
-C {devices/lab_pin.sym} 400 -800 0 0 {name=l34 lab=PO}
-C {devices/lab_pin.sym} 440 -800 0 1 {name=l35 lab=VDD}
-T {10 fingers: 5 uA} 360 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -800 0 0 {name=MB L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 -830 0 1 {name=l36 lab=VSO}
-C {devices/lab_pin.sym} 860 -770 0 1 {name=l37 lab=IBOA2}
-C {devices/lab_pin.sym} 820 -800 0 0 {name=l38 lab=PO}
-C {devices/lab_pin.sym} 860 -800 0 1 {name=l39 lab=VDD}
-T {10 fingers: 5 uA} 780 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -800 0 0 {name=MC L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 -830 0 1 {name=l40 lab=VSO}
-C {devices/lab_pin.sym} 1280 -770 0 1 {name=l41 lab=IBOA3}
-C {devices/lab_pin.sym} 1240 -800 0 0 {name=l42 lab=PO}
-C {devices/lab_pin.sym} 1280 -800 0 1 {name=l43 lab=VDD}
-T {10 fingers: 5 uA} 1200 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 -800 0 0 {name=MD L=6 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -225,6 +198,87 @@ C {devices/lab_pin.sym} 20 -1970 0 1 {name=l97 lab=VSO}
 C {devices/lab_pin.sym} -20 -2000 0 0 {name=l98 lab=ENB}
 C {devices/lab_pin.sym} 20 -2000 0 1 {name=l99 lab=VDD}
 T {common source switch, standard Vt, L 0.5, 25 mV drop: lvt outputs leak 0.1 uA at ff, 125 C} -60 -2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -2300 0 0 {name=MC3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -2330 0 1 {name=l201 lab=VN}
+C {devices/lab_pin.sym} -20 -2300 0 0 {name=l202 lab=VN}
+C {devices/lab_pin.sym} 20 -2270 0 1 {name=l203 lab=K3}
+C {devices/lab_pin.sym} 20 -2300 0 1 {name=l204 lab=VSS}
+T {lvt W/L 10/0.5 nf 2, gate on VN: sets every copy's drain at the same 0.1 to 0.15 V, so the copies do not follow VDD} -60 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -2300 0 0 {name=MC4 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -2330 0 1 {name=l205 lab=VP}
+C {devices/lab_pin.sym} 400 -2300 0 0 {name=l206 lab=VN}
+C {devices/lab_pin.sym} 440 -2270 0 1 {name=l207 lab=K4}
+C {devices/lab_pin.sym} 440 -2300 0 1 {name=l208 lab=VSS}
+T {cascode of M4, as MC3} 360 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -2300 0 0 {name=MC5 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 860 -2330 0 1 {name=l209 lab=PO}
+C {devices/lab_pin.sym} 820 -2300 0 0 {name=l210 lab=VN}
+C {devices/lab_pin.sym} 860 -2270 0 1 {name=l211 lab=K5}
+C {devices/lab_pin.sym} 860 -2300 0 1 {name=l212 lab=VSS}
+T {cascode of M5, as MC3} 780 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -2300 0 0 {name=MK1 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -2330 0 1 {name=l213 lab=KO1}
+C {devices/lab_pin.sym} 1240 -2300 0 0 {name=l214 lab=VN}
+C {devices/lab_pin.sym} 1280 -2270 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 1280 -2300 0 1 {name=l216 lab=VSS}
+T {W/L 20/8: sinks 5 uA from op-amp A's PMOS diode} 1200 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -2600 0 0 {name=MKC1 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 -2630 0 1 {name=l217 lab=IBOA1}
+C {devices/lab_pin.sym} 1240 -2600 0 0 {name=l218 lab=VN}
+C {devices/lab_pin.sym} 1280 -2570 0 1 {name=l219 lab=KO1}
+C {devices/lab_pin.sym} 1280 -2600 0 1 {name=l220 lab=VSS}
+T {cascode of MK1, as MC3} 1200 -2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -2300 0 0 {name=MK2 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -2330 0 1 {name=l221 lab=KO2}
+C {devices/lab_pin.sym} 1660 -2300 0 0 {name=l222 lab=VN}
+C {devices/lab_pin.sym} 1700 -2270 0 1 {name=l223 lab=VSS}
+C {devices/lab_pin.sym} 1700 -2300 0 1 {name=l224 lab=VSS}
+T {as MK1} 1620 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -2600 0 0 {name=MKC2 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 -2630 0 1 {name=l225 lab=IBOA2}
+C {devices/lab_pin.sym} 1660 -2600 0 0 {name=l226 lab=VN}
+C {devices/lab_pin.sym} 1700 -2570 0 1 {name=l227 lab=KO2}
+C {devices/lab_pin.sym} 1700 -2600 0 1 {name=l228 lab=VSS}
+T {cascode of MK2, as MC3} 1620 -2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -2300 0 0 {name=MK3 L=8 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -2330 0 1 {name=l229 lab=KO3}
+C {devices/lab_pin.sym} 2080 -2300 0 0 {name=l230 lab=VN}
+C {devices/lab_pin.sym} 2120 -2270 0 1 {name=l231 lab=VSS}
+C {devices/lab_pin.sym} 2120 -2300 0 1 {name=l232 lab=VSS}
+T {as MK1} 2040 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -2600 0 0 {name=MKC3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 -2630 0 1 {name=l233 lab=IBOA3}
+C {devices/lab_pin.sym} 2080 -2600 0 0 {name=l234 lab=VN}
+C {devices/lab_pin.sym} 2120 -2570 0 1 {name=l235 lab=KO3}
+C {devices/lab_pin.sym} 2120 -2600 0 1 {name=l236 lab=VSS}
+T {cascode of MK3, as MC3} 2040 -2680 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -450 -400 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -300 -400 0 0 {name=p3 lab=EN}

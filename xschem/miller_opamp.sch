@@ -22,69 +22,51 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l6 lab=ENB}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l7 lab=EN}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 lab=VDD}
 T {W/L 0.84/0.15: logic only} 240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MB1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l9 lab=IBIAS}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l11 lab=IBIAS}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l12 lab=VSS}
-T {W/L 8/4: IBIAS diode near 0.68 V} -60 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MB2 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -430 0 1 {name=l13 lab=PB}
-C {devices/lab_pin.sym} 320 -370 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l15 lab=IBIAS}
-C {devices/lab_pin.sym} 320 -400 0 1 {name=l16 lab=VSS}
-T {W/L 8/4: 1:1 copy into the PMOS diode, long for output resistance} 240 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MB3 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MB3 L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l19 lab=PB}
+C {devices/lab_pin.sym} 620 -370 0 1 {name=l18 lab=IBIAS}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l19 lab=IBIAS}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l20 lab=VDD}
-T {W/L 8/1: PMOS unit at 5 uA, wide for tail room} 540 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MT[3:0] L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W/L 16/2: diode of the sunk bias, L 2 for tail current held over supply} 540 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MT[3:0] L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l22 lab=TAIL}
-C {devices/lab_pin.sym} -20 -600 0 0 {name=l23 lab=PB}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l23 lab=IBIAS}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l24 lab=VDD}
-T {four units: 20 uA tail} -60 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MO[7:0] L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {four units: 20 uA tail, L 2 against the tail's Vds swing with VDD} -60 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MO[7:0] L=2 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l26 lab=OUT}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l27 lab=PB}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l27 lab=IBIAS}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l28 lab=VDD}
-T {eight units: 40 uA output stage} 240 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M1 L=1 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {eight units: 40 uA output stage, same unit as the tail} 240 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M1 L=1.5 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -830 0 1 {name=l29 lab=TAIL}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l30 lab=X1}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l31 lab=INP}
-C {devices/lab_pin.sym} 20 -800 0 1 {name=l32 lab=VDD}
-T {LVT W/L 5/1 nf 2: gm/Id 7.7 at 10 uA. A plain pfet_01v8 needs 1.22 V of Vsg here} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M2 L=1 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l32 lab=TAIL}
+T {LVT W/L 5/1.5 nf 2: gm/Id near 7, so B follows the tail current less than in proportion. Body on the tail, so Vsb does not move with VR. L 2 holds B better over supply but raises the amplitude and THD at ss_cold} -60 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M2 L=1.5 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -830 0 1 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l34 lab=D2}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l35 lab=INN}
-C {devices/lab_pin.sym} 320 -800 0 1 {name=l36 lab=VDD}
-T {LVT W/L 5/1 nf 2: pair} 240 -880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=l36 lab=TAIL}
+T {LVT W/L 5/1.5 nf 2: pair} 240 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M3 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,30 +94,21 @@ C {devices/lab_pin.sym} 20 -970 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l47 lab=X1}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l48 lab=VSS}
 T {four load units: 40 uA at the load Vgs, gm6 near 520 uS} -60 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CC model=cap_mim_m3_1 W=33 L=32.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CC model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -1030 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 300 -970 0 1 {name=l50 lab=NZ}
-T {33 x 32.5 MIM, 2.15 pF: B = 5.2 MHz} 240 -1080 0 0 0.2 0.2 {}
+T {30.5 x 30.5 MIM, 1.9 pF: B = 4.6 MHz at tt} 240 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=2.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -1030 0 1 {name=l51 lab=NZ}
 C {devices/lab_pin.sym} 600 -970 0 1 {name=l52 lab=OUT}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l53 lab=VSS}
 T {3.4 kOhm, about 1.8/gm6: zero near the second pole} 540 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -1230 0 1 {name=l54 lab=IBIAS}
-C {devices/lab_pin.sym} 20 -1170 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} -20 -1200 0 0 {name=l56 lab=ENB}
-C {devices/lab_pin.sym} 20 -1200 0 1 {name=l57 lab=VSS}
-T {W/L 0.42/0.15: grounds the bias diode} -60 -1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1200 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -1230 0 1 {name=l58 lab=VDD}
-C {devices/lab_pin.sym} 320 -1170 0 1 {name=l59 lab=PB}
+C {devices/lab_pin.sym} 320 -1170 0 1 {name=l59 lab=IBIAS}
 C {devices/lab_pin.sym} 280 -1200 0 0 {name=l60 lab=EN}
 C {devices/lab_pin.sym} 320 -1200 0 1 {name=l61 lab=VDD}
 T {W/L 0.42/0.15: lifts the PMOS gates} 240 -1280 0 0 0.2 0.2 {}
