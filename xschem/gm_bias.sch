@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l2 lab=VP}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=VP}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=VDD}
-T {W/L 2.5/1: gm unit, half of the op-amp input device} -60 -280 0 0 0.2 0.2 {}
+T {W/L 2.5/1: gm unit of the core} -60 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -200 0 0 {name=M2[15:0] L=1 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
