@@ -28,8 +28,10 @@ xdac vdd 0 nref iptat trim5 trim4 trim3 trim2 trim1 trim0 en ib1a ib1b ib1c trim
 .subckt bias_load in vss
 xdiode in in vss vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 .ends
+* the diode and its twelve copies (tail and output stage), whose gates load the node
 .subckt bias_load_p in vdd
 xdiode in in vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xcopies vdd in vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 nf=1 mult=12 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 .ends
 vprobe_boa load_boa iboa1 0
 vprobe_b2 ib2a load_b2 0
