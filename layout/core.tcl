@@ -1,0 +1,678 @@
+# euphony-phase oscillator core: three sections closed as A, C, B, and the preset on A's V1
+
+# Device table
+# MOS:  name kind W L nf d g s b   (W over all fingers; kinds n, nlvt, p, plvt)
+# res:  name res L a b             (res_high_po_0p35, 0.35 um wide)
+# MIM:  name mim W L top bottom    (cap_mim_m3_1)
+# chain: name L {net count net count ... net}, a string of equal resistor units
+array set table {
+miller_opamp {
+  EN1 n    0.42 0.15 1  ENB EN VSS VSS
+  EN2 p    0.84 0.15 1  ENB EN VDD VDD
+  B1  n    8    4    1  IBIAS IBIAS VSS VSS
+  B2  n    8    4    1  PB IBIAS VSS VSS
+  B3  p    8    1    1  PB PB VDD VDD
+  T   p    32   1    4  TAIL PB VDD VDD
+  O   p    64   1    8  OUT PB VDD VDD
+  M1  plvt 5    1    2  X1 INP TAIL VDD
+  M2  plvt 5    1    2  D2 INN TAIL VDD
+  M3  n    8    2    2  D2 D2 VSS VSS
+  M4  n    8    2    2  X1 D2 VSS VSS
+  M6  n    32   2    8  OUT X1 VSS VSS
+  S1  n    0.42 0.15 1  IBIAS ENB VSS VSS
+  S2  p    0.42 0.15 1  PB EN VDD VDD
+  S3  n    0.42 0.15 1  X1 ENB VSS VSS
+  RZ  res  2.5  OUT NZ
+  CC  mim  33 32.5  X1 NZ
+}
+gain_ota {
+  ENP  p    1    0.15 1  ENB EN VDD VDD
+  ENN  n    0.5  0.15 1  ENB EN VSS VSS
+  MN0  n    16   4    2  ITAIL ITAIL VSS VSS
+  MN1  n    16   4    2  PT ITAIL VSS VSS
+  MP0  plvt 16   4    2  PT PT VDD VDD
+  MP1  plvt 16   4    2  CS PT VDD VDD
+  MNV  n    2    8    1  VPC ITAIL VSS VSS
+  MPV  plvt 0.6  6    1  VPC VPC VDD VDD
+  MPW  plvt 0.6  6    1  VNC VPC VDD VDD
+  MNW  n    0.6  6    1  VNC VNC VSS VSS
+  MA   plvt 91   1    7  DA GA CS VDD
+  MB   plvt 91   1    7  DB GB CS VDD
+  MCA  n    12   1    1  DA VNC NA VSS
+  MBA  n    6    1    1  NA DA VSS VSS
+  MCB  n    12   1    1  DB VNC NB VSS
+  MBB  n    6    1    1  NB DB VSS VSS
+  MBO1 n    6    1    1  NO1 DA VSS VSS
+  MCO1 n    12   1    1  OUT VNC NO1 VSS
+  MBO2 n    6    1    1  NO2 DA VSS VSS
+  MCO2 n    12   1    1  OUTP VNC NO2 VSS
+  MBO3 n    6    1    1  NO3 DA VSS VSS
+  MCO3 n    12   1    1  PA VNC NO3 VSS
+  MBO4 n    6    1    1  NO4 DB VSS VSS
+  MCO4 n    12   1    1  PB VNC NO4 VSS
+  MBO5 n    6    1    1  NO5 DB VSS VSS
+  MCO5 n    12   1    1  OUTN VNC NO5 VSS
+  MQB  plvt 12   1    1  PB VPC QB VDD
+  MRB  plvt 8    1    1  QB PB VDD VDD
+  MQA  plvt 12   1    1  PA VPC QA VDD
+  MRA  plvt 8    1    1  QA PA VDD VDD
+  MRO1 plvt 8    1    1  QO1 PB VDD VDD
+  MQO1 plvt 12   1    1  OUT VPC QO1 VDD
+  MRO2 plvt 8    1    1  QO2 PB VDD VDD
+  MQO2 plvt 12   1    1  OUTP VPC QO2 VDD
+  MRO3 plvt 8    1    1  QO3 PA VDD VDD
+  MQO3 plvt 12   1    1  OUTN VPC QO3 VDD
+  MS1  n    1    0.15 1  ITAIL ENB VSS VSS
+  MS2  n    1    0.15 1  DA ENB VSS VSS
+  MS3  n    1    0.15 1  DB ENB VSS VSS
+  MS4  n    1    0.15 1  VNC ENB VSS VSS
+  MS5  p    1    0.15 1  PT EN VDD VDD
+  MS6  p    1    0.15 1  PA EN VDD VDD
+  MS7  p    1    0.15 1  PB EN VDD VDD
+  MS8  p    1    0.15 1  VPC EN VDD VDD
+  RT   chain 10.2 {INN 13 GB 10 GA 13 INP}
+}
+loop_ota {
+  ENP  p    1    0.15 1  ENB EN VDD VDD
+  ENN  n    0.5  0.15 1  ENB EN VSS VSS
+  MN0  n    16   2    2  ITAIL ITAIL VSS VSS
+  MN1  n    16   2    2  CS ITAIL VSS VSS
+  MN2  n    8    2    1  CL ITAIL VSS VSS
+  MNV  n    2    2    1  VPC ITAIL VSS VSS
+  MPV  plvt 0.6  6    1  VPC VPC VDD VDD
+  MPW  plvt 0.6  6    1  VNC VPC VDD VDD
+  MNW  n    0.6  6    1  VNC VNC VSS VSS
+  MA   nlvt 50   0.5  5  DA GA CS VSS
+  MB   nlvt 50   0.5  5  DB GB CS VSS
+  MC   nlvt 25   0.5  5  DC GC CL VSS
+  MD   nlvt 25   0.5  5  DD GD CL VSS
+  MQA  plvt 8    1    1  DA VPC QA VDD
+  MRA  plvt 4    1    1  QA DA VDD VDD
+  MQB  plvt 8    1    1  DB VPC QB VDD
+  MRB  plvt 4    1    1  QB DB VDD VDD
+  MQC  plvt 4    1    1  DC VPC QC VDD
+  MRC  plvt 2    1    1  QC DC VDD VDD
+  MQD  plvt 4    1    1  DD VPC QD VDD
+  MRD  plvt 2    1    1  QD DD VDD VDD
+  MRO1 plvt 4    1    1  QO1 DA VDD VDD
+  MQO1 plvt 8    1    1  OUTP VPC QO1 VDD
+  MRO2 plvt 4    1    1  QO2 DA VDD VDD
+  MQO2 plvt 8    1    1  OUTX VPC QO2 VDD
+  MRO3 plvt 4    1    1  QO3 DB VDD VDD
+  MQO3 plvt 8    1    1  NX VPC QO3 VDD
+  MRO4 plvt 2    1    1  QO4 DD VDD VDD
+  MQO4 plvt 4    1    1  OUTN VPC QO4 VDD
+  MRO5 plvt 2    1    1  QO5 DC VDD VDD
+  MQO5 plvt 4    1    1  NY VPC QO5 VDD
+  MCX  n    6    1    1  NX VNC NXS VSS
+  MBX  n    3    1    1  NXS NX VSS VSS
+  MCY  n    3    1    1  NY VNC NYS VSS
+  MBY  n    1.5  1    1  NYS NY VSS VSS
+  MBO1 n    3    1    1  NO1 NX VSS VSS
+  MCO1 n    6    1    1  OUTP VNC NO1 VSS
+  MBO2 n    3    1    1  NO2 NX VSS VSS
+  MCO2 n    6    1    1  OUTX VNC NO2 VSS
+  MBO3 n    1.5  1    1  NO3 NY VSS VSS
+  MCO3 n    3    1    1  OUTN VNC NO3 VSS
+  MS1  n    1    0.15 1  ITAIL ENB VSS VSS
+  MS2  n    1    0.15 1  NX ENB VSS VSS
+  MS3  n    1    0.15 1  NY ENB VSS VSS
+  MS4  n    1    0.15 1  VNC ENB VSS VSS
+  MS5  p    1    0.15 1  DA EN VDD VDD
+  MS6  p    1    0.15 1  DB EN VDD VDD
+  MS7  p    1    0.15 1  DC EN VDD VDD
+  MS8  p    1    0.15 1  DD EN VDD VDD
+  MS9  p    1    0.15 1  VPC EN VDD VDD
+  RT   chain 20 {INN 3 GD 1 GB 2 GA 1 GC 3 INP}
+  CGA  mim  11  11   INP GA
+  CGB  mim  7   7    INP GB
+  CGC  mim  9   9    INP GC
+  CGD  mim  4.5 4.5  INP GD
+}
+mos_resistor {
+  M1   nlvt 3.5  8    1  A VC B VSS
+  M2   nlvt 3.5  8    1  B VC A VSS
+}
+preset {
+  RTOP  res  46   VCM VP
+  RBOT  res  3.1  VP VPB
+  MCUT  n    2    0.15 1  VPB PRESET VR VSS
+  MHOLD n    2    0.15 1  V1A PRESET VP VSS
+}
+}
+
+# Placement of matched groups, left to right. A name stands for one of
+# its units (its fingers are shared out over its mentions), ~NAME for a
+# dummy of that unit tied to the bulk. Devices not named here follow as
+# single cells.
+array set order {
+miller_opamp {
+  EN2 S2
+  ~B3 O O T O T O B3 O T O T O O ~B3
+  ~M1 M1 M2 M2 M1 ~M1
+  EN1 S1 S3
+  ~B1 B1 B2 ~B1
+  ~M3 M3 M4 M4 M3 ~M3
+  M6 RZ CC CC CC CC
+}
+gain_ota {
+  ENP MS5 MS6 MS7 MS8 MPV MPW
+  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
+  MQA MQB MQO1 MQO2 MQO3
+  ~MRB MRO1 MRB MRO2 ~MRB
+  ~MRA MRA MRO3 ~MRA
+  ENN MS1 MS2 MS3 MS4 MNV MNW
+  ~MN0 MN0 MN1 MN1 MN0 ~MN0
+  MCA MCB MCO1 MCO2 MCO3 MCO4 MCO5
+  ~MBA MBO1 MBO2 MBA MBO3 ~MBA
+  ~MBB MBO4 MBB MBO5 ~MBB
+}
+loop_ota {
+  ENP MS5 MS6 MS7 MS8 MS9 MPV MPW
+  MQA MQB MQC MQD MQO1 MQO2 MQO3 MQO4 MQO5
+  ~MRA MRO1 MRA MRO2 ~MRA
+  ~MRB MRB MRO3 ~MRB
+  ~MRC MRC MRO5 MRD MRO4 ~MRD
+  ENN MS1 MS2 MS3 MS4 MNV MNW
+  ~MN0 MN0 MN1 MN2 MN1 MN0 ~MN0
+  ~MA MA MB MB MA MA MB MB MA MA MB ~MA
+  ~MC MC MD MD MC MC MD MD MC MC MD ~MC
+  MCX MCY MCO1 MCO2 MCO3
+  ~MBX MBO1 MBX MBO2 ~MBX
+  ~MBY MBY MBO3 ~MBY
+}
+mos_resistor {
+  ~M1 M1 M2 ~M1
+}
+preset {
+  RTOP RBOT MCUT MHOLD
+}
+}
+
+array set ports {
+  miller_opamp {VDD VSS INP INN OUT IBIAS EN}
+  gain_ota     {VDD VSS INP INN OUT OUTP OUTN ITAIL EN}
+  loop_ota     {VDD VSS INP INN OUTP OUTN OUTX ITAIL EN}
+  mos_resistor {A B VC VSS}
+  preset       {VCM VR PRESET V1A VSS}
+}
+
+# Section: leaf instances bottom to top, each with its port nets
+set section_ports {VDD VSS VCM VR IN OUT PH VC IB1 IB2 IBOA EN}
+set section_nets [concat $section_ports V2]
+set section_leaves {
+  mos_resistor {V2 VR VC VSS}
+  miller_opamp {VDD VSS IN V2 PH IBOA EN}
+  loop_ota     {VDD VSS PH VCM V2 OUT VDD IB1 EN}
+  gain_ota     {VDD VSS VR IN IN VDD VDD IB2 EN}
+}
+
+# Core: the ring A -> C -> B -> A, bottom to top, and the preset below
+set core_ports {VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOAA IBOAB IBOAC
+                EN PRESET PHA PHB PHC}
+set core_nets [concat $core_ports V1A V1B V1C]
+set core_sections {
+  Xa {VDD VSS VCM VR V1A V1C PHA VC IB1A IB2A IBOAA EN}
+  Xc {VDD VSS VCM VR V1C V1B PHC VC IB1C IB2C IBOAC EN}
+  Xb {VDD VSS VCM VR V1B V1A PHB VC IB1B IB2B IBOAB EN}
+}
+set preset_nets {VCM VR PRESET V1A VSS}
+
+# Drawing rules, um
+set track_pitch 0.8
+set track_width 0.4
+set trunk_pitch 1.6
+set bus_pitch 3.2
+set device_gap 0.5
+set group_gap 2.0
+
+
+# Geometry helpers
+
+proc um {value} {
+    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+}
+
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# Metals first, then the cut, so that the contact survives. The longer side
+# of each metal pad gives the end enclosure that the rules ask for.
+proc via1 {x y} {
+    pad metal1 $x $y 0.26 0.32
+    pad metal2 $x $y 0.26 0.32
+    pad via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.28 0.37
+    pad metal3 $x $y 0.4 0.4
+    pad via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.4 0.4
+    pad metal4 $x $y 0.4 0.4
+    pad via3 $x $y 0.32 0.32
+}
+
+proc via4 {x y} {
+    pad metal4 $x $y 1.18 1.18
+    pad metal5 $x $y 1.6 1.6
+    pad via4 $x $y 1.18 1.18
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+
+# Device generators
+
+set models {
+    n    sky130_fd_pr__nfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    p    sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
+    res  sky130_fd_pr__res_high_po_0p35
+    mim  sky130_fd_pr__cap_mim_m3_1
+}
+
+# Places a generated device with the lower left of its fixed box at (x, y)
+# and returns that box in um.
+proc place {instance kind x y params} {
+    global models
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::[dict get $models $kind] $instance {*}$params
+    set def [instance list celldef $instance]
+    set fixed {}
+    foreach v [cellname property $def FIXED_BBOX] { lappend fixed [expr {$v / 200.0}] }
+    select cell $instance
+    set real {}
+    foreach v [select bbox] { lappend real [expr {$v / 200.0}] }
+    select clear
+    return [list $fixed $real]
+}
+
+
+# Leaf cells
+#
+# Every device sits in one row above a channel of horizontal metal3 tracks,
+# one per net. Each terminal drops a vertical metal2 (metal4 for a MIM)
+# stub to the track of its net, so stubs never cross each other. Resistor
+# ends that only meet their neighbour are joined by a metal1 strap instead.
+
+proc expand_table {cell} {
+    global table
+    set devices [dict create]
+    set tokens $table($cell)
+    set i 0
+    while {$i < [llength $tokens]} {
+        set name [lindex $tokens $i]
+        set kind [lindex $tokens [expr {$i + 1}]]
+        switch $kind {
+            res {
+                lassign [lrange $tokens [expr {$i + 2}] [expr {$i + 4}]] length a b
+                dict set devices $name [dict create kind res l $length nets [list $a $b]]
+                incr i 5
+            }
+            mim {
+                lassign [lrange $tokens [expr {$i + 2}] [expr {$i + 5}]] w l top bottom
+                dict set devices $name [dict create kind mim w $w l $l nets [list $top $bottom]]
+                incr i 6
+            }
+            chain {
+                lassign [lrange $tokens [expr {$i + 2}] [expr {$i + 3}]] length spec
+                set unit 0
+                set from [lindex $spec 0]
+                foreach {count to} [lrange $spec 1 end] {
+                    for {set k 1} {$k <= $count} {incr k} {
+                        incr unit
+                        set next [expr {$k == $count ? $to : "${name}N$unit"}]
+                        dict set devices $name$unit [dict create kind res l $length nets [list $from $next]]
+                        set from $next
+                    }
+                }
+                incr i 4
+            }
+            default {
+                lassign [lrange $tokens [expr {$i + 2}] [expr {$i + 8}]] w l nf d g s b
+                dict set devices $name [dict create kind $kind w $w l $l nf $nf nets [list $d $g $s $b]]
+                incr i 9
+            }
+        }
+    }
+    return $devices
+}
+
+proc draw_leaf {cell} {
+    global order ports track_pitch track_width device_gap group_gap leaf_tracks leaf_size
+    set devices [expand_table $cell]
+
+    # units in placement order
+    set sequence [string map {\n " "} $order($cell)]
+    set named {}
+    foreach token $sequence { lappend named [string trimleft $token ~] }
+    foreach kind {p plvt n nlvt res mim} {
+        dict for {name device} $devices {
+            if {[dict get $device kind] eq $kind && $name ni $named} { lappend sequence $name }
+        }
+    }
+    set mentions [dict create]
+    foreach token $sequence {
+        if {[string index $token 0] ne "~"} { dict incr mentions $token }
+    }
+
+    load $cell
+    set terminals {}
+    set x 2.0
+    set y [expr {1e6}]
+    set previous ""
+    set nwell {}
+    set resistor_ends {}
+    set unit 0
+    set first_resistor 1
+
+    # pass 1: the row, with y = 0 at the bottom of the devices
+    foreach token $sequence {
+        set dummy [expr {[string index $token 0] eq "~"}]
+        set name [string trimleft $token ~]
+        set device [dict get $devices $name]
+        set kind [dict get $device kind]
+        set group [expr {$kind in {p plvt} ? "p" : $kind in {n nlvt} ? "n" : $kind}]
+        if {$previous ne "" && $previous ne $group} {
+            set x [expr {$x + $group_gap}]
+        }
+        set previous $group
+        incr unit
+        set instance "u$unit"
+
+        switch $kind {
+            res {
+                set params [list l [dict get $device l]]
+                if {$first_resistor} { lappend params viagb 100 }
+                lassign [place $instance res $x 0 $params] fixed real
+                lassign $fixed fx1 fy1 fx2 fy2
+                set cx [expr {$x - $fx1}]
+                set cy [expr {0 - $fy1}]
+                set end [expr {$fy2 - 1.645}]
+                lassign [dict get $device nets] a b
+                if {$dummy} { set a VSS; set b VSS }
+                # keep the net shared with the last unit at the same end
+                if {[llength $resistor_ends] > 0} {
+                    lassign [lindex $resistor_ends end] lastx lasttop lastbottom
+                    if {$a eq $lasttop || $b eq $lastbottom} {
+                        set top $a; set bottom $b
+                    } else {
+                        set top $b; set bottom $a
+                    }
+                } else {
+                    set top $a; set bottom $b
+                }
+                lappend resistor_ends [list $cx $top $bottom [expr {$cy + $end}] [expr {$cy - $end}]]
+                if {$first_resistor} {
+                    lappend terminals [list VSS [expr {$x}] 0.0 m1]
+                    set first_resistor 0
+                }
+                set x [expr {$x + ($fx2 - $fx1)}]
+            }
+            mim {
+                set cols [expr {int(ceil([dict get $device w] / 30.0))}]
+                set count [dict get $mentions $name]
+                set rows [expr {$count / $cols}]
+                if {$rows < 1} { set rows 1; set cols $count }
+                set w [expr {double([dict get $device w]) / $cols}]
+                set l [expr {double([dict get $device l]) / $rows}]
+                lassign [place $instance mim $x 0 [list w $w l $l]] fixed real
+                lassign $fixed fx1 fy1 fx2 fy2
+                set cx [expr {$x - $fx1}]
+                set cy [expr {0 - $fy1}]
+                lassign [dict get $device nets] top bottom
+                lappend terminals [list $top [expr {($x + $x + $fx2 - $fx1) / 2.0}] $cy m4]
+                lappend terminals [list $bottom [expr {$cx + $w / 2.0 + 0.67}] $cy m4]
+                set x [expr {[lindex $real 2] + 1.5}]
+            }
+            default {
+                set count [dict get $mentions $name]
+                set nf [expr {[dict get $device nf] / $count}]
+                set w [expr {double([dict get $device w]) / [dict get $device nf]}]
+                set l [dict get $device l]
+                lassign [place $instance $kind $x 0 [list w $w l $l nf $nf viagb 100]] fixed real
+                lassign $fixed fx1 fy1 fx2 fy2
+                set cx [expr {$x - $fx1}]
+                set cy [expr {0 - $fy1}]
+                lassign [dict get $device nets] d g s b
+                if {$dummy} { set d $b; set g $b; set s $b }
+                set pitch [expr {$l + 0.29}]
+                set first [expr {$cx - $nf * $pitch / 2.0}]
+                set last [expr {$first + $nf * $pitch}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $cy m1]
+                }
+                # gate pads on the channel side, strapped to a via beside the last stripe
+                set gate_y [expr {$cy - $w / 2.0 - ($kind in {p plvt} ? 0.32 : 0.275)}]
+                hwire metal1 $gate_y [expr {$first + $pitch / 2.0}] [expr {$last + 0.45}] 0.23
+                lappend terminals [list $g [expr {$last + 0.45}] $gate_y m1]
+                lappend terminals [list $b [expr {$first - 0.42}] 0.0 m1]
+                if {$kind in {p plvt}} {
+                    lappend nwell [lindex $real 0] [lindex $real 1] [lindex $real 2] [lindex $real 3]
+                }
+                set x [expr {$x + ($fx2 - $fx1) + $device_gap}]
+            }
+        }
+    }
+    set width [expr {$x + 2.0}]
+
+    # one n-well over the p group
+    if {[llength $nwell] > 0} {
+        set xs {}; set ys {}
+        foreach {x1 y1 x2 y2} $nwell { lappend xs $x1 $x2; lappend ys $y1 $y2 }
+        rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                   [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # resistor ends shared by neighbours only get a metal1 strap
+    set uses [dict create]
+    foreach t $terminals { dict lappend uses [lindex $t 0] other }
+    foreach r $resistor_ends {
+        lassign $r cx top bottom ytop ybottom
+        dict lappend uses $top [list top $cx $ytop]
+        dict lappend uses $bottom [list bottom $cx $ybottom]
+    }
+    set local {}
+    dict for {net list} $uses {
+        if {[llength $list] != 2 || "other" in $list || $net in $ports($cell)} continue
+        lassign $list e1 e2
+        if {[lindex $e1 0] ne [lindex $e2 0]} continue
+        if {abs([lindex $e1 1] - [lindex $e2 1]) > 1.6} continue
+        hwire metal1 [lindex $e1 2] [lindex $e1 1] [lindex $e2 1] 0.3
+        lappend local $net
+    }
+    foreach r $resistor_ends {
+        lassign $r cx top bottom ytop ybottom
+        if {$bottom ni $local} { lappend terminals [list $bottom $cx $ybottom m1] }
+        if {$top ni $local} {
+            # the top end steps aside into the gap so that its stub passes the body
+            hwire metal1 $ytop $cx [expr {$cx + 0.74}] 0.26
+            lappend terminals [list $top [expr {$cx + 0.74}] $ytop m1]
+        }
+    }
+
+    # channel tracks, ports first, below the row
+    set nets $ports($cell)
+    foreach t $terminals {
+        if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] }
+    }
+    set count [llength $nets]
+    set bottom_y [expr {-(1.9 + ($count - 1) * $track_pitch) - 1.0}]
+    set index 0
+    foreach net $nets {
+        set ty [expr {-1.9 - $index * $track_pitch}]
+        dict set trackY $net $ty
+        hwire metal3 $ty 0.2 [expr {$width - 0.2}] $track_width
+        incr index
+    }
+
+    # stubs
+    foreach t $terminals {
+        lassign $t net tx ty type
+        set track [dict get $trackY $net]
+        if {$type eq "m1"} {
+            via1 $tx $ty
+            vwire metal2 $tx $ty $track 0.2
+            via2 $tx $track
+        } else {
+            vwire metal4 $tx $ty $track 0.4
+            via3 $tx $track
+        }
+    }
+
+    # port labels at the left end of their tracks
+    set index 1
+    foreach net $ports($cell) {
+        set ty [dict get $trackY $net]
+        port_label $net metal3 0.2 [expr {$ty - 0.2}] 0.6 [expr {$ty + 0.2}] $index
+        incr index
+    }
+
+    # record tracks relative to the lower left of the cell
+    select top cell
+    set bbox [select bbox]
+    select clear
+    set height [expr {[lindex $bbox 3] / 200.0 - $bottom_y}]
+    dict for {net ty} $trackY { set leaf_tracks($cell,$net) [expr {$ty - $bottom_y}] }
+    set leaf_size($cell) [list $width $height $bottom_y]
+}
+
+
+# Hierarchy levels: cells stacked upward at the right of a column of
+# vertical metal4 trunks, one per net. Horizontal pieces reach the trunks
+# on metal3 from leaf tracks and on metal5 from section ports.
+
+proc trunk_x {index} {
+    global trunk_pitch
+    return [expr {1.0 + $index * $trunk_pitch}]
+}
+
+proc draw_section {} {
+    global section_leaves section_nets section_ports leaf_tracks leaf_size trunk_pitch bus_pitch section_info
+    load section
+    set left [expr {[trunk_x [llength $section_nets]] + 1.0}]
+    set y 0.0
+    set reach [dict create]
+    set width 0.0
+    foreach {leaf nets} $section_leaves {
+        lassign $leaf_size($leaf) w h bottom
+        getcell $leaf child 0 [um $bottom] parent [um $left] [um $y]
+        foreach port $::ports($leaf) net $nets {
+            set ty [expr {$y + $leaf_tracks($leaf,$port)}]
+            set tx [trunk_x [lsearch $section_nets $net]]
+            hwire metal3 $ty $tx $left 0.4
+            via3 $tx $ty
+            dict lappend reach $net $ty
+        }
+        set y [expr {$y + $h + 2.0}]
+        set width [expr {max($width, $left + $w)}]
+    }
+    set index 1
+    foreach net $section_ports {
+        set py [expr {2.0 + ($index - 1) * $bus_pitch}]
+        set tx [trunk_x [lsearch $section_nets $net]]
+        hwire metal5 $py 0.8 $tx 1.6
+        via4 $tx $py
+        dict lappend reach $net $py
+        port_label $net metal5 0.0 [expr {$py - 0.8}] 1.6 [expr {$py + 0.8}] $index
+        incr index
+    }
+    dict for {net ys} $reach {
+        vwire metal4 [trunk_x [lsearch $section_nets $net]] \
+            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    }
+    set section_info [list $width $y]
+}
+
+proc draw_core {} {
+    global core_sections core_nets core_ports section_ports preset_nets leaf_tracks leaf_size bus_pitch section_info
+    load core
+    set left [expr {[trunk_x [llength $core_nets]] + 1.0}]
+    set reach [dict create]
+
+    # preset at the bottom, then the sections
+    lassign $leaf_size(preset) w h bottom
+    getcell preset child 0 [um $bottom] parent [um $left] 0
+    foreach port $::ports(preset) net $preset_nets {
+        set ty $leaf_tracks(preset,$port)
+        set tx [trunk_x [lsearch $core_nets $net]]
+        hwire metal3 $ty $tx $left 0.4
+        via3 $tx $ty
+        dict lappend reach $net $ty
+    }
+    set y [expr {$h + 3.0}]
+    lassign $section_info section_width section_height
+    foreach {instance nets} $core_sections {
+        getcell section child 0 0 parent [um $left] [um $y]
+        foreach port $section_ports net $nets {
+            set py [expr {$y + 2.0 + [lsearch $section_ports $port] * $bus_pitch}]
+            set tx [trunk_x [lsearch $core_nets $net]]
+            hwire metal5 $py $tx $left 1.6
+            via4 $tx $py
+            dict lappend reach $net $py
+        }
+        set y [expr {$y + $section_height + 3.0}]
+    }
+    dict for {net ys} $reach {
+        vwire metal4 [trunk_x [lsearch $core_nets $net]] \
+            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    }
+
+    # ports on the trunks, at their lower ends
+    set index 1
+    foreach net $core_ports {
+        set tx [trunk_x [lsearch $core_nets $net]]
+        set ty [tcl::mathfunc::min {*}[dict get $reach $net]]
+        port_label $net metal4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}] $index
+        incr index
+    }
+}
+
+
+# Build
+
+set out build/layout
+file mkdir $out
+foreach f [glob -nocomplain $out/*.mag $out/*.gds] { file delete $f }
+cd $out
+snap internal
+
+foreach cell {mos_resistor miller_opamp loop_ota gain_ota preset} {
+    draw_leaf $cell
+}
+draw_section
+draw_core
+
+load core
+select top cell
+writeall force
+gds write core.gds
+quit -noprompt
