@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: netlist typ corners mc trim test check clean
+.PHONY: netlist layout core typ corners mc trim test check clean
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,36 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set undo_type memory' \
 	  --rcfile xschem/xschemrc -o build/netlist $<
 	@test -s $@
+
+# drawn core: the script is the source, nothing drawn is committed
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := miller_opamp loop_ota gain_ota mos_resistor
+BIAS_BLOCKS := gain_mirror gm_bias trim_dac resistor_servo release comparator
+
+layout: build/layout/core.mag
+
+build/layout/core.mag: layout/core.tcl
+	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s $@
+
+# xschem writes a leaf as a top level with its .subckt lines commented out
+SUBCKT = sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d'
+
+# the core's whole hierarchy for LVS, without the estimated wire loads
+build/core/core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/section.spice spice/core.spice
+	@mkdir -p build/core
+	(for cell in $(CORE_LEAVES); do $(SUBCKT) build/netlist/$$cell.spice; done; \
+	 grep -v '^Cwire' spice/section.spice; grep -v '^Cwire' spice/core.spice) > $@
+
+# the blocks around the core, as schematic, for the core's own bench
+build/core/blocks.spice: $(BIAS_BLOCKS:%=build/netlist/%.spice)
+	@mkdir -p build/core
+	(for cell in $(BIAS_BLOCKS); do $(SUBCKT) build/netlist/$$cell.spice; done) > $@
+
+core: netlist layout build/core/core.spice build/core/blocks.spice
+	signoff run signoff/core.toml
+	signoff sim $(CONFIG) osc --corner tt --samples 0
+	signoff sim $(CONFIG) trim --corner tt
 
 typ: netlist
 	signoff sim $(CONFIG) osc --corner tt --samples 0
@@ -42,7 +72,7 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # the project's whole check: measurement tests, then sign-off of every configuration
-check: test netlist
+check: test netlist layout build/core/core.spice build/core/blocks.spice
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

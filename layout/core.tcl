@@ -248,6 +248,8 @@ proc hwire {layer y x1 x2 width} {
 proc vwire {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    # keeps a trunk with a single via above the minimum metal area
+    if {$y2 - $y1 < 1.0} { set y2 [expr {$y1 + 1.0}] }
     rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
 }
 
@@ -391,8 +393,10 @@ proc draw_leaf {cell} {
     set previous ""
     set nwell {}
     set resistor_ends {}
+    set chain_last {}
     set unit 0
     set first_resistor 1
+    set last_length 0
 
     # pass 1: the row, with y = 0 at the bottom of the devices
     foreach token $sequence {
@@ -410,7 +414,15 @@ proc draw_leaf {cell} {
 
         switch $kind {
             res {
-                set params [list l [dict get $device l]]
+                # a unit of another length gets its own guard ring
+                set length [dict get $device l]
+                if {!$first_resistor && $length != $last_length} {
+                    set x [expr {$x + 1.0}]
+                    set first_resistor 1
+                    set chain_last {}
+                }
+                set last_length $length
+                set params [list l $length]
                 if {$first_resistor} { lappend params viagb 100 }
                 lassign [place $instance res $x 0 $params] fixed real
                 lassign $fixed fx1 fy1 fx2 fy2
@@ -420,8 +432,8 @@ proc draw_leaf {cell} {
                 lassign [dict get $device nets] a b
                 if {$dummy} { set a VSS; set b VSS }
                 # keep the net shared with the last unit at the same end
-                if {[llength $resistor_ends] > 0} {
-                    lassign [lindex $resistor_ends end] lastx lasttop lastbottom
+                if {[llength $chain_last] > 0} {
+                    lassign $chain_last lasttop lastbottom
                     if {$a eq $lasttop || $b eq $lastbottom} {
                         set top $a; set bottom $b
                     } else {
@@ -431,6 +443,7 @@ proc draw_leaf {cell} {
                     set top $a; set bottom $b
                 }
                 lappend resistor_ends [list $cx $top $bottom [expr {$cy + $end}] [expr {$cy - $end}]]
+                set chain_last [list $top $bottom]
                 if {$first_resistor} {
                     lappend terminals [list VSS [expr {$x}] 0.0 m1]
                     set first_resistor 0
@@ -458,10 +471,13 @@ proc draw_leaf {cell} {
                 set nf [expr {[dict get $device nf] / $count}]
                 set w [expr {double([dict get $device w]) / [dict get $device nf]}]
                 set l [dict get $device l]
-                lassign [place $instance $kind $x 0 [list w $w l $l nf $nf viagb 100]] fixed real
+                lassign [place $instance $kind $x 0 [list w $w l $l nf $nf topc 0 viagb 100]] fixed real
                 lassign $fixed fx1 fy1 fx2 fy2
                 set cx [expr {$x - $fx1}]
-                set cy [expr {0 - $fy1}]
+                # with no top contact the diffusion sits above the cell's centre,
+                # at a fixed distance from the guard ring below it
+                set gate_gap [expr {$kind in {p plvt} ? 0.32 : 0.275}]
+                set cy [expr {0.51 + $gate_gap + $w / 2.0}]
                 lassign [dict get $device nets] d g s b
                 if {$dummy} { set d $b; set g $b; set s $b }
                 set pitch [expr {$l + 0.29}]
@@ -471,7 +487,7 @@ proc draw_leaf {cell} {
                     lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $cy m1]
                 }
                 # gate pads on the channel side, strapped to a via beside the last stripe
-                set gate_y [expr {$cy - $w / 2.0 - ($kind in {p plvt} ? 0.32 : 0.275)}]
+                set gate_y 0.51
                 hwire metal1 $gate_y [expr {$first + $pitch / 2.0}] [expr {$last + 0.45}] 0.23
                 lappend terminals [list $g [expr {$last + 0.45}] $gate_y m1]
                 lappend terminals [list $b [expr {$first - 0.42}] 0.0 m1]
