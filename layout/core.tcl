@@ -144,7 +144,9 @@ preset {
 # Placement of matched groups, left to right. A name stands for one of
 # its units (its fingers are shared out over its mentions), ~NAME for a
 # dummy of that unit tied to the bulk. Devices not named here follow as
-# single cells.
+# single cells, at @p, @n, @res or @mim where given, else at the end.
+# Each input pair sits next to its attenuator and its loads to keep the
+# tap, tail and load wires short.
 array set order {
 miller_opamp {
   EN2 S2
@@ -153,15 +155,16 @@ miller_opamp {
   EN1 S1 S3
   ~B1 B1 B2 ~B1
   ~M3 M3 M4 M4 M3 ~M3
-  M6 RZ CC CC CC CC
+  M6 RZ CC CC
 }
 gain_ota {
   ENP MS5 MS6 MS7 MS8 MPV MPW
-  ~MP0 MP0 MP1 MP1 MP0 ~MP0
-  ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
   MQA MQB MQO1 MQO2 MQO3
   ~MRB MRO1 MRB MRO2 ~MRB
   ~MRA MRA MRO3 ~MRA
+  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
+  @res
   ENN MS1 MS2 MS3 MS4 MNV MNW
   ~MN0 MN0 MN1 MN1 MN0 ~MN0
   MCA MCB MCO1 MCO2 MCO3 MCO4 MCO5
@@ -169,18 +172,19 @@ gain_ota {
   ~MBB MBO4 MBB MBO5 ~MBB
 }
 loop_ota {
-  ENP MS5 MS6 MS7 MS8 MS9 MPV MPW
-  MQA MQB MQC MQD MQO1 MQO2 MQO3 MQO4 MQO5
+  @res @mim
+  ~MC MC MD MD MC MC MD MD MC MC MD ~MC
+  ~MA MA MB MB MA MA MB MB MA MA MB ~MA
+  ~MN0 MN0 MN1 MN2 MN1 MN0 ~MN0
+  MS5 MS6 MS7 MS8 MQC MQD MQA MQB
+  ~MRC MRC MRO5 MRD MRO4 ~MRD
   ~MRA MRO1 MRA MRO2 ~MRA
   ~MRB MRB MRO3 ~MRB
-  ~MRC MRC MRO5 MRD MRO4 ~MRD
-  ENN MS1 MS2 MS3 MS4 MNV MNW
-  ~MN0 MN0 MN1 MN2 MN1 MN0 ~MN0
-  ~MA MA MB MB MA MA MB MB MA MA MB ~MA
-  ~MC MC MD MD MC MC MD MD MC MC MD ~MC
-  MCX MCY MCO1 MCO2 MCO3
+  MQO1 MQO2 MQO3 MQO4 MQO5 ENP MS9 MPV MPW
+  MCO1 MCO2 MCO3 MCX MCY
   ~MBX MBO1 MBX MBO2 ~MBX
   ~MBY MBY MBO3 ~MBY
+  MNV MNW MS1 MS2 MS3 MS4 ENN
 }
 mos_resistor {
   ~M1 M1 M2 ~M1
@@ -188,6 +192,14 @@ mos_resistor {
 preset {
   RTOP RBOT MCUT MHOLD
 }
+}
+
+# Nets whose wiring capacitance is kept smallest: the attenuator taps,
+# and the op-amp's Miller node
+array set quiet {
+  miller_opamp {X1}
+  gain_ota     {GA GB}
+  loop_ota     {GA GB GC GD}
 }
 
 array set ports {
@@ -220,7 +232,7 @@ set core_sections {
 set preset_nets {VCM VR PRESET V1A VSS}
 
 # Drawing rules, um
-set track_pitch 0.8
+set track_pitch 0.9
 set track_width 0.4
 set trunk_pitch 1.6
 set bus_pitch 3.2
@@ -369,7 +381,7 @@ proc expand_table {cell} {
 }
 
 proc draw_leaf {cell} {
-    global order ports track_pitch track_width device_gap group_gap leaf_tracks leaf_size
+    global order quiet ports track_pitch track_width device_gap group_gap leaf_tracks leaf_size
     set devices [expand_table $cell]
 
     # units in placement order
@@ -377,10 +389,19 @@ proc draw_leaf {cell} {
     set named {}
     foreach token $sequence { lappend named [string trimleft $token ~] }
     foreach kind {p plvt n nlvt res mim} {
+        set group [expr {$kind in {p plvt} ? "p" : $kind in {n nlvt} ? "n" : $kind}]
+        set rest {}
         dict for {name device} $devices {
-            if {[dict get $device kind] eq $kind && $name ni $named} { lappend sequence $name }
+            if {[dict get $device kind] eq $kind && $name ni $named} { lappend rest $name }
+        }
+        set at [lsearch $sequence "@$group"]
+        if {$at >= 0} {
+            set sequence [linsert $sequence $at {*}$rest]
+        } else {
+            lappend sequence {*}$rest
         }
     }
+    set sequence [lsearch -all -inline -not -glob $sequence @*]
     set mentions [dict create]
     foreach token $sequence {
         if {[string index $token 0] ne "~"} { dict incr mentions $token }
@@ -451,12 +472,12 @@ proc draw_leaf {cell} {
                 set x [expr {$x + ($fx2 - $fx1)}]
             }
             mim {
-                set cols [expr {int(ceil([dict get $device w] / 30.0))}]
+                # a cap above the generator's 30 um is split into units of the
+                # same total area, as few and as long as allowed, because the
+                # extraction adds fringe capacitance along every unit's edge
                 set count [dict get $mentions $name]
-                set rows [expr {$count / $cols}]
-                if {$rows < 1} { set rows 1; set cols $count }
-                set w [expr {double([dict get $device w]) / $cols}]
-                set l [expr {double([dict get $device l]) / $rows}]
+                set w [expr {min(30.0, double([dict get $device w]))}]
+                set l [expr {[dict get $device w] * [dict get $device l] / $count / $w}]
                 lassign [place $instance mim $x 0 [list w $w l $l]] fixed real
                 lassign $fixed fx1 fy1 fx2 fy2
                 set cx [expr {$x - $fx1}]
@@ -483,8 +504,11 @@ proc draw_leaf {cell} {
                 set pitch [expr {$l + 0.29}]
                 set first [expr {$cx - $nf * $pitch / 2.0}]
                 set last [expr {$first + $nf * $pitch}]
+                # source and drain vias at the channel end of their stripes, so
+                # that the stubs beside each other stay short
+                set stripe_y [expr {0.51 + $gate_gap + 0.16}]
                 for {set k 0} {$k <= $nf} {incr k} {
-                    lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $cy m1]
+                    lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $stripe_y m1]
                 }
                 # gate pads on the channel side, strapped to a via beside the last stripe
                 set gate_y 0.51
@@ -535,20 +559,43 @@ proc draw_leaf {cell} {
         }
     }
 
-    # channel tracks, ports first, below the row
-    set nets $ports($cell)
+    # channel tracks below the row, each as long as its stubs need. Nets
+    # are taken from the left and share a level where they do not overlap,
+    # which keeps the channel and the coupling between tracks small.
+    set span [dict create]
+    foreach net $ports($cell) { dict set span $net [list 0.2 0.6] }
     foreach t $terminals {
-        if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] }
+        lassign $t net tx
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] x1 x2
+            dict set span $net [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}]]
+        } else {
+            dict set span $net [list $tx $tx]
+        }
     }
-    set count [llength $nets]
-    set bottom_y [expr {-(1.9 + ($count - 1) * $track_pitch) - 1.0}]
-    set index 0
-    foreach net $nets {
-        set ty [expr {-1.9 - $index * $track_pitch}]
-        dict set trackY $net $ty
-        hwire metal3 $ty 0.2 [expr {$width - 0.2}] $track_width
-        incr index
+    # Quiet nets come first, nearest the row, with an empty level between
+    # them, because their capacitance to ground sets a divider ratio.
+    set nets [lsort -real -index 1 [lmap {net range} $span {list $net [lindex $range 0]}]]
+    set quiet_nets [expr {[info exists quiet($cell)] ? $quiet($cell) : {}}]
+    set ends {}
+    set step 2
+    foreach pass {quiet normal} {
+        foreach item $nets {
+            set net [lindex $item 0]
+            if {($net in $quiet_nets) != ($pass eq "quiet")} continue
+            lassign [dict get $span $net] x1 x2
+            set level [expr {$pass eq "quiet" ? 0 : $first_normal}]
+            while {$level < [llength $ends] && [lindex $ends $level] > $x1 - 1.0} { incr level $step }
+            while {$level >= [llength $ends]} { lappend ends -1e6 }
+            lset ends $level $x2
+            set ty [expr {-1.9 - $level * $track_pitch}]
+            dict set trackY $net $ty
+            hwire metal3 $ty $x1 $x2 $track_width
+        }
+        set first_normal [expr {[llength $ends] + ([llength $ends] > 0 ? 1 : 0)}]
+        set step 1
     }
+    set bottom_y [expr {-1.9 - ([llength $ends] - 1) * $track_pitch - 1.0}]
 
     # stubs
     foreach t $terminals {
@@ -588,7 +635,7 @@ proc draw_leaf {cell} {
 
 proc trunk_x {index} {
     global trunk_pitch
-    return [expr {1.0 + $index * $trunk_pitch}]
+    return [expr {3.0 + $index * $trunk_pitch}]
 }
 
 proc draw_section {} {
@@ -662,11 +709,12 @@ proc draw_core {} {
             [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
     }
 
-    # ports on the trunks, at their lower ends
+    # ports on the trunks, below their lowest via
     set index 1
     foreach net $core_ports {
         set tx [trunk_x [lsearch $core_nets $net]]
-        set ty [tcl::mathfunc::min {*}[dict get $reach $net]]
+        set ty [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 2.0}]
+        vwire metal4 $tx $ty [expr {$ty + 2.0}] 0.4
         port_label $net metal4 [expr {$tx - 0.2}] [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}] $index
         incr index
     }

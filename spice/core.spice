@@ -18,5 +18,4 @@ XMcut VPB PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 * W/L 2/0.15: hold switch, absorbs C's limited current
 XMhold V1A PRESET VP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-Cwire_vp VP VSS 10f
 .ends core

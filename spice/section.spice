@@ -11,9 +11,4 @@ Xamp VDD VSS IN V2 PH IBOA EN miller_opamp
 * OTA1: OUTP closes the local loop through R, OUTN feeds the next section
 Xloop VDD VSS PH VCM V2 OUT VDD IB1 EN loop_ota
 Xres V2 VR VC VSS mos_resistor
-
-* wire loads, estimated until the core is drawn
-Cwire_in IN VSS 30f
-Cwire_v2 V2 VSS 30f
-Cwire_ph PH VSS 50f
 .ends section
