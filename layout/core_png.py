@@ -8,7 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 640
 
 
 def main(argv):
@@ -25,9 +25,10 @@ def main(argv):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox()
     height = int(WIDTH * box.height() / box.width())
+    view.resize(WIDTH, height)
+    view.zoom_box(box)
     view.save_image(png, WIDTH, height)
     return 0
 
