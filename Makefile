@@ -30,6 +30,7 @@ BIAS_BLOCKS := gain_mirror gm_bias trim_dac resistor_servo release comparator
 layout: build/layout/core.mag
 
 build/layout/core.mag: layout/core.tcl
+	@mkdir -p build/layout
 	$(MAGIC) layout/core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s $@
 
