@@ -195,11 +195,12 @@ preset {
 }
 
 # Nets whose wiring capacitance is kept smallest: the attenuator taps,
-# and the op-amp's Miller node
+# OTA1's loads, tails and limiter mirror, which run at a few uA, and the
+# op-amp's Miller node
 array set quiet {
   miller_opamp {X1}
   gain_ota     {GA GB}
-  loop_ota     {GA GB GC GD}
+  loop_ota     {GA GB GC GD DA DB DC DD CS CL NX NY}
 }
 
 array set ports {
