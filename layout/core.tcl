@@ -413,7 +413,9 @@ proc draw_leaf {cell} {
     set x 2.0
     set y [expr {1e6}]
     set previous ""
-    set nwell {}
+    set nwell [dict create]
+    set well 0
+    set well_bulk ""
     set resistor_ends {}
     set chain_last {}
     set unit 0
@@ -429,6 +431,17 @@ proc draw_leaf {cell} {
         set group [expr {$kind in {p plvt} ? "p" : $kind in {n nlvt} ? "n" : $kind}]
         if {$previous ne "" && $previous ne $group} {
             set x [expr {$x + $group_gap}]
+        }
+        # a p device whose body is not the last one's starts its own n-well
+        if {$group eq "p"} {
+            set bulk [lindex [dict get $device nets] 3]
+            if {$previous ne "p"} {
+                incr well
+            } elseif {$bulk ne $well_bulk} {
+                set x [expr {$x + 1.4}]
+                incr well
+            }
+            set well_bulk $bulk
         }
         set previous $group
         incr unit
@@ -517,7 +530,7 @@ proc draw_leaf {cell} {
                 lappend terminals [list $g [expr {$last + 0.45}] $gate_y m1]
                 lappend terminals [list $b [expr {$first - 0.42}] 0.0 m1]
                 if {$kind in {p plvt}} {
-                    lappend nwell [lindex $real 0] [lindex $real 1] [lindex $real 2] [lindex $real 3]
+                    dict lappend nwell $well {*}[lrange $real 0 3]
                 }
                 set x [expr {$x + ($fx2 - $fx1) + $device_gap}]
             }
@@ -525,10 +538,10 @@ proc draw_leaf {cell} {
     }
     set width [expr {$x + 2.0}]
 
-    # one n-well over the p group
-    if {[llength $nwell] > 0} {
+    # one n-well over each run of p devices on the same body
+    dict for {index boxes} $nwell {
         set xs {}; set ys {}
-        foreach {x1 y1 x2 y2} $nwell { lappend xs $x1 $x2; lappend ys $y1 $y2 }
+        foreach {x1 y1 x2 y2} $boxes { lappend xs $x1 $x2; lappend ys $y1 $y2 }
         rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
                    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
     }
