@@ -9,21 +9,18 @@ array set table {
 miller_opamp {
   EN1 n    0.42 0.15 1  ENB EN VSS VSS
   EN2 p    0.84 0.15 1  ENB EN VDD VDD
-  B1  n    8    4    1  IBIAS IBIAS VSS VSS
-  B2  n    8    4    1  PB IBIAS VSS VSS
-  B3  p    8    1    1  PB PB VDD VDD
-  T   p    32   1    4  TAIL PB VDD VDD
-  O   p    64   1    8  OUT PB VDD VDD
-  M1  plvt 5    1    2  X1 INP TAIL VDD
-  M2  plvt 5    1    2  D2 INN TAIL VDD
+  B3  p    16   2    1  IBIAS IBIAS VDD VDD
+  T   p    64   2    4  TAIL IBIAS VDD VDD
+  O   p    128  2    8  OUT IBIAS VDD VDD
+  M1  plvt 5    1.5  2  X1 INP TAIL TAIL
+  M2  plvt 5    1.5  2  D2 INN TAIL TAIL
   M3  n    8    2    2  D2 D2 VSS VSS
   M4  n    8    2    2  X1 D2 VSS VSS
   M6  n    32   2    8  OUT X1 VSS VSS
-  S1  n    0.42 0.15 1  IBIAS ENB VSS VSS
-  S2  p    0.42 0.15 1  PB EN VDD VDD
+  S2  p    0.42 0.15 1  IBIAS EN VDD VDD
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
   RZ  res  2.5  OUT NZ
-  CC  mim  33 32.5  X1 NZ
+  CC  mim  30.5 30.5  X1 NZ
 }
 gain_ota {
   ENP  p    1    0.15 1  ENB EN VDD VDD
@@ -39,28 +36,28 @@ gain_ota {
   MA   plvt 91   1    7  DA GA CS VDD
   MB   plvt 91   1    7  DB GB CS VDD
   MCA  n    12   1    1  DA VNC NA VSS
-  MBA  n    6    1    1  NA DA VSS VSS
+  MBA  n    4    1.5  1  NA DA VSS VSS
   MCB  n    12   1    1  DB VNC NB VSS
-  MBB  n    6    1    1  NB DB VSS VSS
-  MBO1 n    6    1    1  NO1 DA VSS VSS
+  MBB  n    4    1.5  1  NB DB VSS VSS
+  MBO1 n    4    1.5  1  NO1 DA VSS VSS
   MCO1 n    12   1    1  OUT VNC NO1 VSS
-  MBO2 n    6    1    1  NO2 DA VSS VSS
+  MBO2 n    0.5  1.5  1  NO2 DA VSS VSS
   MCO2 n    12   1    1  OUTP VNC NO2 VSS
-  MBO3 n    6    1    1  NO3 DA VSS VSS
+  MBO3 n    0.5  1.5  1  NO3 DA VSS VSS
   MCO3 n    12   1    1  PA VNC NO3 VSS
-  MBO4 n    6    1    1  NO4 DB VSS VSS
+  MBO4 n    4    1.5  1  NO4 DB VSS VSS
   MCO4 n    12   1    1  PB VNC NO4 VSS
-  MBO5 n    6    1    1  NO5 DB VSS VSS
+  MBO5 n    0.5  1.5  1  NO5 DB VSS VSS
   MCO5 n    12   1    1  OUTN VNC NO5 VSS
   MQB  plvt 12   1    1  PB VPC QB VDD
-  MRB  plvt 8    1    1  QB PB VDD VDD
+  MRB  p    8    1.5  1  QB PB VDD VDD
   MQA  plvt 12   1    1  PA VPC QA VDD
-  MRA  plvt 8    1    1  QA PA VDD VDD
-  MRO1 plvt 8    1    1  QO1 PB VDD VDD
+  MRA  p    1    1.5  1  QA PA VDD VDD
+  MRO1 p    8    1.5  1  QO1 PB VDD VDD
   MQO1 plvt 12   1    1  OUT VPC QO1 VDD
-  MRO2 plvt 8    1    1  QO2 PB VDD VDD
+  MRO2 p    1    1.5  1  QO2 PB VDD VDD
   MQO2 plvt 12   1    1  OUTP VPC QO2 VDD
-  MRO3 plvt 8    1    1  QO3 PA VDD VDD
+  MRO3 p    1    1.5  1  QO3 PA VDD VDD
   MQO3 plvt 12   1    1  OUTN VPC QO3 VDD
   MS1  n    1    0.15 1  ITAIL ENB VSS VSS
   MS2  n    1    0.15 1  DA ENB VSS VSS
@@ -138,6 +135,8 @@ preset {
   RBOT  res  3.1  VP VPB
   MCUT  n    2    0.15 1  VPB PRESET VR VSS
   MHOLD n    2    0.15 1  V1A PRESET VP VSS
+  MHOLDB n   2    0.15 1  V1B PRESET VR VSS
+  MHOLDC n   2    0.15 1  V1C PRESET VR VSS
 }
 }
 
@@ -152,8 +151,7 @@ miller_opamp {
   EN2 S2
   ~B3 O O T O T O B3 O T O T O O ~B3
   ~M1 M1 M2 M2 M1 ~M1
-  EN1 S1 S3
-  ~B1 B1 B2 ~B1
+  EN1 S3
   ~M3 M3 M4 M4 M3 ~M3
   M6 RZ CC CC
 }
@@ -190,7 +188,7 @@ mos_resistor {
   ~M1 M1 M2 ~M1
 }
 preset {
-  RTOP RBOT MCUT MHOLD
+  RTOP RBOT MCUT MHOLD MHOLDB MHOLDC
 }
 }
 
@@ -208,7 +206,7 @@ array set ports {
   gain_ota     {VDD VSS INP INN OUT OUTP OUTN ITAIL EN}
   loop_ota     {VDD VSS INP INN OUTP OUTN OUTX ITAIL EN}
   mos_resistor {A B VC VSS}
-  preset       {VCM VR PRESET V1A VSS}
+  preset       {VCM VR PRESET V1A V1B V1C VSS}
 }
 
 # Section: leaf instances bottom to top, each with its port nets
@@ -230,7 +228,7 @@ set core_sections {
   Xc {VDD VSS VCM VR V1C V1B PHC VC IB1C IB2C IBOAC EN}
   Xb {VDD VSS VCM VR V1B V1A PHB VC IB1B IB2B IBOAB EN}
 }
-set preset_nets {VCM VR PRESET V1A VSS}
+set preset_nets {VCM VR PRESET V1A V1B V1C VSS}
 
 # Drawing rules, um
 set track_pitch 0.9
