@@ -1,4 +1,4 @@
-* core: three sections closed as A, C, B, and the preset on A's V1
+* core: three sections closed as A, C, B, and the preset on all three V1
 .subckt core VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOAA IBOAB IBOAC
 + EN PRESET PHA PHB PHC
 
@@ -15,8 +15,14 @@ XRbot VP VPB VSS sky130_fd_pr__res_high_po_0p35 l=3.1 mult=1 m=1
 * W/L 2/0.15: divider cut-off, 60 ohm against 4k
 XMcut VPB PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-* W/L 2/0.15: hold switch, absorbs C's limited current
+* W/L 2/0.15: hold switches on all three V1, released together, so the ring
+* starts from A alone offset and B and C at rest instead of from k squared
+* times A's offset. Equal switches keep the three V1 loads equal.
 XMhold V1A PRESET VP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMholdb V1B PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+XMholdc V1C PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Cwire_vp VP VSS 10f
 .ends core
