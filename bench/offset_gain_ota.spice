@@ -1,6 +1,6 @@
 euphony-phase offset_gain_ota: input offset of OTA2 wired as 1/gm2, as in a section
 
-* supply, VR through about the servo's output resistance, EN through 1k
+* supply, VR and EN through their source resistances
 Vdd VDD 0 {vdd}
 Vvr VRSRC 0 0.45
 Rvr VRSRC VR 2k
@@ -26,7 +26,6 @@ Cgate OUT 0 60f
 set num_threads=1
 op
 let offset = 1e3 * (v(out) - v(vr))
-let tail = 1e6 * i(vbias)
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -18,7 +18,7 @@ XMbias1 BIASD BIASD BIASSUP BIASSUP sky130_fd_pr__pfet_01v8_lvt l=8 w=20 nf=1
 XMbias2 ITAIL BIASD BIASSUP BIASSUP sky130_fd_pr__pfet_01v8_lvt l=8 w=20 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* PH from the op-amp output, swept about VCM
+* PH from the op-amp output, searched about VCM
 Vph PHSRC VCM 0
 Rph PHSRC PH 100
 
