@@ -36,28 +36,28 @@ gain_ota {
   MA   plvt 91   1    7  DA GA CS VDD
   MB   plvt 91   1    7  DB GB CS VDD
   MCA  n    12   1    1  DA VNC NA VSS
-  MBA  n    4    1.5  1  NA DA VSS VSS
+  MBA  n    6    1    1  NA DA VSS VSS
   MCB  n    12   1    1  DB VNC NB VSS
-  MBB  n    4    1.5  1  NB DB VSS VSS
-  MBO1 n    4    1.5  1  NO1 DA VSS VSS
+  MBB  n    6    1    1  NB DB VSS VSS
+  MBO1 n    6    1    1  NO1 DA VSS VSS
   MCO1 n    12   1    1  OUT VNC NO1 VSS
-  MBO2 n    0.5  1.5  1  NO2 DA VSS VSS
+  MBO2 n    6    1    1  NO2 DA VSS VSS
   MCO2 n    12   1    1  OUTP VNC NO2 VSS
-  MBO3 n    0.5  1.5  1  NO3 DA VSS VSS
+  MBO3 n    6    1    1  NO3 DA VSS VSS
   MCO3 n    12   1    1  PA VNC NO3 VSS
-  MBO4 n    4    1.5  1  NO4 DB VSS VSS
+  MBO4 n    6    1    1  NO4 DB VSS VSS
   MCO4 n    12   1    1  PB VNC NO4 VSS
-  MBO5 n    0.5  1.5  1  NO5 DB VSS VSS
+  MBO5 n    6    1    1  NO5 DB VSS VSS
   MCO5 n    12   1    1  OUTN VNC NO5 VSS
   MQB  plvt 12   1    1  PB VPC QB VDD
-  MRB  p    8    1.5  1  QB PB VDD VDD
+  MRB  plvt 8    1    1  QB PB VDD VDD
   MQA  plvt 12   1    1  PA VPC QA VDD
-  MRA  p    1    1.5  1  QA PA VDD VDD
-  MRO1 p    8    1.5  1  QO1 PB VDD VDD
+  MRA  plvt 8    1    1  QA PA VDD VDD
+  MRO1 plvt 8    1    1  QO1 PB VDD VDD
   MQO1 plvt 12   1    1  OUT VPC QO1 VDD
-  MRO2 p    1    1.5  1  QO2 PB VDD VDD
+  MRO2 plvt 8    1    1  QO2 PB VDD VDD
   MQO2 plvt 12   1    1  OUTP VPC QO2 VDD
-  MRO3 p    1    1.5  1  QO3 PA VDD VDD
+  MRO3 plvt 8    1    1  QO3 PA VDD VDD
   MQO3 plvt 12   1    1  OUTN VPC QO3 VDD
   MS1  n    1    0.15 1  ITAIL ENB VSS VSS
   MS2  n    1    0.15 1  DA ENB VSS VSS
