@@ -11,10 +11,12 @@ Its threshold of about 1 V left no room for the tail at 1.62 V with the inputs n
 10 uA, with its body at VDD.
 
 **Body on the tail lowered the gain.** Tying the pair's body to its tail lowered the DC
-gain. The body now sits at VDD.
+gain, so the body first sat at VDD. It went back to the tail later to hold B over supply
+(see Held frequency).
 
-**DC gain short.** The first sizing gave 59.5 dB of DC gain. The NMOS load grew to W 8 L 2,
-which gives 61.8 dB at tt and 56 dB at 125 C.
+**DC gain short.** The first sizing gave too little DC gain. The NMOS load grew to W 8 L 2.
+The opamp_loaded bench (the op-amp in section A with its real load, schematic) now gives
+65.4 dB at tt and 50.6 dB at its lowest, ff_hot at 1.62 V.
 
 **Nulling resistor three times too large.** Rz was first drawn at L 10, which gives
 10.9 kOhm, about three times 1/gm6. res_high_po_0p35 gives about 1 kOhm per um plus about
@@ -32,6 +34,12 @@ schematic) gives 9.85 mV at tt.
 **Slow decision.** The first sizing took 22 to 25 ns. Smaller fingers and an output
 mirror M8 twice M7 bring it to 9.37 ns at tt on PHA's 2 MHz, 180 mV swing (comparator
 bench, schematic).
+
+**Hysteresis falls at ff_hot.** The comparator bench gives 7.5 to 11.3 mV of hysteresis at
+four corners but 0.99 mV at ff_hot (schematic). PHA crosses a millivolt in under a
+nanosecond (its slope is about 2 V/us), but the ring's output noise has not been
+estimated yet, so whether that is enough against chatter is open. The figure is reported
+and the cell is left as it is.
 
 ## Hierarchy and benches
 
@@ -72,6 +80,15 @@ the pending list. The row `opamp_rail_room_running` judges the settled oscillati
 smaller preset offset, or a hold on all three V1 nodes, would keep the hold away from the
 rails at the cost of a longer growth, and is left for the corner work.
 
+**All three V1 held during the preset.** Holding only A's V1 sent B and C to k and k
+squared times A's offset while the servo was still raising VC, and PHC came within 52 mV
+of VSS at ff_cold. All three V1 are now held (A at VR + 36 mV, B and C at VR) by equal
+switches released together. The closest approach from EN went from 200 to 396 mV at tt
+and from 52 to 417 mV at ff_cold (osc, schematic). At ss_cold 155 mV remain, because the
+op-amps wake at about 0.75 us before the servo has raised VC, and with no R at V2 each
+local loop rings as a double integrator. Parking the op-amp bias until the release only
+moved the spike to the release (237 mV at ss_cold, scratch).
+
 ## Servo offset
 
 **k spread from the replica pair.** The second reading of the plan warned that the
@@ -99,6 +116,39 @@ percent of their current. Larger mirrors slow the OTA, and
 its excess phase moves the frequency, so this is not a sizing fix alone. It stays open
 (phase_spacing and amplitude_mismatch are pending) for the corner and mismatch work.
 
+## Offset over mismatch
+
+All figures in this part are schematic runs with estimated wire loads, over the 20
+fixed-seed samples at tt. A `scratch` run is a plain ngspice run of the same deck with
+signoff's seeds, made while choosing sizes.
+
+**The offset budget.** OTA2's offset reaches PH four times (through 1/(gm1 R)), the
+op-amp's four times, OTA1's at OUTP once and OTA1's limited OUTN about 2.1 times. From the
+offset_gain_ota and offset_loop_ota benches and the op-amp's figure above, one sigma at
+the pins is 10.4 mV (OTA2), 4.0 mV (op-amp), 18.9 mV (OTA1 at OUTP) and 15.5 mV (OTA1 at
+OUTN). The sum at PH is about 170 mV at three sigma, where THD stays under 3 % only for an
+output offset below about 25 mV.
+
+**Compensating OTA2's attenuator with MIM capacitors.** A pair four times larger halves
+OTA2's offset but loads its attenuator taps. MIM capacitors across the taps restored the
+admittance at V1 at 2 MHz, but at 6 MHz it fell from 42.8 to 29.8 uS, so the third
+harmonic was no longer filtered and THD at tt rose from 2.01 % to 3.33 % (scratch).
+
+**OTA1 loads as standard-threshold pfets.** They match almost twice as well as the lvt
+devices, but the ring latched with PHA at 1.54 V (scratch), because the loads pull DA low
+enough that the main pair leaves saturation.
+
+**Longer OTA2 mirrors push the ring into a large mode.** With OTA2's mirrors at L 2 the
+V1 admittance lags 2.2 degrees more at 2 MHz and the ring settled near 370 mV with heavy
+distortion (scratch). Every degree of lag at V1 moves the frequency by about 4 %.
+
+**Mismatch met, a corner lost.** OTA2's mirrors at W/L 4/1.5 (sink) and 8/1.5 (source),
+with its spare outputs scaled to an eighth, met phase_spacing (2.47 degrees) and
+amplitude_mismatch (126 mV) over the 20 samples, but the trim at ff_hot then gave 4.56 %
+THD and freq_held 10.5 %, because the old OTA2's source cascodes set the amplitude there
+by going into triode. OTA2 is back at its first sizes, and the three rows stay on the
+pending list.
+
 ## Trim search
 
 **The first-order law missed at ff.** At ff_cold and ff_hot the mid code ran at 2.749 MHz.
@@ -108,20 +158,94 @@ than in proportion with IB1 at the low codes. The search now takes up to three s
 steps through the two codes nearest the target, which chose code 12 at ff_cold with an
 error of 0.93 % (trim at ff_cold).
 
-## Held frequency at ss
 
-**freq_held misses at ss.** The first sign-off run held the ss trim (code 40) at 12.95 %
-off at ss_cold (-40 C, 1.62 V) and 11.99 % at ss_hot (125 C, 1.62 V). Temperature alone
-gives 6.1 % and 7.9 %, so the supply adds 4 to 7 %. The row is pending. The suspects are
-the op-amp's tail headroom at 1.62 V and the device mismatch between gm_bias's core and
-the op-amp's input pair (next section).
+## Held frequency
+
+All figures in this part are schematic runs with estimated wire loads, from the
+opamp_loaded and section_gain benches and from osc and trim.
+
+**The op-amp's B rose with the supply.** freq_held missed at ss (12.95 % at ss_cold and
+11.99 % at ss_hot in trim). At ss_cold from 1.62 to 1.98 V the section's unity frequency
+rose 11.6 %, B rose 9.6 % (4.13 to 4.53 MHz, opamp_loaded) and gm1 R only 1.9 % (0.211 to
+0.215, section_gain), so neither the servo nor the DAC ratio was the cause. The pair's
+current rose 8.2 %, from the gm_bias output (4.3 %, the drains of its M4 and M5 follow
+VDD), the op-amp's own NMOS copy (2.2 %), the L 1 tail against its diode (1.5 %) and the
+pair's body effect (1.6 %, its source rides on VR). The op-amp's own excess phase was
+0.5 degrees at the section's unity frequency, so its second pole was not the cause. We
+now sink the op-amp bias through cascoded NMOS copies in gm_bias (MK1 to MK3 with MKC1 to
+MKC3) straight into the op-amp's PMOS diode, the core's NMOS copies got the same
+cascodes, the PMOS mirror went to W/L 16/2 and the pair's body to its tail. B now rises
+1.9 % at ss_cold and 4.3 % at ss_hot from 1.62 to 1.98 V.
+
+**The body on the tail steepens B over temperature.** B then fell 13 % from ss_cold to
+ss_hot at 1.62 V, against 9 % with the body at VDD. The body stays on the tail because it
+halves the supply share, and a larger PTAT share takes the extra slope.
+
+**A pair at L 2 raised THD at ss_cold.** With the pair at W/L 5/2 the op-amp compressed
+less, the amplitude settled about 20 % higher, and THD reached 3.07 % at ss, -40 C and
+1.62 V (osc at code 46). The pair is W/L 5/1.5 with Cc 30.5 um square.
+
+**PTAT share of the DAC unit.** With B held over supply the ring at ss still fell 3.8 % at
+-40 C and 10.0 % at 125 C (osc at code 46, 1.8 V). The PTAT share of the DAC unit went
+from 25 % to 45 % (trim_dac MQD 37 units, gain_mirror MN1 120 and MN2 233 units), and the
+schematic trim then held 9.87 % at ss_cold and 9.98 % at ss_hot. What is left is
+curvature, since the frequency at ss peaks near 27 C, mostly from gm1 R against
+IB1/I_rep (2.6 % low at -40 C and 5.7 % low at 125 C, section_gain), because OTA1's NMOS
+pair and the servo's PMOS replica pair work at different inversion levels. A replica pair
+of OTA1's own device type and current density is the next step.
+
+**A larger op-amp pair for offset raised THD.** The op-amp's input offset is 4.0 mV one
+sigma (opamp_loaded, 20 samples at tt). A pair of W/L 7/2.1 gives 3.3 mV, but the held
+runs at ss and code 56 then gave 3.04 % THD at -40 C and 1.62 V, so the pair stays at
+W/L 5/1.5.
+
+## Drawn core
+
+**Extracted ring much slower than the schematic.** The first extracted core ran at
+1.483 MHz against 2.285 MHz on the schematic (osc at tt, mid code), with 8.2 % THD. The
+same netlist with every parasitic capacitor removed gave 2.426 MHz, so the wiring was the
+cause. Tracks that ran the whole width of each leaf carried 14.4 pF in all. Cutting them
+to their stubs, packing them and giving OTA1's taps, loads, tails and limiter nets their
+own levels brought the wiring to 8.4 pF and the ring to 1.728 MHz with 4.83 % THD.
+Removing the capacitance of one group of nets at a time showed OTA1's load nodes (50 to
+70 fF each, at a few uA) as the main lag, then the op-amp's and OTA2's nets. The estimates
+of 30 to 50 fF on V1, V2 and PH in the schematic did not cover them.
+
+**Nulling resistor as a phase lead.** Each degree of lag per section costs about 4 % of
+frequency and raises THD, because the ring then runs where the sections have more gain
+than k/2. A nulling resistor above 1/gm6 puts the Miller zero where it leads at 2 MHz, and
+Rz tracks Rb, so the lead follows B over process. On the extracted core at tt and the mid
+code (osc), Rz at L 2.5, 5.5, 6.5, 7.5 and 8 gave 1.46, 1.65, 1.75, 1.87 and 1.94 MHz with
+5.05, 3.27, 2.58, 1.80 and 1.35 % THD and 292, 228, 199, 162 and 137 mV of amplitude. At
+L 9.5 the ring no longer started (17 mV after 12 us), and on the schematic, which lacks
+the wiring lag, L 6 already barely starts. Rz is L 7.5. Cc at 27.5 um square with Rz at
+L 7 and 8.5 raised the frequency (2.03 and 2.22 MHz) but also the lag, with 3.69 and
+2.62 % THD, so Cc stays at 30.5 um.
+
+**The lead does not follow temperature.** OTA1's lag grows at 125 C, where its
+weak-inversion loads have less gm, while the lead stays. In the trim bench on the
+extracted core the ring held at ff_hot (125 C, 1.98 V) falls 12.4 % from its trim with
+6.96 % THD, and at ss_hot 16.5 % with 64 mV of amplitude. The lasting fix is in OTA1
+(load nodes that tolerate about 60 fF, or more current there) and is not done.
+
+**MIM plates counted twice.** The extraction adds 96 fF between the Miller capacitor's
+plates and 12 fF across OTA1's 11 um feed-forward capacitor, metal4 over metal3 inside the
+capacitor, which the top plate shields in silicon. It lowers the ring's frequency by about
+4 % and is left as extracted.
+
+**Layout slips caught by DRC and LVS.** The first split of the Miller capacitor into
+generator units came out at 1040 um2 against 1072.5 um2, because the script divided the
+width as two integers in Tcl. The preset's 46 and 3.1 um resistors were abutted like equal
+units, which gave 22 licon.2 errors. Every L 0.15 switch carried a second gate contact
+whose pad fails the metal1 area rule (80 met1.6 errors), so the devices are generated
+without it, and the vias had to move with the diffusion (1234 met1.2 errors in the next
+run). PRESET's lone trunk was under the metal4 area rule. Each is fixed in layout/core.tcl.
 
 ## Departures from the plan
 
 **gm_bias core devices.** The op-amp's input pair is pfet_01v8_lvt, but gm_bias's
-constant-gm core is still built from plain pfet_01v8. B then follows 1/(Rb Cc) only as
-far as the two device kinds track, which matters for the held frequency over temperature.
-Matching the core to the pair is part of the corner work.
+constant-gm core is built from plain pfet_01v8. B then follows 1/(Rb Cc) only as far as
+the two device kinds track, and the PTAT share of the DAC takes the difference.
 
 **mos_resistor distortion.** R is two nfet_01v8_lvt W 3.5 L 8 in parallel with their
 drain and source swapped. The square law cancels only to first order, and with VC near
