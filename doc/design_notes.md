@@ -218,15 +218,30 @@ Rz tracks Rb, so the lead follows B over process. On the extracted core at tt an
 code (osc), Rz at L 2.5, 5.5, 6.5, 7.5 and 8 gave 1.46, 1.65, 1.75, 1.87 and 1.94 MHz with
 5.05, 3.27, 2.58, 1.80 and 1.35 % THD and 292, 228, 199, 162 and 137 mV of amplitude. At
 L 9.5 the ring no longer started (17 mV after 12 us), and on the schematic, which lacks
-the wiring lag, L 6 already barely starts. Rz is L 7.5. Cc at 27.5 um square with Rz at
-L 7 and 8.5 raised the frequency (2.03 and 2.22 MHz) but also the lag, with 3.69 and
-2.62 % THD, so Cc stays at 30.5 um.
+the wiring lag, L 6 already barely starts. Cc at 27.5 um square with Rz at L 7 and 8.5
+raised the frequency (2.03 and 2.22 MHz) but also the lag, with 3.69 and 2.62 % THD, so Cc
+stays at 30.5 um.
 
-**The lead does not follow temperature.** OTA1's lag grows at 125 C, where its
-weak-inversion loads have less gm, while the lead stays. In the trim bench on the
-extracted core the ring held at ff_hot (125 C, 1.98 V) falls 12.4 % from its trim with
-6.96 % THD, and at ss_hot 16.5 % with 64 mV of amplitude. The lasting fix is in OTA1
-(load nodes that tolerate about 60 fF, or more current there) and is not done.
+**The lead is too strong at ss and too weak at ff.** With Rz at L 7.5 the extracted ring
+at ss_hot and the mid code swung only 84 mV, under the amplitude row, the trim run held at
+ss_hot (125 C, 1.62 V) swung 50 mV, and sample 7 of the 20 mismatch samples at tt did not
+start (10 mV after 12 us). At ff the trimmed THD was 3.03 % (ff_cold) and 3.33 % (ff_hot).
+The lead goes with Rz Cc, which is high at ss and low at ff, while OTA1's lag goes with
+1/IB1 and with temperature, and the trim sets IB1 low at ff and high at ss, so the two move
+apart. Rz is now L 6.5, which keeps the amplitude at every corner and starts sample 7, at
+the cost of THD at ff (3.7 % at ff_cold and 4.0 % at ff_hot in trim).
+
+**A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
+would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
+the inverted output, its current adds with the wrong sign, and with 200 fF (10 um square)
+and Rz back at L 2.5 the extracted ring fell to 1.06 MHz at tt with 9.9 % THD (osc). It was
+dropped. A lead that follows IB1 needs an inverted tap, or OTA1's load nodes must be
+made fast enough that no lead is needed.
+
+**The held frequency at ss.** On the extracted core the trim held at ss_hot falls 12.4 %
+from 27 C and 1.8 V to 125 C and 1.62 V (trim, Rz at L 6.5), where the schematic fell
+9.98 %. The lasting fix is in OTA1 (load nodes that tolerate about 60 fF, or more current
+there) and is not done.
 
 **MIM plates counted twice.** The extraction adds 96 fF between the Miller capacitor's
 plates and 12 fF across OTA1's 11 um feed-forward capacitor, metal4 over metal3 inside the
