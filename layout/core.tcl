@@ -19,7 +19,7 @@ miller_opamp {
   M6  n    32   2    8  OUT X1 VSS VSS
   S2  p    0.42 0.15 1  IBIAS EN VDD VDD
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
-  RZ  res  6.5  OUT NZ
+  RZ  res  2.5  OUT NZ
   CC  mim  30.5 30.5  X1 NZ
 }
 gain_ota {
