@@ -228,8 +228,19 @@ ss_hot (125 C, 1.62 V) swung 50 mV, and sample 7 of the 20 mismatch samples at t
 start (10 mV after 12 us). At ff the trimmed THD was 3.03 % (ff_cold) and 3.33 % (ff_hot).
 The lead goes with Rz Cc, which is high at ss and low at ff, while OTA1's lag goes with
 1/IB1 and with temperature, and the trim sets IB1 low at ff and high at ss, so the two move
-apart. Rz is now L 6.5, which keeps the amplitude at every corner and starts sample 7, at
-the cost of THD at ff (3.7 % at ff_cold and 4.0 % at ff_hot in trim).
+apart. With Rz at L 6.5 the amplitude held at every corner and sample 7 started, at the cost of
+THD at ff (3.7 % at ff_cold and 4.0 % at ff_hot in trim).
+
+**The lead leaves the in-phase mode without margin.** When the three phases move
+together, each op-amp is fed back through OUTP and R and through OUTN and the next
+section's OTA2, about 0.8 of a follower's feedback. Above the zero of Rz the op-amp's gain
+levels out near gm(pair) (Rz - 1/gm6), and with Rz at L 7.5 that loop has no gain margin
+left near 40 to 50 MHz (loop gain -0.09 dB at tt and +0.93 dB at ff_cold, an AC deck with
+one section broken at PH and OUTN on its own V1, schematic), against about 9 dB at L 2.5.
+The schematic ring at L 6.5 oscillates at 42 MHz in phase on all three outputs (osc at
+tt, schematic), and the extracted core rings in that mode with a Q near 12 after the
+release. Rz is back at L 2.5, near 1/gm6 as planned, and the extracted core keeps the
+wiring lag until OTA1 is reworked.
 
 **A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
 would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
