@@ -68,13 +68,13 @@ mc: netlist layout build/core/core.spice
 trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-# outside CI: a failed or missed run is recorded, not fatal
+# outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
 crossings: netlist layout build/core/core.spice build/core/blocks.spice
 	@for corner in $(CROSSINGS); do \
-	  signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+	  (signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 \
-	    || echo "crossings: $$corner exited non-zero (a missed row or a failed run), see build/crossings.$$corner.log"; \
-	done
+	    || echo "crossings: $$corner exited non-zero (a missed row or a failed run), see build/crossings.$$corner.log") & \
+	done; wait
 	python3 bench/crossings_table.py build/crossings > doc/crossings.md
 
 $(VENV)/bin/pytest:
