@@ -19,8 +19,8 @@ miller_opamp {
   M6  n    32   2    8  OUT X1 VSS VSS
   S2  p    0.42 0.15 1  IBIAS EN VDD VDD
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
-  RZ  res  2.5  OUT NZ
-  CC  mim  30.5 30.5  X1 NZ
+  RZ  res  3.5  OUT NZ
+  CC  mim  27 27  X1 NZ
 }
 gain_ota {
   ENP  p    1    0.15 1  ENB EN VDD VDD

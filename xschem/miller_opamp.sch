@@ -94,15 +94,15 @@ C {devices/lab_pin.sym} 20 -970 0 1 {name=l46 lab=VSS}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l47 lab=X1}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l48 lab=VSS}
 T {four load units: 40 uA at the load Vgs, gm6 near 520 uS} -60 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CC model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -1030 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 300 -970 0 1 {name=l50 lab=NZ}
-T {30.5 x 30.5 MIM, 1.9 pF: B = 4.3 MHz at tt (opamp_loaded)} 240 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=2.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {27 x 27 MIM, 1.5 pF: code 32 near 1.8 MHz at tt on the drawn core} 240 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -1030 0 1 {name=l51 lab=NZ}
 C {devices/lab_pin.sym} 600 -970 0 1 {name=l52 lab=OUT}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l53 lab=VSS}
-T {3.4 kOhm, about 1.8/gm6: zero near the second pole} 540 -1080 0 0 0.2 0.2 {}
+T {L 3.5, about 4.5 kOhm: a little lead, 6 dB left in the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1200 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
