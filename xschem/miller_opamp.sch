@@ -102,7 +102,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=3.5 model=res_hig
 C {devices/lab_pin.sym} 600 -1030 0 1 {name=l51 lab=NZ}
 C {devices/lab_pin.sym} 600 -970 0 1 {name=l52 lab=OUT}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l53 lab=VSS}
-T {L 3.5, about 4.5 kOhm: a little lead, 6 dB left in the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
+T {L 3.5, about 4.5 kOhm: lead kept small for the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1200 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
