@@ -123,3 +123,161 @@ of the whole configuration.
        judged THD (2.40 %) comes from the run at -40 C and 1.62 V and the
        judged start-up (2.91 us) from the run at -40 C and 1.8 V, neither
        from the 27 C run.
+
+Review of the first cut
+-----------------------
+
+The first cut, run at every corner, was read again with its netlists, benches and tt
+waveforms, and with runs at conditions that CI does not use. Two changes made since then
+were each read by a reviewer who had no part in them (rows 19 to 25 and 27 to 28). The
+figures below come from the signoff runs of this revision (``signoff sim`` on
+``signoff/euphony.toml`` at every corner and over the 20 mismatch samples at tt), with the
+core extracted in osc and trim and the block benches on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - serious
+     - OTA2's input offset reaches PH about 20 times (its 1/5 attenuator, then
+       1/(gm1 R)) and OTA1's about 5 times, so over 20 samples the outputs sat
+       28 to 100 mV off VCM, phase_spacing reached 3.37 degrees, the smallest
+       amplitude 81.7 mV and THD 9.5 %.
+     - An offset budget from the block benches (one sigma 10.4 mV for OTA2,
+       18.9 and 15.5 mV for OTA1's two outputs, 4.0 mV for the op-amp) gives
+       about 170 mV at PH at three sigma, against about 25 mV for 3 % THD. Larger
+       OTA2 mirrors met phase_spacing and amplitude_mismatch on the schematic but
+       lost THD at ff_hot, so OTA2 stays at its first sizes and the own row
+       ``thd_mismatch`` was added. Open, on the pending list.
+     - ``offset_gain_ota``, ``offset_loop_ota``, ``opamp_loaded`` over 20
+       samples; ``osc`` over 20 samples at tt: PHASE_SPACING
+   * - 13
+     - serious
+     - freq_held reached 12.95 % at ss_cold and 11.99 % at ss_hot. The op-amp's
+       B rose 9.6 % from 1.62 to 1.98 V at ss_cold while gm1 R moved 1.9 %.
+     - The op-amp bias is sunk by cascoded copies in gm_bias into the op-amp's
+       own diode, the pair's body sits on its tail, and the DAC's PTAT share is
+       45 %. On the schematic this held 9.87 % and 9.98 %. On the extracted core
+       the wiring lag of row 26 moves with temperature and the row is missed
+       again. Open, on the pending list.
+     - ``opamp_loaded`` and ``section_gain`` at every corner and both supply
+       ends; ``trim``: FREQ_HELD
+   * - 14
+     - serious
+     - Start-up ran as a relaxation: with only A's V1 held, B and C went to k
+       and k squared times A's offset, and an output came within 200 mV of a
+       rail at tt and 52 mV at ff_cold.
+     - All three V1 are held and released together. What remains at ss_cold
+       comes from the op-amps waking before the servo has raised VC. A switch
+       from V2 to VR during the preset is the next step. Open, on the pending
+       list.
+     - ``osc`` rail_room_mv: RAIL_ROOM
+   * - 15
+     - minor
+     - The settled window was a fixed 4 us, so a run below about 1 MHz gave no
+       figures.
+     - The window is eight periods of the frequency found in the record's second
+       half, and the trim bench lengthens a run whose record is too short.
+     - tests ``three_phase_slow.raw`` (0.8 MHz) and ``slow_short_record.raw``
+   * - 16
+     - minor
+     - The trim bench typed out the whole-circuit deck a second time, the enable
+       time stood in three places, and two trim runs shared the cores that
+       signoff had already shared out.
+     - Every trim run is the osc deck with its code (and, where needed, its
+       length) replaced. The measurement reads the enable time from EN in the
+       record, so it stands only in the deck. Trim runs go one after another.
+     - ``trim`` at every corner; test ``test_enable_time_from_the_pin``
+   * - 17
+     - minor
+     - The op-amp's gain and the comparator's hysteresis and delay in the docs
+       came from runs that were not kept.
+     - ``opamp_loaded`` and ``comparator`` are benches with reported rows.
+     - ``opamp_loaded``: A0 65.4 dB at tt; ``comparator``: 9.84 mV and 9.2 ns
+       at tt
+   * - 18
+     - minor
+     - Every schematic carried a note on how it was first placed, and the trim
+       bench opened with a summary of its steps.
+     - Removed.
+     - the files themselves
+   * - 19
+     - serious
+     - With the bias change of row 13, B fell 14 % at tt, so tt needed code 39
+       and ss code 56 of 63, leaving too little range for an extracted core that
+       runs slower.
+     - Cc went to 27 um square, which brings code 32 back above 1.7 MHz on the
+       extracted core at tt.
+     - ``osc`` and ``trim``: FREQ_TYP
+   * - 20
+     - serious
+     - freq_held passed on the schematic by 0.02 % at ss_hot, with the trim
+       error inside it.
+     - The curvature left comes from OTA1's NMOS pair against the servo's PMOS
+       replica. A replica of OTA1's own device and density is the fix, not done.
+     - ``trim`` at ss_hot and ss_cold
+   * - 21
+     - serious
+     - startup_mismatch at ss_cold (20 samples at the mid code) reached 12.0 us
+       on the schematic, because the mid code ran slow there.
+     - Row 19 raises the mid-code frequency. The mismatch rows are judged at tt
+       only, as the locked rows are, so this case is not rerun in CI.
+     - a review run, ``osc --corner ss_cold --samples 20``, not repeated
+   * - 22
+     - minor
+     - gm_bias's L 8 bottom devices leave saturation at ss_hot (Vds 0.140 V
+       against Vdsat 0.173 V at 1.62 V), with only 2 mV of margin at tt.
+     - Not changed. The copies still match because they all sit at one Vds.
+       Cascodes biased from their own branch are the fix.
+     - ``opamp_loaded`` iboa_ua at every corner
+   * - 23
+     - minor
+     - The op-amp pair leaves saturation at ff, 125 C and 1.62 V, a crossing,
+       where A0 falls to 50.6 dB.
+     - Not changed. The ring still runs there.
+     - ``make crossings`` (doc/crossings.md)
+   * - 24
+     - minor
+     - The drawn core no longer matched the schematic after the bias change.
+     - The device table of layout/core.tcl follows the schematics, and LVS
+       matches.
+     - ``signoff run signoff/core.toml``: LVS
+   * - 25
+     - serious
+     - phase_spacing and amplitude_mismatch also miss over mismatch at ss_cold,
+       with the old cells too.
+     - As row 12. Not judged in CI, where the mismatch rows run at tt.
+     - a review run, ``osc --corner ss_cold --samples 20``
+   * - 26
+     - serious
+     - The extracted core runs 25 % slower than the schematic at tt with about
+       5 % THD. OTA1's load nodes run at a few uA and take 40 to 70 fF of wiring
+       each, which the 30 to 50 fF estimates on V1, V2 and PH did not cover.
+     - Tracks cut to their stubs, packed, and OTA1's quiet nets on their own
+       levels (14.4 to 8.4 pF of wiring). A lasting fix needs OTA1's load nodes
+       made tolerant of about 60 fF or given more current, not done. thd and
+       freq_trimmed stay on the pending list.
+     - ``core_ring`` in signoff/core.toml; ``trim``: THD, FREQ_TRIMMED
+   * - 27
+     - serious
+     - A nulling resistor far above 1/gm6 (L 7.5) cancels the wiring lag at tt,
+       but levels the op-amp's gain out above its zero, so the in-phase mode of
+       the ring has no gain margin near 40 to 50 MHz (loop gain -0.4 dB at
+       ff_cold). The schematic ring then oscillates at 42 MHz, and the lead,
+       which follows Rz Cc, is too strong at ss and too weak at ff.
+     - Rz is L 3.5, close to 1/gm6. Interpolated between the lengths run (10 to
+       12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5), L 3.5 keeps 7 to
+       9 dB; it was not run. A bench for that loop is not built yet.
+     - review AC runs of the in-phase loop at L 2.5, 7.5 and 10 (not kept)
+   * - 28
+     - minor
+     - During the three-V1 hold PHA reaches 280 mV from VDD at tt on the
+       extracted core.
+     - As row 14.
+     - ``osc`` rail_room_mv at tt

@@ -85,12 +85,15 @@ the osc run at tt from EN; it is drawn by `doc/plot_startup.py` from that run's 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole circuit from EN at the mid code, typical corner: frequency, amplitude, THD, phase spacing, start-up and power |
-| `make check` | the measurement tests, then `signoff run` on every configuration in `signoff/` (this is the test command, and what CI runs) |
+| `make check` | the measurement tests, the layout, then `signoff run` on every configuration in `signoff/` (this is the test command, and what CI runs) |
 | `make corners`, `make mc` | the osc bench at every corner, and over 20 fixed-seed mismatch samples at tt |
 | `make trim CORNER=ss_hot` | the trim bench at one corner: code, trimmed and held frequency, THD and start-up |
+| `make layout` | draws the core from `layout/core.tcl` in Magic, into `build/layout/` |
+| `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and its row), then osc and trim on the extracted core at tt |
+| `make crossings` | outside CI: the block benches, osc and trim at the four crossings of supply, temperature and passives, written to `doc/crossings.md` |
 
-The project needs ngspice, xschem, the SKY130 kit at `$PDK_ROOT` and the sign-off
-command `signoff`, which judges every row. Only a run whose last line is `SIGNOFF PASS`
+The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit at `$PDK_ROOT`
+and the sign-off command `signoff`, which judges every row. Only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -99,11 +102,12 @@ is signed off. `SIGNOFF OPEN` means that everything that failed is on the pendin
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, and the project's `xschemrc` |
 | `spice/` | `section`, `core` and `euphony`, hand-written SPICE above the leaf cells |
-| `bench/` | one ngspice deck per bench, their shared pin sources, and the trim command |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and the script that draws its picture |
+| `bench/` | one ngspice deck per bench, their shared pin sources, the trim command, and the crossing corners with their table writer |
 | `euphony/` | the measurement module that reads ngspice raw files |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, `cases/` (synthetic raw files and their generator), `faults/` (planted bugs) |
-| `doc/` | the review table, the design notes and the plot script with its plot |
+| `doc/` | the review table, the design notes, the crossings record, and the plots with their scripts |
 
 
 ## Pending
