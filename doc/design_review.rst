@@ -129,7 +129,7 @@ Review of the first cut
 
 The first cut, run at every corner, was read again with its netlists, benches and tt
 waveforms, and with runs at conditions that CI does not use. Two changes made since then
-were each read by a reviewer who had no part in them (rows 19 to 25 and 27 to 28). The
+were each read by a reviewer who had no part in them (rows 19 to 25, and rows 27 and 28). The
 figures below come from the signoff runs of this revision (``signoff sim`` on
 ``signoff/euphony.toml`` at every corner and over the 20 mismatch samples at tt), with the
 core extracted in osc and trim and the block benches on the schematic.
@@ -156,7 +156,8 @@ core extracted in osc and trim and the block benches on the schematic.
        lost THD at ff_hot, so OTA2 stays at its first sizes and the own row
        ``thd_mismatch`` was added. Open, on the pending list.
      - ``offset_gain_ota``, ``offset_loop_ota``, ``opamp_loaded`` over 20
-       samples; ``osc`` over 20 samples at tt: PHASE_SPACING
+       samples; ``osc`` over 20 samples at tt: 4.02 degrees (sample 1),
+       smallest amplitude 188 mV, THD up to 16.9 %
    * - 13
      - serious
      - freq_held reached 12.95 % at ss_cold and 11.99 % at ss_hot. The op-amp's
@@ -164,10 +165,11 @@ core extracted in osc and trim and the block benches on the schematic.
      - The op-amp bias is sunk by cascoded copies in gm_bias into the op-amp's
        own diode, the pair's body sits on its tail, and the DAC's PTAT share is
        45 %. On the schematic this held 9.87 % and 9.98 %. On the extracted core
-       the wiring lag of row 26 moves with temperature and the row is missed
-       again. Open, on the pending list.
+       the wiring lag of row 26 moves it again, and with Cc at 27 um square it
+       is met by a small margin.
      - ``opamp_loaded`` and ``section_gain`` at every corner and both supply
-       ends; ``trim``: FREQ_HELD
+       ends; ``trim``: 9.94 % at ss_hot and 7.30 % at ss_cold on the
+       extracted core
    * - 14
      - serious
      - Start-up ran as a relaxation: with only A's V1 held, B and C went to k
@@ -177,7 +179,8 @@ core extracted in osc and trim and the block benches on the schematic.
        comes from the op-amps waking before the servo has raised VC. A switch
        from V2 to VR during the preset is the next step. Open, on the pending
        list.
-     - ``osc`` rail_room_mv: RAIL_ROOM
+     - ``osc`` rail_room_mv: 276 mV at tt, 518 mV at ff_cold, 171 mV at
+       ss_cold (extracted core)
    * - 15
      - minor
      - The settled window was a fixed 4 us, so a run below about 1 MHz gave no
@@ -214,7 +217,8 @@ core extracted in osc and trim and the block benches on the schematic.
        runs slower.
      - Cc went to 27 um square, which brings code 32 back above 1.7 MHz on the
        extracted core at tt.
-     - ``osc`` and ``trim``: FREQ_TYP
+     - ``osc``: 1.80 MHz at the mid code at tt; ``trim``: ss at code 59,
+       ff at code 25 (extracted core)
    * - 20
      - serious
      - freq_held passed on the schematic by 0.02 % at ss_hot, with the trim
@@ -263,7 +267,8 @@ core extracted in osc and trim and the block benches on the schematic.
        levels (14.4 to 8.4 pF of wiring). A lasting fix needs OTA1's load nodes
        made tolerant of about 60 fF or given more current, not done. thd and
        freq_trimmed stay on the pending list.
-     - ``core_ring`` in signoff/core.toml; ``trim``: THD, FREQ_TRIMMED
+     - ``core_ring`` in signoff/core.toml; ``trim``: THD 5.78 to 6.83 %,
+       freq_trimmed 0.51 % at worst (extracted core)
    * - 27
      - serious
      - A nulling resistor far above 1/gm6 (L 7.5) cancels the wiring lag at tt,

@@ -44,41 +44,65 @@ Each section is one `section` subcircuit:
 
 ## Results
 
-Figures from the sign-off run of this revision (`signoff run signoff/euphony.toml`, as
-CI runs it on a clean clone), all on the schematic netlists with estimated wire loads.
-The tt column is the osc, trim or block bench at tt (1.8 V, 27 C). The worst column is
-the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot, or over 20 mismatch samples at tt
-where the row says so.
+The drawn core (three sections and the preset, `layout/core.tcl`) is what osc and trim
+simulate: its netlist is extracted with capacitance from the layout, and the blocks
+around it (mirrors, gm_bias, DAC, servo, release, comparator, clock gate) stay schematic
+with estimated wire loads on their long nets. The block benches (powerdown, section_loop,
+servo_loop, bias_startup, opamp_loaded, section_gain, the offset and comparator benches)
+run on the schematic. The extracted columns come from `signoff sim signoff/euphony.toml`
+on this revision at tt, ss_hot, ss_cold, ff_cold and ff_hot and over the 20 fixed-seed
+mismatch samples at tt, which are the runs that CI's `signoff run` repeats. The schematic
+column is the same osc and trim benches at tt with `--schematic` (the core's schematic,
+without wire estimates inside it).
 
-| Row | Limit | tt | Worst | Bench | Status |
-|---|---|---|---|---|---|
-| Frequency at the mid code (frequency_typ) | 1.7 to 2.3 MHz | 2.209 MHz | | osc | met |
-| Frequency before trim (freq_untrimmed) | reported | 2.209 MHz | 1.579 to 2.856 MHz | osc | |
-| Frequency after trim, error (freq_trimmed) | 3 % | 0.83 % (code 26) | 0.93 % at ff_cold (code 12) | trim | met |
-| Frequency with trim held (freq_held) | 10 % | 0.83 % | 12.95 % at ss_cold | trim | pending |
-| Frequency held over temperature (freq_held_temp, stretch) | 4 % | 0.83 % | 11.26 % at ff_hot | trim | stretch, missed |
-| Start-up, EN to 10 % of final amplitude (startup) | 10 us | 2.98 us | 2.98 us at tt | trim | met |
-| THD, worst phase (thd) | 3 % | 1.95 % | 2.40 % at ss_cold | trim | met |
-| THD at typical (thd_typ, stretch) | 1 % | 1.95 % | | trim | stretch, missed |
-| Phase spacing error (phase_spacing) | 3 deg | 0.024 deg | 3.37 deg, sample 7 of 20 | osc | pending |
-| Amplitude (amplitude) | 100 mV min | 182 mV | 172 mV at ss_hot | osc | met |
-| Amplitude over mismatch (own row) | 100 mV min | | 81.7 mV, sample 13 of 20 | osc | pending |
-| Start-up over mismatch (own row) | 10 us | | 5.20 us, sample 18 of 20 | osc | met |
-| Offset of a phase output from VCM (offset) | reported | 1.5 mV | 7.2 mV at the corners; 100 mV over 20 mismatch samples (`make mc`) | osc | |
-| Power at tt (power) | 3 mW | 1.49 mW | | osc | met |
-| Power-down current, CLK running (powerdown) | 5 uA | 0.0026 uA | 1.52 uA at ff_hot | powerdown | met |
-| Section loop phase margin (section_stability) | 60 deg min | 86.4 deg | 84.1 deg at ff_hot | section_loop | met |
-| Servo loop phase margin (servo_stability) | 60 deg min | 75.6 deg | 67.0 deg at ff_cold | servo_loop | met |
-| Bias start-up (bias_startup) | 2 us | 0.55 us | 0.74 us at ss_hot | bias_startup | met |
-| Rail room of the phase outputs, settled (own row) | 300 mV min | 713 mV | 630 mV at ss_cold | osc | met |
-| Rail room of the phase outputs from EN on (own row) | 300 mV min | 200 mV | 51.7 mV at ff_cold | osc | pending |
-| Model agreement (model_agreement) | 3 % | | | trim | pending, no model yet |
+| Row | Limit | tt, schematic core | tt, extracted core | Worst, extracted core | Bench | Status |
+|---|---|---|---|---|---|---|
+| Frequency at the mid code (frequency_typ) | 1.7 to 2.3 MHz | 2.449 MHz | 1.799 MHz | | osc | met |
+| Frequency before trim (freq_untrimmed) | reported | 2.449 MHz | 1.799 MHz | 1.366 to 2.181 MHz | osc | |
+| Frequency after trim, error (freq_trimmed) | 3 % | 0.37 % (code 20) | 0.38 % (code 41) | 0.51 % at ff_cold (code 25); ss code 59 | trim | met |
+| Frequency with trim held (freq_held) | 10 % | 0.37 % | 0.38 % | 9.94 % at ss_hot | trim | met |
+| Frequency held over temperature (freq_held_temp, stretch) | 4 % | 0.37 % | 0.38 % | 8.79 % at ff_hot | trim | stretch, missed |
+| Start-up, EN to 10 % of final amplitude (startup) | 10 us | 2.99 us | 2.51 us | 3.51 us at ss_cold | trim | met |
+| THD, worst phase (thd) | 3 % | 1.89 % | 6.13 % | 6.83 % at ff_hot | trim | pending |
+| THD at typical (thd_typ, stretch) | 1 % | 1.89 % | 6.13 % | | trim | stretch, missed |
+| Phase spacing error (phase_spacing) | 3 deg | 0.008 deg | 0.25 deg | 4.02 deg, sample 1 of 20 | osc | pending |
+| Amplitude (amplitude) | 100 mV min | 178 mV | 304 mV | 248 mV at ss_cold | osc | met |
+| Amplitude over mismatch (own row) | 100 mV min | | | 188 mV, sample 7 of 20 | osc | met |
+| Start-up over mismatch (own row) | 10 us | | | 3.25 us, sample 1 of 20 | osc | met |
+| THD over mismatch (own row) | 3 % | | | 16.9 %, sample 17 of 20 | osc | pending |
+| Offset of a phase output from VCM (offset) | reported | 1.0 mV | 7.2 mV | 8.1 mV at the corners | osc | |
+| Power at tt (power) | 3 mW | 1.46 mW | 1.46 mW | | osc | met |
+| Rail room of the phase outputs from EN on (own row) | 300 mV min | 287 mV | 276 mV | 171 mV at ss_cold | osc | pending |
+| Rail room of the phase outputs, settled (own row) | 300 mV min | 718 mV | 577 mV | 481 mV at ss_hot | osc | met |
+| Power-down current, CLK running (powerdown) | 5 uA | 0.0049 uA, schematic | | 1.53 uA at ff_hot, schematic | powerdown | met |
+| Section loop phase margin (section_stability) | 60 deg min | 86.5 deg, schematic | | 83.3 deg at ff_hot, schematic | section_loop | met |
+| Servo loop phase margin (servo_stability) | 60 deg min | 75.6 deg, schematic | | 67.0 deg at ff_cold, schematic | servo_loop | met |
+| Bias start-up (bias_startup) | 2 us | 0.81 us, schematic | | 1.20 us at ss_hot, schematic | bias_startup | met |
+| Model agreement (model_agreement) | 3 % | | | | trim | pending, no model yet |
+| Core area (area) | reported | | 195,000 um2 | | core.toml | |
 
-At tt the servo holds VC at 1.391 V, 0.409 V below VDD (servo_loop), and the section's
-local loop crosses unity at 1.26 MHz (section_loop). The plot shows the three outputs of
-the osc run at tt from EN; it is drawn by `doc/plot_startup.py` from that run's raw file.
+signoff labels every row of these runs "on the schematic", because the blocks around the
+core are schematic. The core in osc and trim is the extracted one, which `signoff run
+signoff/core.toml` also checks by itself: zero DRC errors in KLayout and Magic, an LVS
+match, and its own row, the phase spacing of the extracted ring (core_ring), at tt, ss_hot
+and ff_cold.
+
+The extracted core runs about 25 % slower than its schematic at the same code and with
+about three times the THD. OTA1's load nodes run at a few microamps and take 40 to 70 fF
+of wiring each, and each degree of lag in a section costs about 4 % of frequency and
+raises the limiter's THD. The trim takes up the frequency, but THD stays over 3 % until
+OTA1 is reworked; the design notes have the attempts. The block parameters that the model
+will use (opamp_gbw, opamp_dc_gain, section_gm1r, section_k and others) print as reported
+rows of the same runs, and `doc/crossings.md` records the runs at the crossings of the
+ranges.
 
 ![osc at tt](doc/osc_tt.png)
+
+The plot shows the three outputs of the osc run at tt from EN; it is drawn by
+`doc/plot_startup.py` from that run's raw file. The layout of the core, drawn by
+`layout/core_png.py` from the GDS:
+
+![core layout](doc/core_layout.png)
 
 ## Running it
 
@@ -117,10 +141,9 @@ prints after the sign-off run:
 
 | Item | Why it is open |
 |---|---|
-| phase_spacing, amplitude over mismatch | OTA2's offset reaches the phase outputs multiplied by about 20 (its 1/5 attenuator, then 1/(gm1 R)), which leaves the outputs 28 to 100 mV off VCM and the limiter off centre |
-| freq_held | 12.95 % at ss_cold and 11.99 % at ss_hot, where the frequency falls with supply as well as with temperature |
-| rail room from EN on | the preset hold and the bias start bring an output within 52 mV of a rail at ff_cold, 200 mV at tt |
+| thd | 5.8 to 6.8 % on the extracted core at every corner, from the wiring lag at OTA1's load nodes |
+| phase_spacing, THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (about 170 mV at PH at three sigma against about 25 mV for 3 % THD) |
+| rail room from EN on | at ss_cold the op-amps wake before the servo has raised VC, and an output comes within 171 mV of a rail |
 | model_agreement | the Python model is not built yet |
 | the counter and its rows | freq_counter, its bench and its flow are not built yet |
-| the drawn core | the Magic script, DRC, LVS and the extracted benches come with the layout |
-| three planted faults | in the model, the layout and the logic, which come with those parts |
+| two planted faults | in the model and the logic, which come with those parts |
