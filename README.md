@@ -79,7 +79,7 @@ without wire estimates inside it).
 | Servo loop phase margin (servo_stability) | 60 deg min | 75.6 deg, schematic | | 67.0 deg at ff_cold, schematic | servo_loop | met |
 | Bias start-up (bias_startup) | 2 us | 0.81 us, schematic | | 1.20 us at ss_hot, schematic | bias_startup | met |
 | Model agreement (model_agreement) | 3 % | | | | trim | pending, no model yet |
-| Core area (area) | reported | | 195,000 um2 | | core.toml | |
+| Core area (area) | reported | | 190,200 um2 | | core.toml | |
 
 signoff labels every row of these runs "on the schematic", because the blocks around the
 core are schematic. The core in osc and trim is the extracted one, which `signoff run
