@@ -16,13 +16,14 @@ def main(folder):
     out = ["# Crossings", "",
            "These runs cross the locked corners: each process extreme at the other end of supply",
            "and temperature, and each with the passives of the other extreme. They are made by",
-           "`make crossings` outside CI, on the schematic, once for each bench named in the",
-           "Makefile, and this file is written from signoff's tables by",
+           "`make crossings` outside CI, once for each bench named in the Makefile, with the",
+           "drawn core extracted in osc and trim and every other block as schematic (signoff",
+           "labels such mixed runs as schematic). This file is written from signoff's tables by",
            "`bench/crossings_table.py`. A status other than met is a finding; the design notes",
            "and signoff/pending say what became of it.", ""]
     for corner, words in CORNERS.items():
         table = folder / corner / "spec" / "table.md"
-        out += [f"## {corner}", "", f"{words.capitalize()}.", ""]
+        out += [f"## {corner}", "", f"{words[0].upper()}{words[1:]}.", ""]
         if not table.exists():
             out += [f"No table: the run at {corner} did not finish (see its log under {folder}).", ""]
             continue

@@ -2,14 +2,15 @@
 
 These runs cross the locked corners: each process extreme at the other end of supply
 and temperature, and each with the passives of the other extreme. They are made by
-`make crossings` outside CI, on the schematic, once for each bench named in the
-Makefile, and this file is written from signoff's tables by
+`make crossings` outside CI, once for each bench named in the Makefile, with the
+drawn core extracted in osc and trim and every other block as schematic (signoff
+labels such mixed runs as schematic). This file is written from signoff's tables by
 `bench/crossings_table.py`. A status other than met is a finding; the design notes
 and signoff/pending say what became of it.
 
 ## ss_cold_high_vdd
 
-Ss transistors at -40 c and 1.98 v, high resistors and capacitors.
+Ss transistors at -40 C and 1.98 V, high resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +46,7 @@ Ss transistors at -40 c and 1.98 v, high resistors and capacitors.
 
 ## ff_hot_low_vdd
 
-Ff transistors at 125 c and 1.62 v, low resistors and capacitors.
+Ff transistors at 125 C and 1.62 V, low resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +82,7 @@ Ff transistors at 125 c and 1.62 v, low resistors and capacitors.
 
 ## ss_cold_low_rc
 
-Ss transistors at -40 c and 1.62 v, low resistors and capacitors.
+Ss transistors at -40 C and 1.62 V, low resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -117,7 +118,7 @@ Ss transistors at -40 c and 1.62 v, low resistors and capacitors.
 
 ## ff_hot_high_rc
 
-Ff transistors at 125 c and 1.98 v, high resistors and capacitors.
+Ff transistors at 125 C and 1.98 V, high resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
