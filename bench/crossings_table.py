@@ -4,10 +4,10 @@ import pathlib
 import sys
 
 CORNERS = {
-    "ss_cold_high_vdd": "ss transistors at -40 C and 1.98 V, high resistors and capacitors",
-    "ff_hot_low_vdd": "ff transistors at 125 C and 1.62 V, low resistors and capacitors",
-    "ss_cold_low_rc": "ss transistors at -40 C and 1.62 V, low resistors and capacitors",
-    "ff_hot_high_rc": "ff transistors at 125 C and 1.98 V, high resistors and capacitors",
+    "ss_cold_high_vdd": "Transistors at ss, -40 C and 1.98 V, high resistors and capacitors",
+    "ff_hot_low_vdd": "Transistors at ff, 125 C and 1.62 V, low resistors and capacitors",
+    "ss_cold_low_rc": "Transistors at ss, -40 C and 1.62 V, low resistors and capacitors",
+    "ff_hot_high_rc": "Transistors at ff, 125 C and 1.98 V, high resistors and capacitors",
 }
 
 
@@ -23,7 +23,7 @@ def main(folder):
            "and signoff/pending say what became of it.", ""]
     for corner, words in CORNERS.items():
         table = folder / corner / "spec" / "table.md"
-        out += [f"## {corner}", "", f"{words[0].upper()}{words[1:]}.", ""]
+        out += [f"## {corner}", "", f"{words}.", ""]
         if not table.exists():
             out += [f"No table: the run at {corner} did not finish (see its log under {folder}).", ""]
             continue

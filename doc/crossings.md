@@ -10,7 +10,7 @@ and signoff/pending say what became of it.
 
 ## ss_cold_high_vdd
 
-Ss transistors at -40 C and 1.98 V, high resistors and capacitors.
+Transistors at ss, -40 C and 1.98 V, high resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Ss transistors at -40 C and 1.98 V, high resistors and capacitors.
 
 ## ff_hot_low_vdd
 
-Ff transistors at 125 C and 1.62 V, low resistors and capacitors.
+Transistors at ff, 125 C and 1.62 V, low resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Ff transistors at 125 C and 1.62 V, low resistors and capacitors.
 
 ## ss_cold_low_rc
 
-Ss transistors at -40 C and 1.62 V, low resistors and capacitors.
+Transistors at ss, -40 C and 1.62 V, low resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ Ss transistors at -40 C and 1.62 V, low resistors and capacitors.
 
 ## ff_hot_high_rc
 
-Ff transistors at 125 C and 1.98 V, high resistors and capacitors.
+Transistors at ff, 125 C and 1.98 V, high resistors and capacitors.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
