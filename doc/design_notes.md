@@ -239,8 +239,14 @@ left near 40 to 50 MHz (loop gain -0.09 dB at tt and +0.93 dB at ff_cold, an AC 
 one section broken at PH and OUTN on its own V1, schematic), against about 9 dB at L 2.5.
 The schematic ring at L 6.5 oscillates at 42 MHz in phase on all three outputs (osc at
 tt, schematic), and the extracted core rings in that mode with a Q near 12 after the
-release. Rz is back at L 2.5, near 1/gm6 as planned, and the extracted core keeps the
-wiring lag until OTA1 is reworked.
+release.
+
+**Code 32 below 1.7 MHz on the extracted core.** With Rz back at L 2.5 the extracted ring
+ran at 1.455 MHz at the mid code at tt (osc), under frequency_typ, and the trim at ss ran
+out of codes (17.3 % at code 63). Cc went from 30.5 to 27 um square and Rz to L 3.5, a
+small lead that keeps an estimated 7 to 9 dB in the in-phase loop (interpolated between
+L 2.5 and 7.5, not run). The extracted ring then runs at 1.799 MHz at tt and trims at
+code 59 at ss and 25 at ff, while THD stays at 5.8 to 6.8 % until OTA1 is reworked.
 
 **A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
 would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
