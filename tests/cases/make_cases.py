@@ -53,6 +53,15 @@ def pins(t):
     return {"time": t, "v(vcm)": np.full_like(t, VCM), "v(vddpin)": supply, "v(en)": enable}
 
 
+def ring(stop, frequency, **shape):
+    """The pins and three equal phases 120 degrees apart, to stop."""
+    t = np.arange(0, stop + STEP / 2, STEP)
+    vectors = pins(t)
+    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
+        vectors[key] = phase(t, frequency, 0.150, 0.0, lag, **shape)
+    return vectors
+
+
 def main():
     t = np.arange(0, STOP + STEP / 2, STEP)
     base = pins(t)
@@ -69,29 +78,15 @@ def main():
     swapped["v(phb)"], swapped["v(phc)"] = good["v(phc)"], good["v(phb)"]
     write("swapped_order.raw", swapped)
 
-    doubled = dict(base)
-    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
-        doubled[key] = phase(t, 4.0e6, 0.150, 0.0, lag)
-    write("doubled_frequency.raw", doubled)
+    write("doubled_frequency.raw", ring(STOP, 4.0e6))
 
-    dying = dict(base)
-    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
-        dying[key] = phase(t, 2.0e6, 0.150, 0.0, lag, decay=4e-6)
-    write("dying_ring.raw", dying)
+    write("dying_ring.raw", ring(STOP, 2.0e6, decay=4e-6))
 
     # 0.8 MHz, the lowest code at ss: a longer record holds its eight settled periods
-    slow_time = np.arange(0, SLOW_STOP + STEP / 2, STEP)
-    slow = pins(slow_time)
-    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
-        slow[key] = phase(slow_time, 0.8e6, 0.150, 0.0, lag, hd3=0.01)
-    write("three_phase_slow.raw", slow)
+    write("three_phase_slow.raw", ring(SLOW_STOP, 0.8e6, hd3=0.01))
 
     # the same ring in an 8 us record: eight periods do not fit after enable
-    short_time = np.arange(0, SHORT_STOP + STEP / 2, STEP)
-    short = pins(short_time)
-    for key, lag in (("v(pha)", 0), ("v(phb)", 120), ("v(phc)", 240)):
-        short[key] = phase(short_time, 0.8e6, 0.150, 0.0, lag)
-    write("slow_short_record.raw", short)
+    write("slow_short_record.raw", ring(SHORT_STOP, 0.8e6))
 
     no_enable = {key: value for key, value in good.items() if key != "v(en)"}
     write("no_enable.raw", no_enable)
