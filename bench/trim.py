@@ -38,13 +38,13 @@ def osc_deck(name, code, vdd, temp, stop=None):
     """The osc bench's own deck at another code, supply, temperature and length."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    drawn = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M))
+    drawn = {cell.lower() for cell in re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M)}
     lines = (ROOT / "bench" / "osc.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
 
     body = []
     for line in lines[1:]:
         level = re.match(r"\.include\s+\S*/spice/(\w+)\.spice", line)
-        if level and level.group(1).lower() in {cell.lower() for cell in drawn}:
+        if level and level.group(1).lower() in drawn:
             continue
         if line.startswith(".param code="):
             line = re.sub(r"\bcode=\S+", f"code={code}", line)
