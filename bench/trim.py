@@ -38,7 +38,8 @@ def osc_deck(name, code, vdd, temp, stop=None):
     """The osc bench's own deck at another code, supply, temperature and length."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    drawn = {cell.lower() for cell in re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M)}
+    subckts = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.I | re.M)
+    drawn = {cell.lower() for cell in subckts}
     lines = (ROOT / "bench" / "osc.spice").read_text().replace("$ROOT", str(ROOT)).splitlines()
 
     body = []
