@@ -1,6 +1,6 @@
-* euphony: the whole IP (the test-mode counter is not built yet; GCLK carries its estimated input load)
+* euphony: the analog part of the IP, handing SQA and the gated clock GCLK to the counter
 .subckt euphony VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
-+ PHA PHB PHC SQA
++ PHA PHB PHC SQA GCLK
 
 * references and bias
 Xmirror VDD VSS IREF EN NREF IB2A IB2B IB2C IREP ITEST gain_mirror
@@ -16,7 +16,6 @@ Xrelease VDD VSS EN IREL PRESET release
 * test-mode path
 Xsquare VDD VSS PHA VCM SQA EN ICMP comparator
 Xgate VDD VSS CLK EN TM GCLK clock_gate
-Cwire_gclk GCLK VSS 20f
 
 * wire loads of the long nets, estimated
 Cwire_vr VR VSS 100f
