@@ -35,15 +35,16 @@ module freq_counter #(
 
     assign clear_n = release_sync[1];
 
-    // SQA synchroniser and rising-edge detect
+    // SQA synchroniser and rising-edge detect. The three flops are set, not
+    // reset, so that SQA already high at the release is not taken for an edge.
     logic sqa_meta, sqa_sync, sqa_last;
     logic rise;
 
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            sqa_meta <= 1'b0;
-            sqa_sync <= 1'b0;
-            sqa_last <= 1'b0;
+            sqa_meta <= 1'b1;
+            sqa_sync <= 1'b1;
+            sqa_last <= 1'b1;
         end else begin
             sqa_meta <= sqa;
             sqa_sync <= sqa_meta;

@@ -1,0 +1,166 @@
+"""Counter benches in Icarus: the self-checking bench on the model's code curve, then the reset test."""
+
+import argparse
+import csv
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "freq_counter.sv"
+BENCH = ROOT / "bench" / "freq_counter_tb.sv"
+RESET_BENCH = ROOT / "bench" / "freq_counter_reset_tb.sv"
+CODES = ROOT / "doc" / "model_codes.csv"
+
+SEED = 20240611
+CODE_COUNT = 64
+TARGET_MHZ = 2.0
+# code ends, the MSB steps of the tester's search and both sides of the mid code
+PICKED_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
+# a slow SQA that runs the count into its 10-bit ceiling
+SATURATION = ("saturation", -1, 0.5)
+
+# first-order code curve at each process corner, until the model writes its own
+STAND_IN_F32_MHZ = {"ss": 1.52, "tt": 1.80, "ff": 2.19}
+
+
+class LogicError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def read_codes(path):
+    """Rows of (corner, code, freq_mhz) from the model's CSV."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LogicError(f"{path}: no code curve")
+    rows = []
+    lines = [line for line in path.read_text().splitlines()
+             if line.strip() and not line.lstrip().startswith("#")]
+    for number, fields in enumerate(csv.reader(lines), 1):
+        fields = [field.strip() for field in fields]
+        if number == 1 and fields == ["corner", "code", "freq_mhz"]:
+            continue
+        if len(fields) != 3:
+            raise LogicError(f"{path}: line {number} has {len(fields)} fields, not 3")
+        corner, code, freq = fields
+        try:
+            code, freq = int(code), float(freq)
+        except ValueError:
+            raise LogicError(f"{path}: line {number} is not corner,code,freq_mhz: {','.join(fields)}")
+        if not re.fullmatch(r"\w+", corner) or not 0 <= code < CODE_COUNT or not freq > 0:
+            raise LogicError(f"{path}: line {number} is out of range: {','.join(fields)}")
+        rows.append((corner, code, freq))
+    if not rows:
+        raise LogicError(f"{path}: no codes")
+    return rows
+
+
+def pick_cases(rows):
+    """The picked codes at every corner, the two codes around 2.0 MHz, and the saturation case."""
+    corners = {}
+    for corner, code, freq in rows:
+        corners.setdefault(corner, {})[code] = freq
+    cases = []
+    for corner, curve in corners.items():
+        wanted = {code for code in PICKED_CODES if code in curve}
+        below = [code for code in curve if curve[code] <= TARGET_MHZ]
+        above = [code for code in curve if curve[code] > TARGET_MHZ]
+        if below:
+            wanted.add(max(below, key=lambda code: curve[code]))
+        if above:
+            wanted.add(min(above, key=lambda code: curve[code]))
+        cases += [(corner, code, curve[code]) for code in sorted(wanted)]
+    cases.append(SATURATION)
+    return cases
+
+
+def write_stand_in(path):
+    """f = f32 (32 + code) / 64 at ss, tt and ff."""
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["# stand-in code curve, f = f32 (32 + code) / 64", "corner,code,freq_mhz"]
+    for corner, f32 in STAND_IN_F32_MHZ.items():
+        lines += [f"{corner},{code},{f32 * (32 + code) / 64:.5f}" for code in range(CODE_COUNT)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def parse_figures(text, names):
+    """The named integer figures that a testbench printed as 'name = N', each exactly once."""
+    if re.search(r"^ERROR", text, re.M):
+        raise LogicError("testbench error: " + re.search(r"^ERROR.*$", text, re.M).group(0))
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if len(found) != 1 or not found[0].isdigit():
+            raise LogicError(f"testbench printed {name} {len(found)} times, or not as a count")
+        figures[name] = int(found[0])
+    return figures
+
+
+def simulate(work, name, bench, plusargs):
+    binary = work / f"{name}.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(RTL)],
+                                 capture_output=True, text=True)
+    (work / f"{name}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
+    if compile_run.returncode:
+        raise LogicError(f"iverilog failed on {bench.name}:\n{compile_run.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True,
+                         cwd=work)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        raise LogicError(f"vvp failed on {bench.name}:\n{run.stderr}")
+    return run.stdout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", default=str(CODES), help="code curve, corner,code,freq_mhz")
+    parser.add_argument("--stand-in", metavar="CSV", help="write the stand-in code curve and stop")
+    args = parser.parse_args()
+
+    if args.stand_in:
+        write_stand_in(args.stand_in)
+        return 0
+
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        cases = pick_cases(read_codes(args.codes))
+        (work / "cases.txt").write_text("".join(f"{corner} {code} {freq:.6f}\n"
+                                                for corner, code, freq in cases))
+
+        output = simulate(work, "bench", BENCH, [f"+cases={work / 'cases.txt'}", f"+seed={SEED}"])
+        bench = parse_figures(output, ["cases", "checks", "failed"])
+        if bench["cases"] != len(cases) or bench["checks"] == 0:
+            raise LogicError(f"bench ran {bench['cases']} of {len(cases)} cases, {bench['checks']} checks")
+        for line in output.splitlines():
+            if line.startswith("FAIL"):
+                log(line)
+
+        output = simulate(work, "reset", RESET_BENCH, [])
+        reset = parse_figures(output, ["outputs_checked", "unknown"])
+        if reset["outputs_checked"] == 0:
+            raise LogicError("reset test checked no output")
+        for line in output.splitlines():
+            if line.startswith("UNKNOWN"):
+                log(line)
+    except (LogicError, OSError) as error:
+        log(f"logic: {error}")
+        return 1
+
+    log(f"logic: {bench['cases']} cases, {bench['checks']} checks; "
+        f"reset test {reset['outputs_checked']} output bits")
+    print(f"failures = {bench['failed']}")
+    print(f"unknown_outputs = {reset['unknown']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
