@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
 
-.PHONY: netlist layout core typ corners mc trim crossings test check clean
+.PHONY: netlist layout core typ corners mc trim crossings logic flow test check clean
 
 netlist: $(NETLISTS)
 
@@ -69,13 +69,31 @@ trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
-crossings: netlist layout build/core/core.spice build/core/blocks.spice
+crossings: netlist layout build/core/core.spice build/core/blocks.spice build/counter/freq_counter.spice
 	@for corner in $(CROSSINGS); do \
 	  (signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 \
 	    || echo "crossings: $$corner exited non-zero (a missed row or a failed run), see build/crossings.$$corner.log") & \
 	done; wait
 	python3 bench/crossings_table.py build/crossings > doc/crossings.md
+
+# test-mode counter: the code curve is the stand-in until the model writes doc/model_codes.csv
+build/model_codes.csv: bench/logic.py
+	python3 bench/logic.py --stand-in $@
+
+# its gate netlist on the kit's standard cells, for the powerdown deck
+build/counter/freq_counter.spice: rtl/freq_counter.sv flow/counter_netlist.tcl flow/counter_spice.py
+	@mkdir -p build/counter
+	yosys -q -l build/counter/yosys.log -c flow/counter_netlist.tcl -- build/counter/freq_counter.json
+	python3 flow/counter_spice.py --include-kit build/counter/freq_counter.json $@
+
+COUNTER := build/model_codes.csv build/counter/freq_counter.spice
+
+logic: build/model_codes.csv
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
@@ -85,7 +103,7 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # the project's whole check: measurement tests, then sign-off of every configuration
-check: test netlist layout build/core/core.spice build/core/blocks.spice
+check: test netlist layout build/core/core.spice build/core/blocks.spice $(COUNTER)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -130,27 +130,27 @@ module freq_counter_tb;
         start();
         wait_done(seen);
         check(seen, "DONE never rose");
-        if (!seen) return;
+        if (seen) begin
+            expected = window_counts();
+            check(expected > 0.0, "no window of SQA edges two to three CLK periods ahead of DONE");
+            if (expected > FULL) expected = FULL;
+            check(count >= expected - 1.0 && count <= expected + 1.0,
+                  $sformatf("count %0d against %0.2f over the window", count, expected));
 
-        expected = window_counts();
-        check(expected > 0.0, "no window of SQA edges two to three CLK periods ahead of DONE");
-        if (expected > FULL) expected = FULL;
-        check(count >= expected - 1.0 && count <= expected + 1.0,
-              $sformatf("count %0d against %0.2f over the window", count, expected));
+            // against the code's own frequency, with room for the accumulated jitter
+            expected = PERIODS * sqa_period / CLK_PERIOD;
+            if (expected > FULL) expected = FULL;
+            spread = 1.0 + 5.0 * jitter * $sqrt(PERIODS) * sqa_period / CLK_PERIOD;
+            check(count >= expected - spread && count <= expected + spread,
+                  $sformatf("count %0d against %0.2f at the code's frequency", count, expected));
+            check(below == (count < win_lo), $sformatf("BELOW against WIN_LO %0d", win_lo));
+            check(above == (count > win_hi), $sformatf("ABOVE against WIN_HI %0d", win_hi));
 
-        // against the code's own frequency, with room for the accumulated jitter
-        expected = PERIODS * sqa_period / CLK_PERIOD;
-        if (expected > FULL) expected = FULL;
-        spread = 1.0 + 5.0 * jitter * $sqrt(PERIODS) * sqa_period / CLK_PERIOD;
-        check(count >= expected - spread && count <= expected + spread,
-              $sformatf("count %0d against %0.2f at the code's frequency", count, expected));
-        check(below == (count < win_lo), $sformatf("BELOW against WIN_LO %0d", win_lo));
-        check(above == (count > win_hi), $sformatf("ABOVE against WIN_HI %0d", win_hi));
-
-        // result holds while SQA runs on
-        held = count;
-        #(5 * sqa_period);
-        check(done == 1'b1 && count == held, "result moved after DONE");
+            // result holds while SQA runs on
+            held = count;
+            #(5 * sqa_period);
+            check(done == 1'b1 && count == held, "result moved after DONE");
+        end
     endtask
 
     // a clear in the middle of a count, by TM or by EN, then a full measurement
@@ -182,6 +182,30 @@ module freq_counter_tb;
     integer cases = 0;
     int nominal;
 
+    // open window, windows on and either side of the nominal count, a crossed
+    // window, and at the mid code the clears in the middle of a count
+    task automatic run_case();
+        cases = cases + 1;
+        sqa_period = 1000.0 / freq_mhz;
+        nominal = clamp(int'(PERIODS * 1000.0 / (freq_mhz * CLK_PERIOD)));
+
+        label = $sformatf("%s code %0d open", name, code);
+        measure(0, FULL);
+        for (int offset = -1; offset <= 1; offset++) begin
+            label = $sformatf("%s code %0d window %0d", name, code, nominal + offset);
+            measure(nominal + offset, nominal + offset);
+        end
+        label = $sformatf("%s code %0d crossed window", name, code);
+        measure(nominal + 1, nominal - 1);
+
+        if (code == 32) begin
+            label = $sformatf("%s code %0d TM low mid-count", name, code);
+            interrupted(1'b1, nominal, nominal);
+            label = $sformatf("%s code %0d EN low mid-count", name, code);
+            interrupted(1'b0, nominal - 1, nominal + 1);
+        end
+    endtask
+
     initial begin
         string path;
         if (!$value$plusargs("cases=%s", path)) begin
@@ -203,34 +227,11 @@ module freq_counter_tb;
 
         while (!$feof(file)) begin
             fields = $fscanf(file, "%s %d %f\n", name, code, freq_mhz);
-            if (fields != 3) begin
-                if (!$feof(file)) begin
-                    $display("ERROR unreadable case line after %0d cases", cases);
-                    $finish;
-                end
-                break;
+            if (fields != 3 && !$feof(file)) begin
+                $display("ERROR unreadable case line after %0d cases", cases);
+                $finish;
             end
-            cases = cases + 1;
-            sqa_period = 1000.0 / freq_mhz;
-            nominal = clamp(int'(PERIODS * 1000.0 / (freq_mhz * CLK_PERIOD)));
-
-            // open window, then windows on and either side of the nominal count
-            label = $sformatf("%s code %0d open", name, code);
-            measure(0, FULL);
-            for (int offset = -1; offset <= 1; offset++) begin
-                label = $sformatf("%s code %0d window %0d", name, code, nominal + offset);
-                measure(nominal + offset, nominal + offset);
-            end
-            label = $sformatf("%s code %0d crossed window", name, code);
-            measure(nominal + 1, nominal - 1);
-
-            // clears in the middle of a count, at the mid code
-            if (code == 32) begin
-                label = $sformatf("%s code %0d TM low mid-count", name, code);
-                interrupted(1'b1, nominal, nominal);
-                label = $sformatf("%s code %0d EN low mid-count", name, code);
-                interrupted(1'b0, nominal - 1, nominal + 1);
-            end
+            if (fields == 3) run_case();
         end
         $fclose(file);
 

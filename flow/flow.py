@@ -1,6 +1,7 @@
 """freq_counter through the stock OpenROAD flow on sky130hd, then its slack and routing violations."""
 
 import json
+import math
 import os
 import pathlib
 import re
@@ -14,6 +15,7 @@ SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
 CORNERS = ("slow", "fast")
 DESIGN = "sky130hd/freq_counter/base"
 ROUTE_KEY = "detailedroute__route__drc_errors"
+UNCONSTRAINED_NS = 1e6
 
 
 class FlowError(Exception):
@@ -54,6 +56,9 @@ def parse_slack(text):
             setup, hold = float(match.group(2)), float(match.group(3))
         except ValueError:
             raise FlowError(f"unreadable slack line: {line}")
+        # OpenSTA gives an unconstrained design a slack of about 1e30 s
+        if not all(math.isfinite(value) and abs(value) < UNCONSTRAINED_NS for value in (setup, hold)):
+            raise FlowError(f"no finite slack: {line}")
         if match.group(1) in slack:
             raise FlowError(f"corner {match.group(1)} reported twice")
         slack[match.group(1)] = (setup, hold)
