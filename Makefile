@@ -81,15 +81,16 @@ crossings: netlist layout build/core/core.spice build/core/blocks.spice build/co
 build/model_codes.csv: bench/logic.py
 	python3 bench/logic.py --stand-in $@
 
-# its gate netlist on the kit's standard cells, for the powerdown deck
+# its gate netlist on the kit's standard cells, for the gate-level benches and the powerdown deck
 build/counter/freq_counter.spice: rtl/freq_counter.sv flow/counter_netlist.tcl flow/counter_spice.py
 	@mkdir -p build/counter
-	yosys -q -l build/counter/yosys.log -c flow/counter_netlist.tcl -- build/counter/freq_counter.json
+	yosys -q -l build/counter/yosys.log -c flow/counter_netlist.tcl -- \
+	  build/counter/freq_counter.json build/counter/freq_counter_gates.v
 	python3 flow/counter_spice.py --include-kit build/counter/freq_counter.json $@
 
 COUNTER := build/model_codes.csv build/counter/freq_counter.spice
 
-logic: build/model_codes.csv
+logic: $(COUNTER)
 	signoff sim $(CONFIG) logic --corner tt
 
 flow:

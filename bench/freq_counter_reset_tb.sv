@@ -20,7 +20,7 @@ module freq_counter_reset_tb;
 
     assign gclk = clk & en & tm;
 
-    freq_counter #(.WIDTH(WIDTH)) dut (
+    freq_counter dut (
         .clk(gclk), .rst_n(en), .tm(tm), .sqa(sqa),
         .win_lo(win_lo), .win_hi(win_hi),
         .count(count), .done(done), .below(below), .above(above)
@@ -54,7 +54,7 @@ module freq_counter_reset_tb;
     initial begin
         // EN low, the rest left open
         #1 en = 1'b0;
-        #1 sample("EN low, other inputs unknown");
+        #10 sample("EN low, other inputs unknown");
         #(5 * CLK_PERIOD) sample("EN low for five CLK periods");
         tm = 1'b1;
         #(5 * CLK_PERIOD) sample("EN low, TM high");
@@ -74,7 +74,7 @@ module freq_counter_reset_tb;
         sqa = 1'bx;
         win_lo = 'x;
         win_hi = 'x;
-        #1 sample("TM low, SQA and window unknown");
+        #10 sample("TM low, SQA and window unknown");
         #(5 * CLK_PERIOD) sample("TM low for five CLK periods");
 
         // test mode again, then EN low with TM unknown
@@ -86,7 +86,7 @@ module freq_counter_reset_tb;
         run_sqa(10);
         en = 1'b0;
         tm = 1'bx;
-        #1 sample("EN low mid-count, TM unknown");
+        #10 sample("EN low mid-count, TM unknown");
         #(5 * CLK_PERIOD) sample("EN low for five CLK periods, TM unknown");
 
         $display("outputs_checked = %0d", checked);

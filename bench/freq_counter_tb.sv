@@ -23,7 +23,7 @@ module freq_counter_tb;
     // clock_gate is a plain AND of CLK, EN and TM, so GCLK can start on a short pulse
     assign gclk = clk & en & tm;
 
-    freq_counter #(.WIDTH(WIDTH), .PERIODS(PERIODS)) dut (
+    freq_counter dut (
         .clk(gclk), .rst_n(en), .tm(tm), .sqa(sqa),
         .win_lo(win_lo), .win_hi(win_hi),
         .count(count), .done(done), .below(below), .above(above)
@@ -53,9 +53,11 @@ module freq_counter_tb;
         end
     end
 
-    // DONE's rising edge
+    // the CLK edge that raised DONE, also behind the cells' delays in a gate netlist
+    real clk_edge_time = 0.0;
     real done_time = 0.0;
-    always @(posedge done) done_time = $realtime;
+    always @(posedge clk) clk_edge_time = $realtime;
+    always @(posedge done) done_time = clk_edge_time;
 
     // bookkeeping
     integer checks = 0;
@@ -162,7 +164,7 @@ module freq_counter_tb;
         check(done == 1'b0 && count > 0, "not counting halfway");
         if (by_tm) tm = 1'b0;
         else en = 1'b0;
-        #1;
+        #10;
         check_cleared(by_tm ? "TM low did not clear mid-count" : "EN low did not clear mid-count");
         #(10 * CLK_PERIOD);
         check_cleared("clear did not hold");

@@ -1,4 +1,4 @@
-"""Counter benches in Icarus: the self-checking bench on the model's code curve, then the reset test."""
+"""Counter benches in Icarus on the RTL and its gate netlist: the self-checking bench, then the reset test."""
 
 import argparse
 import csv
@@ -10,6 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "freq_counter.sv"
+GATES = ROOT / "build" / "counter" / "freq_counter_gates.v"
 BENCH = ROOT / "bench" / "freq_counter_tb.sv"
 RESET_BENCH = ROOT / "bench" / "freq_counter_reset_tb.sv"
 CODES = ROOT / "doc" / "model_codes.csv"
@@ -103,10 +104,22 @@ def parse_figures(text, names):
     return figures
 
 
-def simulate(work, name, bench, plusargs):
+def designs():
+    """Sources and defines of the RTL and of the gate netlist with the kit's cell models."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v"]
+    for path in [RTL, GATES, *models]:
+        if not path.is_file():
+            raise LogicError(f"{path}: missing")
+    # the cell models' own functional view, with a unit delay on every cell
+    return {"rtl": ([RTL], []), "gates": ([GATES, *models], ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])}
+
+
+def simulate(work, name, bench, design, plusargs):
+    sources, defines = design
     binary = work / f"{name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(RTL)],
-                                 capture_output=True, text=True)
+    command = ["iverilog", "-g2012", *defines, "-o", str(binary), str(bench), *map(str, sources)]
+    compile_run = subprocess.run(command, capture_output=True, text=True)
     (work / f"{name}.compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode:
         raise LogicError(f"iverilog failed on {bench.name}:\n{compile_run.stderr}")
@@ -131,34 +144,41 @@ def main():
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
 
+    failures = unknown = 0
     try:
         cases = pick_cases(read_codes(args.codes))
         (work / "cases.txt").write_text("".join(f"{corner} {code} {freq:.6f}\n"
                                                 for corner, code, freq in cases))
 
-        output = simulate(work, "bench", BENCH, [f"+cases={work / 'cases.txt'}", f"+seed={SEED}"])
-        bench = parse_figures(output, ["cases", "checks", "failed"])
-        if bench["cases"] != len(cases) or bench["checks"] == 0:
-            raise LogicError(f"bench ran {bench['cases']} of {len(cases)} cases, {bench['checks']} checks")
-        for line in output.splitlines():
-            if line.startswith("FAIL"):
-                log(line)
+        for kind, design in designs().items():
+            output = simulate(work, f"bench_{kind}", BENCH, design,
+                              [f"+cases={work / 'cases.txt'}", f"+seed={SEED}"])
+            bench = parse_figures(output, ["cases", "checks", "failed"])
+            if bench["cases"] != len(cases) or bench["checks"] == 0:
+                raise LogicError(f"{kind} bench ran {bench['cases']} of {len(cases)} cases, "
+                                 f"{bench['checks']} checks")
+            for line in output.splitlines():
+                if line.startswith("FAIL"):
+                    log(f"{kind}: {line}")
 
-        output = simulate(work, "reset", RESET_BENCH, [])
-        reset = parse_figures(output, ["outputs_checked", "unknown"])
-        if reset["outputs_checked"] == 0:
-            raise LogicError("reset test checked no output")
-        for line in output.splitlines():
-            if line.startswith("UNKNOWN"):
-                log(line)
+            output = simulate(work, f"reset_{kind}", RESET_BENCH, design, [])
+            reset = parse_figures(output, ["outputs_checked", "unknown"])
+            if reset["outputs_checked"] == 0:
+                raise LogicError(f"{kind} reset test checked no output")
+            for line in output.splitlines():
+                if line.startswith("UNKNOWN"):
+                    log(f"{kind}: {line}")
+
+            log(f"logic: {kind}, {bench['cases']} cases, {bench['checks']} checks, {bench['failed']} failed; "
+                f"reset test {reset['outputs_checked']} output bits, {reset['unknown']} unknown")
+            failures += bench["failed"]
+            unknown += reset["unknown"]
     except (LogicError, OSError) as error:
         log(f"logic: {error}")
         return 1
 
-    log(f"logic: {bench['cases']} cases, {bench['checks']} checks; "
-        f"reset test {reset['outputs_checked']} output bits")
-    print(f"failures = {bench['failed']}")
-    print(f"unknown_outputs = {reset['unknown']}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
     return 0
 
 

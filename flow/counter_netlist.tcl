@@ -2,7 +2,8 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set out [lindex $argv 0]
+set json [lindex $argv 0]
+set verilog [lindex $argv 1]
 
 read_liberty -lib $liberty
 read_slang rtl/freq_counter.sv --top freq_counter
@@ -13,4 +14,5 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 opt_clean -purge
 stat -liberty $liberty
 check -assert
-write_json $out
+write_json $json
+write_verilog -noattr -noexpr $verilog
