@@ -3,9 +3,9 @@ export DESIGN_NAME = freq_counter
 export DESIGN_NICKNAME = freq_counter
 export PLATFORM = sky130hd
 
-export PROJECT_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/freq_counter.sv
-export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+EUPHONY_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+export VERILOG_FILES = $(EUPHONY_ROOT)/rtl/freq_counter.sv
+export SDC_FILE = $(EUPHONY_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast corners, both repaired
@@ -16,7 +16,7 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 
-# a few dozen cells: the die only has to carry two met4 straps
+# about 130 cells, so the die is set by utilisation and still carries the met4 and met5 straps
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4

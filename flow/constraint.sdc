@@ -1,4 +1,4 @@
-# 10 MHz test clock (GCLK); every input comes from the tester or the analog part
+# The 10 MHz test clock arrives as GCLK, the other inputs come from the tester and the analog part
 current_design freq_counter
 
 set period 100.0
