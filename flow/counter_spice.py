@@ -9,6 +9,8 @@ import sys
 
 CELL_PREFIX = "sky130_fd_sc_hd__"
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+# the order that bench/powerdown.spice instantiates, after VDD and VSS
+PORTS = ("clk", "rst_n", "tm", "sqa", "win_lo", "win_hi", "count", "done", "below", "above")
 
 
 class NetlistError(Exception):
@@ -35,10 +37,12 @@ def direction(netlist, kind, pin):
     return netlist["modules"].get(kind, {}).get("ports", {}).get(pin, {}).get("direction")
 
 
-def to_spice(netlist, cells, top="freq_counter", kit_include=None):
+def to_spice(netlist, cells, top="freq_counter", kit_include=None, ports=None):
     module = netlist["modules"].get(top)
     if module is None:
         raise NetlistError(f"no module {top} in the netlist")
+    if ports is not None and tuple(module["ports"]) != tuple(ports):
+        raise NetlistError(f"ports of {top} are {', '.join(module['ports'])}, not {', '.join(ports)}")
 
     # bit numbers to nodes: ports by name, constants to the rails, the rest numbered
     nodes = {"0": "VSS", "1": "VDD"}
@@ -108,7 +112,7 @@ def main():
     try:
         cells = kit_cells(args.kit)
         netlist = json.loads(pathlib.Path(args.netlist).read_text())
-        text = to_spice(netlist, cells, kit_include=args.kit if args.include_kit else None)
+        text = to_spice(netlist, cells, kit_include=args.kit if args.include_kit else None, ports=PORTS)
     except (NetlistError, OSError, ValueError, KeyError) as error:
         print(f"counter_spice: {error}", file=sys.stderr)
         return 1

@@ -148,3 +148,12 @@ def test_spice_unknown_cell_or_pin_fails(tmp_path, cells):
     (tmp_path / "kit.spice").write_text(KIT)
     with pytest.raises(counter_spice.NetlistError):
         counter_spice.to_spice(gate_netlist(cells), counter_spice.kit_cells(tmp_path / "kit.spice"), top="top")
+
+
+def test_spice_port_order_is_held(tmp_path):
+    (tmp_path / "kit.spice").write_text(KIT)
+    cells = counter_spice.kit_cells(tmp_path / "kit.spice")
+    netlist = gate_netlist({})
+    assert counter_spice.to_spice(netlist, cells, top="top", ports=("a", "y"))
+    with pytest.raises(counter_spice.NetlistError):
+        counter_spice.to_spice(netlist, cells, top="top", ports=("y", "a"))
