@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
 
-.PHONY: netlist layout core typ corners mc trim crossings test check clean
+.PHONY: netlist layout core typ corners mc trim testmode datasheet crossings test check clean
 
 netlist: $(NETLISTS)
 
@@ -68,6 +68,16 @@ mc: netlist layout build/core/core.spice
 trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
+# the counter for d_cosim, behind its one input and one output vector
+COUNTER_VVP := build/testmode/counter.vvp
+
+$(COUNTER_VVP): bench/testmode_counter.sv rtl/freq_counter.sv
+	@mkdir -p build/testmode
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+testmode: netlist layout build/core/core.spice build/core/blocks.spice $(COUNTER_VVP)
+	signoff sim $(CONFIG) testmode --corner tt --out build/run_tm
+
 # outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
 crossings: netlist layout build/core/core.spice build/core/blocks.spice
 	@for corner in $(CROSSINGS); do \
@@ -85,7 +95,7 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # the project's whole check: measurement tests, then sign-off of every configuration
-check: test netlist layout build/core/core.spice build/core/blocks.spice
+check: test netlist layout build/core/core.spice build/core/blocks.spice $(COUNTER_VVP)
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
