@@ -78,6 +78,14 @@ $(COUNTER_VVP): bench/testmode_counter.sv rtl/freq_counter.sv
 testmode: netlist layout build/core/core.spice build/core/blocks.spice $(COUNTER_VVP)
 	signoff sim $(CONFIG) testmode --corner tt --out build/run_tm
 
+# curves and rows table from the last sign-off run, or from RUN
+RUN ?= build/signoff/euphony
+MODEL_CODES ?= doc/model_codes.csv
+MODEL_HELD ?= doc/model_held.csv
+
+datasheet: $(VENV)/bin/pytest
+	$(VENV)/bin/python doc/datasheet.py --run $(RUN) --model-codes $(MODEL_CODES) --model-held $(MODEL_HELD)
+
 # outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
 crossings: netlist layout build/core/core.spice build/core/blocks.spice
 	@for corner in $(CROSSINGS); do \
