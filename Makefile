@@ -82,9 +82,11 @@ testmode: netlist layout build/core/core.spice build/core/blocks.spice $(COUNTER
 RUN ?= build/signoff/euphony
 MODEL_CODES ?= doc/model_codes.csv
 MODEL_HELD ?= doc/model_held.csv
+DATASHEET_FLAGS ?=
 
 datasheet: $(VENV)/bin/pytest
-	$(VENV)/bin/python doc/datasheet.py --run $(RUN) --model-codes $(MODEL_CODES) --model-held $(MODEL_HELD)
+	$(VENV)/bin/python doc/datasheet.py --run $(RUN) --model-codes $(MODEL_CODES) --model-held $(MODEL_HELD) \
+	  $(DATASHEET_FLAGS)
 
 # outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
 crossings: netlist layout build/core/core.spice build/core/blocks.spice

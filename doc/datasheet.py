@@ -1,6 +1,6 @@
 """Draws the datasheet's curves and writes its rows table, from the run folders of one sign-off run.
 
-Usage: python3 doc/datasheet.py [--run RUN] [--model-codes CSV] [--model-held CSV] [--without-model]
+Usage: python3 doc/datasheet.py [--run RUN ...] [--model-codes CSV] [--model-held CSV] [--without-model]
 """
 
 import argparse
@@ -41,6 +41,14 @@ def need(path):
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     return path
+
+
+def find(runs, relative):
+    """The first run folder that holds relative, and the file's path there."""
+    for run in runs:
+        if (run / relative).is_file():
+            return run, run / relative
+    raise DatasheetError(f"{relative} is in none of {', '.join(str(run) for run in runs)}")
 
 
 def figure():
@@ -143,10 +151,11 @@ def printed_figures(log):
     return result
 
 
-def trim_results(run, corners):
+def trim_results(runs, corners):
     results = {}
     for corner in corners:
-        printed = printed_figures(run / "spec" / "trim" / corner["name"] / "command.log")
+        _, log = find(runs, pathlib.Path("spec", "trim", corner["name"], "command.log"))
+        printed = printed_figures(log)
         missing = {"code", "f_mid_mhz", "f_trimmed_mhz", "f_held_mhz"} - set(printed)
         if missing:
             raise DatasheetError(f"trim at {corner['name']} printed no {', '.join(sorted(missing))}")
@@ -246,6 +255,24 @@ def netlist_kind(row, benches):
     return kind
 
 
+def short_about(row):
+    """The row's description up to its first clause break outside parentheses, without a closing aside."""
+    text = row.get("about", row["name"])
+    depth = 0
+    for i, char in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(char, 0)
+        if depth == 0 and text[i:i + 2] in (", ", ": ", "; "):
+            text = text[:i]
+            break
+    if text.endswith(")") and " (" in text:
+        head, aside = text.rsplit(" (", 1)
+        if head.count("(") == head.count(")") and ")" not in aside[:-1]:
+            text = head
+    if row.get("statistic"):
+        text += f" ({row['statistic']} of {row.get('samples', '')} samples)"
+    return text
+
+
 def limit_text(row, unit):
     unit = f" {unit}" if unit else ""
     if "min" in row and "max" in row:
@@ -259,29 +286,35 @@ def limit_text(row, unit):
     return f"{text}, stretch" if row.get("stretch") else text
 
 
-def read_values(run):
+def read_values(runs):
+    """Every row's figures by where they were taken; an earlier run folder wins over a later one."""
     values = {}
-    with open(need(run / "spec" / "values.csv"), newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or {"row", "where", "value", "unit"} - set(reader.fieldnames):
-            raise DatasheetError(f"{run}/spec/values.csv: needs the columns row, where, value, unit")
-        for entry in reader:
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                raise DatasheetError(f"{run}/spec/values.csv: unreadable value {entry}") from None
-            values.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"]))
+    for run in runs:
+        path = need(run / "spec" / "values.csv")
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or {"row", "where", "value", "unit"} - set(reader.fieldnames):
+                raise DatasheetError(f"{path}: needs the columns row, where, value, unit")
+            for entry in reader:
+                try:
+                    value = float(entry["value"])
+                except ValueError:
+                    raise DatasheetError(f"{path}: unreadable value {entry}") from None
+                entries = values.setdefault(entry["row"], [])
+                if all(where != entry["where"] for where, _, _ in entries):
+                    entries.append((entry["where"], value, entry["unit"]))
     return values
 
 
-def read_status(run):
-    """Status column of signoff's own table, keyed by the row's description."""
+def read_status(runs):
+    """Status column of signoff's own tables, keyed by the row's description."""
     status = {}
-    lines = need(run / "spec" / "table.md").read_text().splitlines()
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 2:
-            status[cells[0]] = cells[-1]
+    for run in runs:
+        lines = need(run / "spec" / "table.md").read_text().splitlines()
+        for line in lines[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) >= 2:
+                status.setdefault(cells[0], cells[-1])
     return status
 
 
@@ -295,9 +328,9 @@ def worst_entry(row, entries):
     return None
 
 
-def rows_table(run, rows, benches):
-    values = read_values(run)
-    status = read_status(run)
+def rows_table(runs, rows, benches):
+    values = read_values(runs)
+    status = read_status(runs)
     lines = ["| Row | Limit | Typical (tt) | Worst | Netlist | Bench | Status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -314,51 +347,58 @@ def rows_table(run, rows, benches):
             worst = f"{low[1]:.4g} at {low[0]} to {high[1]:.4g}{suffix} at {high[0]}"
         else:
             worst = ""
-        lines.append(f"| {row.get('about', row['name'])} (`{row['name']}`) | {limit_text(row, unit)} "
+        lines.append(f"| {short_about(row)} (`{row['name']}`) | {limit_text(row, unit)} "
                      f"| {typical} | {worst} | {netlist_kind(row, benches)} | {row['figure'].split('.')[0]} "
                      f"| {status.get(row.get('about', ''), '' if entries else 'not run')} |")
     return lines
 
 
-def replace_table(path, run, table):
+def replace_table(path, runs, table):
     text = need(path).read_text()
     if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1:
         raise DatasheetError(f"{path}: needs exactly one pair of rows-table markers")
     head, rest = text.split(TABLE_START)
     _, tail = rest.split(TABLE_END)
-    body = [TABLE_START, "", f"From `{run_label(run)}/spec/values.csv`.", "", *table, "", TABLE_END]
+    sources = " and ".join(f"`{run_label(run)}/spec/values.csv`" for run in runs)
+    body = [TABLE_START, "", f"From {sources}.", "", *table, "", TABLE_END]
     path.write_text(head + "\n".join(body) + tail)
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
-    parser.add_argument("--run", type=pathlib.Path, default=ROOT / "build" / "signoff" / "euphony")
+    parser.add_argument("--run", type=pathlib.Path, nargs="+", default=[ROOT / "build" / "signoff" / "euphony"],
+                        help="run folders, searched in order for each file")
     parser.add_argument("--model-codes", type=pathlib.Path, default=ROOT / "doc" / "model_codes.csv")
     parser.add_argument("--model-held", type=pathlib.Path, default=ROOT / "doc" / "model_held.csv")
     parser.add_argument("--without-model", action="store_true",
                         help="draw the transistor runs alone while the model has written no curves")
     args = parser.parse_args(argv[1:])
-    run = args.run
+    runs = args.run
 
     try:
         corners, rows, benches = load_config()
-        label = run_label(run)
-        osc_raw = run / "spec" / "osc" / "tt" / "osc.raw"
-        draw_phases(osc_raw, ROOT / "doc" / "osc_tt.png", f"osc at tt, extracted core ({label})")
-        draw_spectrum(osc_raw, ROOT / "doc" / "spectrum_tt.png", f"osc at tt, extracted core ({label})")
+        osc_run, osc_raw = find(runs, pathlib.Path("spec", "osc", "tt", "osc.raw"))
+        trim_run, _ = find(runs, pathlib.Path("spec", "trim", corners[0]["name"], "command.log"))
+        trims = trim_results(runs, corners)
+        if args.without_model:
+            codes = held = None
+            code_lines = held_lines = "no model curves"
+        else:
+            codes = read_model(args.model_codes, ("corner", "code", "freq_mhz"))
+            held = read_model(args.model_held, ("corner", "code", "temp", "vdd", "freq_mhz"))
+            code_lines = f"lines model ({run_label(args.model_codes)})"
+            held_lines = f"lines model ({run_label(args.model_held)})"
+        table = rows_table(runs, rows, benches)
 
-        trims = trim_results(run, corners)
-        codes = None if args.without_model else read_model(args.model_codes, ("corner", "code", "freq_mhz"))
-        held = None if args.without_model else read_model(args.model_held,
-                                                          ("corner", "code", "temp", "vdd", "freq_mhz"))
+        title = f"osc at tt, extracted core ({run_label(osc_run)})"
+        draw_phases(osc_raw, ROOT / "doc" / "osc_tt.png", title)
+        draw_spectrum(osc_raw, ROOT / "doc" / "spectrum_tt.png", title)
+        dots = f"dots trim bench, extracted core ({run_label(trim_run)})"
         draw_codes(codes, trims, corners, ROOT / "doc" / "trim_codes.png",
-                   f"trim at every corner, dots extracted core ({label}), lines model")
-        draw_held(held, trims, corners, ROOT / "doc" / "held.png",
-                  f"trim held, dots extracted core ({label}), lines model")
-
-        table = rows_table(run, rows, benches)
+                   f"Trim at every corner, {dots}\n{code_lines}")
+        draw_held(held, trims, corners, ROOT / "doc" / "held.png", f"Trim held, {dots}\n{held_lines}")
         for path in (ROOT / "doc" / "datasheet.md", ROOT / "README.md"):
-            replace_table(path, run, table)
+            replace_table(path, runs, table)
     except (DatasheetError, RawError, MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

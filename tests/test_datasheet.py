@@ -37,7 +37,7 @@ def test_worst_in_both_orders(order):
 
 
 def test_rows_table():
-    lines = datasheet.rows_table(RUN, ROWS, BENCHES)
+    lines = datasheet.rows_table([RUN], ROWS, BENCHES)
     cells = {line.split("`")[1]: [c.strip() for c in line.strip("|").split("|")] for line in lines[2:]}
     assert cells["freq_trimmed"][1:] == ["at most 3 %", "0.38 %", "0.51 % at ff_cold", "extracted core",
                                          "trim", "met on the schematic"]
@@ -58,12 +58,12 @@ def test_netlist_of_a_block_bench():
 def test_table_between_markers(tmp_path):
     page = tmp_path / "page.md"
     page.write_text(f"# Page\n\n{datasheet.TABLE_START}\nold\n{datasheet.TABLE_END}\n\nAfter.\n")
-    datasheet.replace_table(page, RUN, ["| a |", "|---|"])
+    datasheet.replace_table(page, [RUN], ["| a |", "|---|"])
     text = page.read_text()
     assert "old" not in text and "| a |" in text and text.endswith("\n\nAfter.\n")
     page.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.replace_table(page, RUN, ["| a |"])
+        datasheet.replace_table(page, [RUN], ["| a |"])
 
 
 def test_model_file_needs_its_columns(tmp_path):
@@ -79,3 +79,21 @@ def test_model_file_needs_its_columns(tmp_path):
         datasheet.read_model(model, ("corner", "code", "freq_mhz"))
     with pytest.raises(datasheet.DatasheetError, match="missing"):
         datasheet.read_model(tmp_path / "none.csv", ("corner",))
+
+
+@pytest.mark.parametrize("about, short", [
+    ("Frequency after trim at 27 C and 1.8 V, error from 2.0 MHz", "Frequency after trim at 27 C and 1.8 V"),
+    ("Phase margin of a section's local loop (op-amp, OTA1 and R, with real loads)",
+     "Phase margin of a section's local loop"),
+    ("Section DC gain k = 1/(R gm2)", "Section DC gain k = 1/(R gm2)"),
+    ("Closest approach of any op-amp output (phase output) to either rail after enable",
+     "Closest approach of any op-amp output (phase output) to either rail after enable"),
+])
+def test_short_description(about, short):
+    assert datasheet.short_about({"name": "row", "about": about}) == short
+
+
+def test_short_description_names_its_statistic():
+    row = {"name": "row", "about": "Input offset of OTA2, sigma over the samples", "statistic": "sigma",
+           "samples": 20}
+    assert datasheet.short_about(row) == "Input offset of OTA2 (sigma of 20 samples)"
