@@ -129,7 +129,7 @@ osc bench at tt (nominal, no mismatch sample, extracted core) from EN at the mid
 The outputs are filtered by the ring itself, with no capacitor outside each op-amp's
 Miller capacitor. Most of the distortion is the third harmonic of the soft limit in the
 first OTA, which the next section attenuates. The spectrum is PHA of the same run, over the
-whole periods after start-up.
+last eight periods of the record, which is the window in which the osc bench takes THD.
 
 ![spectrum of PHA](spectrum_tt.png)
 
@@ -197,12 +197,15 @@ The testmode bench runs the whole circuit at tt with the counter in the same ngs
 (Icarus through d_cosim, extracted core, mid code). EN rises at 0.2 us and TM at 5.2 us,
 after the ring has settled. The testmode_count row compares the counter's result with
 64 x 10 MHz / f, where f is PHA's frequency over exactly the SQA periods that were counted.
+In the run build/run_tm, PHA runs at 1.799 MHz over the window, which gives 355.69, and the
+counter reads 356 with ABOVE raised against the window of 320.
 
 Note that in this revision the counter takes SQA as low when its clear releases, two CLK
 periods after TM rises. If SQA is high at that moment, the window starts at the release
 instead of on an SQA edge, and the count can read short by up to one SQA period (5 counts
-at 2.0 MHz). In the testmode run SQA rose 7 ns before the release, so the count there is
-short by less than 0.1.
+at 2.0 MHz). In build/run_tm SQA rose 7 ns before the release, so that count is short by
+less than 0.1. A copy of the run with TM at 5.4 us (build/run_tm_late, outside CI) releases
+the counter while SQA is high and reads 354 against the same 355.69.
 
 ## Output load
 
