@@ -345,6 +345,8 @@ def rows_table(runs, rows, benches):
         elif len(entries) > 1:
             low, high = min(entries, key=lambda e: e[1]), max(entries, key=lambda e: e[1])
             worst = f"{low[1]:.4g} at {low[0]} to {high[1]:.4g}{suffix} at {high[0]}"
+        elif entries[0][0] != "tt":
+            worst = f"{entries[0][1]:.4g}{suffix} at {entries[0][0]}"
         else:
             worst = ""
         lines.append(f"| {short_about(row)} (`{row['name']}`) | {limit_text(row, unit)} "

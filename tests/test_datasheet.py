@@ -19,11 +19,14 @@ ROWS = [
     {"name": "freq_untrimmed", "figure": "osc.freq_mhz", "unit": "MHz", "stretch": True,
      "about": "Frequency before trim"},
     {"name": "area", "figure": "core.area_um2", "unit": "um2", "about": "Core area"},
+    {"name": "gain_ota_offset", "figure": "offset_gain_ota.offset_mv", "unit": "mV", "samples": 20,
+     "statistic": "sigma", "stretch": True, "about": "Input offset of OTA2"},
 ]
 BENCHES = [{"name": "osc", "deck": "bench/osc.spice"},
            {"name": "trim", "command": "python3 bench/trim.py", "cell": ["core"]},
            {"name": "powerdown", "deck": "bench/powerdown.spice"},
-           {"name": "section_loop", "deck": "bench/section_loop.spice"}]
+           {"name": "section_loop", "deck": "bench/section_loop.spice"},
+           {"name": "offset_gain_ota", "deck": "bench/offset_gain_ota.spice"}]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -45,6 +48,7 @@ def test_rows_table():
     assert cells["frequency_typ"][1:4] == ["1.7 to 2.3 MHz", "1.799 MHz", "1.799 MHz at tt"]
     assert cells["freq_untrimmed"][3] == "1.366 at ss_cold to 2.181 MHz at ff_hot"
     assert cells["area"][2:] == ["not run", "not run", "layout", "core", "not run"]
+    assert cells["gain_ota_offset"][2:4] == ["", "10.4 mV at tt, sigma of 20 samples"]
 
 
 def test_netlist_of_a_block_bench():
