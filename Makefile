@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
 
-.PHONY: netlist layout core typ corners mc trim testmode datasheet crossings logic flow test check clean
+.PHONY: netlist layout core typ corners mc trim model model-curves testmode datasheet crossings logic flow test check clean
 
 netlist: $(NETLISTS)
 
@@ -67,6 +67,23 @@ mc: netlist layout build/core/core.spice
 
 trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# the model at one corner: its parameters, then the frequency of every code
+MODEL_JOBS ?= 4
+model: netlist layout build/core/core.spice
+	EUPHONY_MODEL_CODES=all EUPHONY_MODEL_JOBS=$(MODEL_JOBS) \
+	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# outside CI: the code curve of each process at 27 C and 1.8 V, where the tester trims,
+# recorded in doc/model_codes.csv
+CURVE_CORNERS := ss_hot tt ff_hot
+model-curves: netlist layout build/core/core.spice
+	@for corner in $(CURVE_CORNERS); do \
+	  EUPHONY_MODEL_AT=27,1.8 EUPHONY_MODEL_CODES=all EUPHONY_MODEL_JOBS=$(MODEL_JOBS) \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model_curves/$$corner \
+	    > build/model_curves.$$corner.log 2>&1 || { tail -5 build/model_curves.$$corner.log; exit 1; }; \
+	done
+	python3 bench/model_curves.py build/model_curves $(CURVE_CORNERS) > doc/model_codes.csv
 
 # the counter for d_cosim, behind its one input and one output vector
 COUNTER_VVP := build/testmode/counter.vvp

@@ -1,4 +1,5 @@
-"""Trim bench: the code at 27 C and 1.8 V, then held at the corner's supply and temperature."""
+"""Trim bench: the tester's search on the model, the code confirmed on transistors at 27 C and
+1.8 V, then held at the corner's supply and temperature."""
 
 import os
 import pathlib
@@ -9,14 +10,15 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from euphony.blocks import BlockError  # noqa: E402
 from euphony.measure import SETTLED_PERIODS, MeasureError, RecordTooShort, worst  # noqa: E402
+from euphony.model import ModelError, count, predict, search  # noqa: E402
 from euphony.osc import figures  # noqa: E402
 from euphony.raw import RawError  # noqa: E402
 
 TARGET_MHZ = 2.0
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-SEARCH_RUNS = 3
 # enable and start-up ahead of the settled periods, for a slow ring that needs a longer run
 STARTUP_ALLOWANCE = 6e-6
 SPICEINIT = """set num_threads=1
@@ -84,36 +86,32 @@ def simulate(folder, name, code, vdd, temp):
     raise TrimError(f"run {name}: no figures")
 
 
-def first_order_code(f_mid):
-    """Code that the law f proportional to (32 + TRIM) gives from a run at code 32."""
-    code = round(64 * TARGET_MHZ / f_mid - 32)
-    return min(63, max(0, code))
-
-
-def next_code(tried, code):
-    """Secant step through the two codes tried nearest the target, else one code on.
-
-    f is not quite proportional to (32 + TRIM), mostly at ff, so the first estimate
-    can miss by more than a step.
-    """
-    nearest = sorted(tried, key=lambda c: abs(tried[c]["freq_mhz"] - TARGET_MHZ))[:2]
-    (c1, f1), (c2, f2) = ((c, tried[c]["freq_mhz"]) for c in nearest)
-    guess = None
-    if f1 != f2:
-        guess = min(63, max(0, round(c1 + (TARGET_MHZ - f1) * (c2 - c1) / (f2 - f1))))
-    if guess is None or guess in tried:
-        guess = code + (1 if tried[code]["freq_mhz"] < TARGET_MHZ else -1)
-    if guess in tried or not 0 <= guess <= 63:
-        return None
-    return guess
-
-
 def error_pct(f):
     return 100 * abs(f - TARGET_MHZ) / TARGET_MHZ
 
 
 def drift_pct(f_held, f_trimmed):
     return 100 * max(abs(f_held - f_trimmed) / f_trimmed, abs(f_held - TARGET_MHZ) / TARGET_MHZ)
+
+
+class Model:
+    """The model's frequency in MHz at a code and condition, each run once, in its own folder."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.runs = {}
+        self.ratio = None
+
+    def __call__(self, code, vdd=TRIM_VDD, temp=TRIM_TEMP):
+        key = (code, vdd, temp)
+        if key not in self.runs:
+            name = f"code{code}" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else f"held{code}"
+            prediction = predict(self.folder / name, code, temp, vdd, limit_ratio=self.ratio)
+            self.ratio = prediction.freq_hz / prediction.small_signal_hz
+            self.runs[key] = prediction.freq_hz / 1e6
+            log(f"model code {code} at {temp} C and {vdd} V: {self.runs[key]:.5g} MHz, "
+                f"count {count(prediction.freq_hz)}")
+        return self.runs[key]
 
 
 def main():
@@ -129,32 +127,40 @@ def main():
             runs[key] = simulate(folder, name, code, run_vdd, run_temp)
         return runs[key]
 
-    mid = run("mid", 32, TRIM_VDD, TRIM_TEMP)
-    tried = {32: mid}
-    code = first_order_code(mid["freq_mhz"])
-    for _ in range(SEARCH_RUNS):
-        tried[code] = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
-        frequency = tried[code]["freq_mhz"]
-        if abs(frequency - TARGET_MHZ) <= frequency / (32 + code) / 2:
-            break
-        code = next_code(tried, code)
-        if code is None:
-            break
-    code = min(tried, key=lambda c: error_pct(tried[c]["freq_mhz"]))
-    trimmed = tried[code]
+    # the tester's search, on the model as the counter would see it
+    model = Model(folder / "model")
+    searched = search(lambda code: 1e6 * model(code))
+
+    # confirmed on transistors, one code on if the error is over half a step
+    code = searched
+    trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
+    error = trimmed["freq_mhz"] - TARGET_MHZ
+    neighbour = code + 1 if error < 0 else code - 1
+    if 0 <= neighbour <= 63:
+        step = abs(model(neighbour) - model(code))
+        if abs(error) > step / 2:
+            code = neighbour
+            trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
 
     # held code at the corner's supply and temperature, and at its temperature alone
     held = run(f"held{code}", code, vdd, temp)
     at_temp = run(f"temp{code}", code, TRIM_VDD, temp)
 
+    # the model against the transistors at the confirmed code, trimmed and held
+    agreement = [(model(code), trimmed["freq_mhz"]), (model(code, vdd, temp), held["freq_mhz"])]
+    model_error = worst(100 * abs(predicted - measured) / measured for predicted, measured in agreement)
+
     chosen = [trimmed, held, at_temp]
     print(f"code = {code}")
-    print(f"f_mid_mhz = {mid['freq_mhz']:.6g}")
+    print(f"searched_code = {searched}")
+    print(f"f_model_mhz = {model(code):.6g}")
     print(f"f_trimmed_mhz = {trimmed['freq_mhz']:.6g}")
     print(f"trim_error_pct = {error_pct(trimmed['freq_mhz']):.6g}")
+    print(f"f_held_model_mhz = {model(code, vdd, temp):.6g}")
     print(f"f_held_mhz = {held['freq_mhz']:.6g}")
     print(f"drift_pct = {drift_pct(held['freq_mhz'], trimmed['freq_mhz']):.6g}")
     print(f"temp_drift_pct = {drift_pct(at_temp['freq_mhz'], trimmed['freq_mhz']):.6g}")
+    print(f"model_error_pct = {model_error:.6g}")
     print(f"thd_pct = {worst(r['thd_pct'] for r in chosen):.6g}")
     print(f"startup_us = {worst(r['startup_us'] for r in chosen):.6g}")
     print(f"amplitude_mv = {worst((r['amplitude_mv'] for r in chosen), larger_is_worse=False):.6g}")
@@ -164,6 +170,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (TrimError, MeasureError, KeyError) as error:
+    except (TrimError, MeasureError, ModelError, BlockError, KeyError) as error:
         log(f"trim failed: {error}")
         sys.exit(1)
