@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
 
-.PHONY: netlist layout core typ corners mc trim model model-curves testmode datasheet crossings logic flow test check clean
+.PHONY: netlist layout core typ corners mc trim model model-curves model-held testmode datasheet crossings logic flow test check clean
 
 netlist: $(NETLISTS)
 
@@ -83,7 +83,17 @@ model-curves: netlist layout build/core/core.spice
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model_curves/$$corner \
 	    > build/model_curves.$$corner.log 2>&1 || { tail -5 build/model_curves.$$corner.log; exit 1; }; \
 	done
-	python3 bench/model_curves.py build/model_curves $(CURVE_CORNERS) > doc/model_codes.csv
+	python3 bench/model_curves.py codes build/model_curves $(CURVE_CORNERS) > doc/model_codes.csv
+
+# outside CI: the trimmed code of each process over temperature and supply, recorded in
+# doc/model_held.csv
+model-held: netlist layout build/core/core.spice doc/model_codes.csv
+	@for corner in $(CURVE_CORNERS); do \
+	  EUPHONY_MODEL_HELD=1 EUPHONY_MODEL_JOBS=$(MODEL_JOBS) \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model_held/$$corner \
+	    > build/model_held.$$corner.log 2>&1 || { tail -5 build/model_held.$$corner.log; exit 1; }; \
+	done
+	python3 bench/model_curves.py held build/model_held $(CURVE_CORNERS) > doc/model_held.csv
 
 # the counter for d_cosim, behind its one input and one output vector
 COUNTER_VVP := build/testmode/counter.vvp

@@ -2,7 +2,9 @@
 
 EUPHONY_MODEL_CODES=all (or a comma list) adds the model's frequency at those codes and
 writes them to codes.csv; EUPHONY_MODEL_AT=TEMP,VDD moves every run to that condition;
-EUPHONY_MODEL_JOBS sets how many codes run side by side.
+EUPHONY_MODEL_HELD=1 takes the code that the tester's search finds on the recorded code
+curve of the corner's process and writes its frequency over temperature and supply to
+held.csv; EUPHONY_MODEL_JOBS sets how many runs go side by side.
 """
 
 import math
@@ -15,9 +17,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from euphony.blocks import SECTIONS, BlockError, run_noise  # noqa: E402
-from euphony.model import CODES, ModelError, predict  # noqa: E402
+from euphony.model import CODES, ModelError, predict, search  # noqa: E402
 
 MID_CODE = 32
+CURVE = ROOT / "doc" / "model_codes.csv"
+HELD_TEMPS = (-40, 0, 27, 85, 125)
+HELD_VDDS = (1.62, 1.8, 1.98)
 
 
 def log(text):
@@ -52,7 +57,30 @@ def codes_asked():
 
 def predict_code(arguments):
     folder, code, temp, vdd, ratio = arguments
-    return code, predict(folder / f"code{code}", code, temp, vdd, limit_ratio=ratio).freq_hz
+    name = f"code{code}_{temp:g}_{vdd:g}"
+    return (code, temp, vdd), predict(folder / name, code, temp, vdd, limit_ratio=ratio).freq_hz
+
+
+def recorded_code(process):
+    """The code that the tester's search finds on the recorded curve of this process."""
+    curve = {}
+    for line in CURVE.read_text().splitlines():
+        fields = line.split(",")
+        if line.startswith("#") or fields[0] in ("corner", ""):
+            continue
+        if len(fields) != 3:
+            raise ModelError(f"{CURVE}: unparsed line {line!r}")
+        if fields[0] == process:
+            curve[int(fields[1])] = 1e6 * float(fields[2])
+    if set(curve) != set(CODES):
+        raise ModelError(f"{CURVE} has no whole curve for {process}")
+    return search(curve.__getitem__)
+
+
+def run_side_by_side(work):
+    jobs = int(os.environ.get("EUPHONY_MODEL_JOBS", "1"))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(predict_code, work))
 
 
 def main():
@@ -90,19 +118,28 @@ def main():
     if noise.poly_sources == 0:
         raise BlockError("no poly resistor made noise in the .noise run")
 
+    ratio = mid.freq_hz / mid.small_signal_hz
+    corner = os.environ["SIGNOFF_CORNER"]
     codes = codes_asked()
     if codes:
-        ratio = mid.freq_hz / mid.small_signal_hz
-        jobs = int(os.environ.get("EUPHONY_MODEL_JOBS", "1"))
-        work = [(folder, code, temp, vdd, ratio) for code in codes]
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            curve = dict(pool.map(predict_code, work))
+        curve = run_side_by_side([(folder, code, temp, vdd, ratio) for code in codes])
         with open(folder / "codes.csv", "w") as table:
             table.write("corner,code,temp,vdd,freq_mhz\n")
             for code in codes:
-                table.write(f"{os.environ['SIGNOFF_CORNER']},{code},{temp:g},{vdd:g},{curve[code] / 1e6:.6g}\n")
+                table.write(f"{corner},{code},{temp:g},{vdd:g},{curve[code, temp, vdd] / 1e6:.6g}\n")
         for code in codes:
-            print(f"code{code}_mhz = {curve[code] / 1e6:.6g}")
+            print(f"code{code}_mhz = {curve[code, temp, vdd] / 1e6:.6g}")
+
+    if os.environ.get("EUPHONY_MODEL_HELD"):
+        process = os.environ["SIGNOFF_PROCESS"]
+        code = recorded_code(process)
+        grid = [(held_temp, held_vdd) for held_temp in HELD_TEMPS for held_vdd in HELD_VDDS]
+        held = run_side_by_side([(folder, code, t, v, ratio) for t, v in grid])
+        with open(folder / "held.csv", "w") as table:
+            table.write("corner,code,temp,vdd,freq_mhz\n")
+            for t, v in grid:
+                table.write(f"{process},{code},{t:g},{v:g},{held[code, t, v] / 1e6:.6g}\n")
+        print(f"held_code = {code}")
     return 0
 
 

@@ -156,7 +156,7 @@ def trim_results(runs, corners):
     for corner in corners:
         _, log = find(runs, pathlib.Path("spec", "trim", corner["name"], "command.log"))
         printed = printed_figures(log)
-        missing = {"code", "f_mid_mhz", "f_trimmed_mhz", "f_held_mhz"} - set(printed)
+        missing = {"code", "f_trimmed_mhz", "f_held_mhz"} - set(printed)
         if missing:
             raise DatasheetError(f"trim at {corner['name']} printed no {', '.join(sorted(missing))}")
         results[corner["name"]] = printed
@@ -170,17 +170,19 @@ def colours(corners):
 
 def draw_codes(model, trims, corners, png, title):
     colour = colours(corners)
+    drawn = set()
     fig, axes = figure()
     axes.axhspan(TARGET_MHZ * 0.97, TARGET_MHZ * 1.03, color="0.9", label="2.0 MHz +/- 3 %")
     for corner in corners:
         name = corner["name"]
         if model is not None:
-            rows = sorted((r for r in model if r["corner"] == name), key=lambda r: r["code"])
-            if rows:
+            # the model's curves are one for each process, at 27 C and 1.8 V
+            rows = sorted((r for r in model if r["corner"] == corner["process"]), key=lambda r: r["code"])
+            if rows and corner["process"] not in drawn:
+                drawn.add(corner["process"])
                 axes.plot([r["code"] for r in rows], [r["freq_mhz"] for r in rows],
-                          color=colour[name], linewidth=0.9, label=f"{name}, model")
+                          color=colour[name], linewidth=0.9, label=f"{corner['process']}, model")
         trim = trims[name]
-        axes.plot([32], [trim["f_mid_mhz"]], "o", color=colour[name], markerfacecolor="none")
         axes.plot([trim["code"]], [trim["f_trimmed_mhz"]], "o", color=colour[name],
                   label=f"{name}, code {trim['code']:.0f}")
     axes.set_xlim(0, 63)
@@ -192,6 +194,10 @@ def draw_codes(model, trims, corners, png, title):
     save(fig, png)
 
 
+def trim_code(trims, name):
+    return float(trims[name]["code"])
+
+
 def draw_held(model, trims, corners, png, title):
     colour = colours(corners)
     fig, (by_temp, by_vdd) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
@@ -201,7 +207,7 @@ def draw_held(model, trims, corners, png, title):
     for corner in corners:
         name = corner["name"]
         if model is not None:
-            rows = [r for r in model if r["corner"] == name]
+            rows = [r for r in model if r["corner"] == corner["process"] and r["code"] == trim_code(trims, name)]
             if rows:
                 vdd = min({r["vdd"] for r in rows}, key=lambda v: abs(v - corner["vdd"]))
                 line = sorted((r for r in rows if r["vdd"] == vdd), key=lambda r: r["temp"])

@@ -283,3 +283,92 @@ the two device kinds track, and the PTAT share of the DAC takes the difference.
 drain and source swapped. The square law cancels only to first order, and with VC near
 1.39 V (servo_loop, tt) the residual second harmonic is of the order of the signal over
 four overdrives. This adds to the limiter's THD and is not budgeted separately yet.
+
+## Model
+
+The model's runs below are at code 32 or the trimmed code on the extracted core, against
+the trim bench's transistor runs of the same code and condition (build/run_main/final2).
+
+**The small-signal ring runs 15 % fast.** Closing the three sections' small-signal
+responses in a ring gives 2.08 MHz at code 32 and tt, where the transistors run at
+1.80 MHz. At 300 mV of PH OTA1 compresses, and the compressed blocks lose phase. The model
+now drives the three sections with sines of rising amplitude (model_drive) and takes each
+block's describing response over its small-signal one, which gives 1.79 MHz and 308 mV
+against 1.80 MHz and 304 mV. A describing function of OTA1 alone, from a DC sweep, left
+the schematic ring 10 % fast and its amplitude at 116 mV against 178 mV, and the sweep
+took 200 s.
+
+**The op-amp's gain depends on how the section is fed.** Read as PH / (V1 - V2) with
+OTA1's input driven through its series source, the op-amp's gain was 1.4 degrees short
+of the same op-amp fed at V1 (-91.3 against -92.7 degrees at 2.45 MHz, schematic). The
+injected source moves OTA1's gate apart from PH, and its gate current then loads PH
+through the op-amp's output resistance. 1.4 degrees is about 6 % of frequency. Every
+response is now read with V1 fed by a current, as the previous section feeds it.
+
+**One section alone moves VR and VCM.** A single section's currents into VR and VCM move
+both nodes (7 mV and 3 mV at 170 mV of PH), which the three phases of the ring cancel.
+The block decks drive the three sections 120 degrees apart.
+
+**The drive frequency matters.** The compressed blocks' phase moves with frequency. At
+ss, code 59, the drive at the small-signal 2.38 MHz gave 1.87 MHz and a drive at 1.95 MHz
+gave 1.99 MHz, against 1.99 MHz on transistors. The drive is repeated at the solved
+frequency, by secant after the second run, until the two agree within 1.5 %.
+
+**A section without its wiring rings at 36 MHz.** At ff_cold the drive deck's sections
+oscillated near 36 MHz at V1 (364 mV) with no drive at all, which put the model at
+1.52 MHz against 2.00 MHz. The extracted core does not ring there. The block decks now
+carry the extracted wiring of V1, V2 and PH (about 190, 60 and 100 fF), which also takes
+those capacitances out of the model's equations and into its measured responses.
+
+**The drive deck's start.** With EN high from time zero the operating point at ss left a
+self-biased block off and PH collapsed. EN now rises at the start of the run, the first
+step waits 6 us, and each step's fundamental is fitted together with an offset, a drift
+and harmonics 2 to 5, because at ss_cold the servo still moves after 4 us and a plain
+correlation over one period took the drift for signal.
+
+**OUTN held at VR.** In the ring OUTN drives the next V1, which swings 150 to 200 mV
+about VR (0.45 V), while the drive deck holds OUTN at VR. OUTN into a copy of the next
+section's OTA2 gave 1.766 MHz against 1.755 MHz held at VR at ss_hot, code 59
+(transistors 1.801 MHz), and 1.956 against 1.974 MHz at ss, 27 C. Neither is better at
+both, so OUTN stays held at VR. The model's worst error, -2.6 % at ss_hot, has the model's
+amplitude 10 % above the transistors', which points at this output.
+
+## Test-mode counter
+
+**SQA high at the release counted as an edge.** The first run of the self-checking bench
+(Icarus, RTL, five cases, seed 7) failed 15 of 223 checks. Counts came out short by up to
+one SQA period. The synchroniser flops were reset to 0, so when SQA was already high as
+the clear lifted, the first sample read as a rising edge and the count started part of a
+period early. About half of all measurements start that way, because SQA runs at 50 %
+duty. In the whole circuit with d_cosim (testmode, tt) a copy of the deck with TM at
+5.4 us instead of 5.2 us read 354 against 355.69 with the old RTL. The three flops
+(sqa_meta, sqa_sync, sqa_last) are now set at the clear, so only a sampled low followed by
+a high counts as an edge. The slip is kept as the planted fault counter_sync_reset_low.
+
+**A clear held from time zero has no edge.** With EN declared low at time zero, the RTL
+flops never saw a negative edge on their asynchronous clear, and every output stayed
+unknown until the first clock, which the clock gate holds off while EN is low. The
+silicon clears on the level, so this is a simulation hazard only. Both benches start EN
+and TM unknown and drive them low 1 ns later, as at power-up.
+
+**Checks right after a clear on the gate netlist.** The first gate-level run (kit cell
+models, unit delay) failed 12 checks, all in the cycle where a clear or DONE was judged
+1 ns after its cause. The benches now judge a clear 10 ns after TM or EN falls, and time
+DONE from the CLK edge that raised it.
+
+**Counter leakage in the powerdown deck.** The powerdown deck carries the counter's gate
+netlist (134 cells of sky130_fd_sc_hd) with EN low, TM high and CLK running. It adds
+0.133 uA at ff_hot (1.668 uA with it, 1.535 uA without). The kit's standard-cell SPICE
+has no junction areas, so drain junction leakage is not in these figures. The kit's
+ff_100C_1v95 Liberty gives 1.43 uW of cell leakage for the same cells, about 0.73 uA at
+100 C; even doubled for 125 C the row would sit near 3 uA against its 5 uA limit.
+
+**TM in the testmode deck.** The fixture drives TM from a DC source, and a second source
+through another resistor would only split the pin. The testmode deck gives the fixture's
+Vtm a PULSE with `alter @vtm[pulse]`, so TM rises at 5.2 us with the 1 ns edge and 1 kOhm
+of every static pin.
+
+**Bridge thresholds.** adc_bridge reports an unknown between in_low and in_high, and a 0
+to x to 1 edge on the counter's clock is two posedges in Verilog. The deck sets both to
+VDD/2, so every edge of GCLK and SQA reaches the counter as one transition.
+
