@@ -11,7 +11,7 @@ miller_opamp {
   EN2 p    0.84 0.15 1  ENB EN VDD VDD
   B3  p    16   2    1  IBIAS IBIAS VDD VDD
   T   p    64   2    4  TAIL IBIAS VDD VDD
-  O   p    128  2    8  OUT IBIAS VDD VDD
+  O   p    128  2    8  OUT IBO VDD VDD
   M1  plvt 5    1.5  2  X1 INP TAIL TAIL
   M2  plvt 5    1.5  2  D2 INN TAIL TAIL
   M3  n    8    2    2  D2 D2 VSS VSS
@@ -21,6 +21,7 @@ miller_opamp {
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
   RZ  res  3.5  OUT NZ
   CC  mim  27 27  X1 NZ
+  RD  chain 12 {IBIAS 32 IBO}
 }
 gain_ota {
   ENP  p    1    0.15 1  ENB EN VDD VDD

@@ -46,7 +46,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -630 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l26 lab=OUT}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l27 lab=IBIAS}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l27 lab=IBO}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l28 lab=VDD}
 T {eight units: 40 uA output stage, same unit as the tail} 240 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M1 L=1.5 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -103,6 +103,11 @@ C {devices/lab_pin.sym} 600 -1030 0 1 {name=l51 lab=NZ}
 C {devices/lab_pin.sym} 600 -970 0 1 {name=l52 lab=OUT}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l53 lab=VSS}
 T {L 3.5, about 4.5 kOhm: lead kept small for the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -1000 0 0 {name=RD[31:0] L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 -1030 0 1 {name=l66 lab=RDN[30:0],IBO}
+C {devices/lab_pin.sym} 900 -970 0 1 {name=l67 lab=IBIAS,RDN[30:0]}
+C {devices/lab_pin.sym} 880 -1000 0 0 {name=l68 lab=VSS}
+T {32 units of L 12 in series, about 410 kOhm: with the 2 pF of MO's gates the output stage wakes about 0.9 us after the tail, so M6 is ready before MO sources into PH} 840 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1200 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
