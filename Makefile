@@ -124,10 +124,6 @@ crossings: netlist layout build/core/core.spice build/core/blocks.spice build/co
 	done; wait
 	python3 bench/crossings_table.py build/crossings > doc/crossings.md
 
-# test-mode counter: the code curve is the stand-in until the model writes doc/model_codes.csv
-build/model_codes.csv: bench/logic.py
-	python3 bench/logic.py --stand-in $@
-
 # its gate netlist on the kit's standard cells, for the gate-level benches and the powerdown deck
 build/counter/freq_counter.spice: rtl/freq_counter.sv flow/counter_netlist.tcl flow/counter_spice.py
 	@mkdir -p build/counter
@@ -135,7 +131,7 @@ build/counter/freq_counter.spice: rtl/freq_counter.sv flow/counter_netlist.tcl f
 	  build/counter/freq_counter.json build/counter/freq_counter_gates.v
 	python3 flow/counter_spice.py --include-kit build/counter/freq_counter.json $@
 
-COUNTER := build/model_codes.csv build/counter/freq_counter.spice
+COUNTER := build/counter/freq_counter.spice
 
 logic: $(COUNTER)
 	signoff sim $(CONFIG) logic --corner tt

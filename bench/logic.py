@@ -24,7 +24,6 @@ PICKED_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
 SATURATION = ("saturation", -1, 0.5)
 
 # first-order code curve at each process corner, until the model writes its own
-STAND_IN_F32_MHZ = {"ss": 1.52, "tt": 1.80, "ff": 2.19}
 
 
 class LogicError(Exception):
@@ -81,16 +80,6 @@ def pick_cases(rows):
     return cases
 
 
-def write_stand_in(path):
-    """f = f32 (32 + code) / 64 at ss, tt and ff."""
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["# stand-in code curve, f = f32 (32 + code) / 64", "corner,code,freq_mhz"]
-    for corner, f32 in STAND_IN_F32_MHZ.items():
-        lines += [f"{corner},{code},{f32 * (32 + code) / 64:.5f}" for code in range(CODE_COUNT)]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def parse_figures(text, names):
     """The named integer figures that a testbench printed as 'name = N', each exactly once."""
     if re.search(r"^ERROR", text, re.M):
@@ -134,12 +123,7 @@ def simulate(work, name, bench, design, plusargs):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", default=str(CODES), help="code curve, corner,code,freq_mhz")
-    parser.add_argument("--stand-in", metavar="CSV", help="write the stand-in code curve and stop")
     args = parser.parse_args()
-
-    if args.stand_in:
-        write_stand_in(args.stand_in)
-        return 0
 
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)

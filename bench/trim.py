@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from euphony.blocks import BlockError  # noqa: E402
+from euphony.blocks import SPICEINIT, BlockError  # noqa: E402
 from euphony.measure import SETTLED_PERIODS, MeasureError, RecordTooShort, worst  # noqa: E402
 from euphony.model import ModelError, count, predict, search  # noqa: E402
 from euphony.osc import figures  # noqa: E402
@@ -21,11 +21,6 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 # enable and start-up ahead of the settled periods, for a slow ring that needs a longer run
 STARTUP_ALLOWANCE = 6e-6
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 
 class TrimError(Exception):

@@ -20,15 +20,12 @@ counter_spice = load("flow/counter_spice.py", "counter_spice")
 
 
 # code curve
-def test_stand_in_curve_reads_back(tmp_path):
-    path = tmp_path / "codes.csv"
-    logic.write_stand_in(path)
-    rows = logic.read_codes(path)
+def test_model_curve_reads_back():
+    rows = logic.read_codes(logic.CODES)
     assert len(rows) == 3 * 64
     curve = {(corner, code): freq for corner, code, freq in rows}
-    assert curve["tt", 32] == pytest.approx(1.80)
-    assert curve["ss", 0] == pytest.approx(0.76)
-    assert curve["ff", 63] == pytest.approx(2.19 * 95 / 64, rel=1e-5)
+    assert curve["ss", 32] < curve["tt", 32] < curve["ff", 32]
+    assert all(curve[corner, code] < curve[corner, code + 1] for corner in ("ss", "tt", "ff") for code in range(63))
 
 
 def test_comments_and_header_are_skipped(tmp_path):

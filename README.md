@@ -28,7 +28,9 @@ offset, so start-up never waits on noise.
                                        ▲                                 │
                                        └─────────────────────────────────┘
                                     PHA, PHB, PHC (2 pF ∥ 200 kΩ coil-driver inputs)
- PHA ─► comparator ─► SQA          CLK, EN, TM ─► clock_gate ─► GCLK (counter, not built)
+ PHA ─► comparator ─► SQA ─┐      CLK, EN, TM ─► clock_gate ─► GCLK ─┐
+                            └──────────► freq_counter (rtl/) ◄────────────┘
+                                         COUNT, DONE, BELOW, ABOVE against WIN_LO, WIN_HI
 ```
 
 Each section is one `section` subcircuit:
@@ -118,10 +120,41 @@ The extracted core runs about 25 % slower than its schematic at the same code an
 about three times the THD. OTA1's load nodes run at a few microamps and take 40 to 70 fF
 of wiring each, and each degree of lag in a section costs about 4 % of frequency and
 raises the limiter's THD. The trim takes up the frequency, but THD stays over 3 % until
-OTA1 is reworked; the design notes have the attempts. The block parameters that the model
-will use (opamp_gbw, opamp_dc_gain, section_gm1r, section_k and others) print as reported
-rows of the same runs, and `doc/crossings.md` records the runs at the crossings of the
-ranges.
+OTA1 is reworked; the design notes have the attempts. `doc/crossings.md` records the runs
+at the crossings of the ranges, from the revision before the op-amp's output stage got its
+wake-up delay (RD), so its rail-room figures are those of the earlier op-amp.
+
+## The model
+
+`euphony/model.py` closes the three sections in a ring from their measured blocks. For
+section s, with V1 fed by the previous section's OUTN:
+
+    PH / V1 = A / (1 + A T2)        (the local loop, pole wp = gm1 R B)
+    H_s     = Gn (PH / V1) / (Y1 + Yo)
+
+where A is the op-amp's gain with its coil-driver load, T2 = gm1 R with its pole, Gn the
+transconductance of OTA1's limited output, Y1 the admittance of V1 (OTA2 as 1/gm2 and the
+op-amp's input) and Yo OUTN's own output admittance. The ring runs where the three phases
+close (60 degrees each for ideal sections, so w = sqrt(3) wp) and at the amplitude where
+the loop gain falls to one; k = 1/(R gm2) gives the start-up margin. The responses come
+from block runs at the corner (`bench/model_blocks.spice`, small-signal, the three
+sections apart and 120 degrees apart so that VR and VCM stay still, as in the ring), with
+the extracted core's wiring annotated into each leaf and onto V1, V2 and PH. A second run
+(`bench/model_drive.spice`) feeds V1 with sines of rising amplitude near the oscillation
+frequency and gives each block's describing response. The large signal matters: at code 32
+and tt the small-signal ring runs at 2.08 MHz, the limit cycle at 1.79 MHz. The model's
+noise figure is an estimate from `.noise` of one section (`bench/model_noise.spice`),
+because ngspice has no periodic noise analysis; the same run checks that the poly
+resistors make noise.
+
+The trim bench runs the tester's search on the model (six bits from the MSB, a bit kept
+while the count stays above 320, counts in whole CLK periods, then the nearer of the two
+neighbouring codes), confirms the code on transistors at 27 C and 1.8 V, moves one code if
+the error is over half a step, and holds the code at the corner's supply and temperature.
+model_error_pct is the worst of the model against the transistors at the confirmed code,
+trimmed and held. `doc/model_codes.csv` (`make model-curves`) and `doc/model_held.csv`
+(`make model-held`) are the model's records over all 64 codes and over temperature and
+supply, too long for CI.
 
 ![osc at tt](doc/osc_tt.png)
 
@@ -138,15 +171,20 @@ drawn by `doc/datasheet.py` from that run's raw file. The layout of the core, dr
 | `make typ` | the whole circuit from EN at the mid code, typical corner: frequency, amplitude, THD, phase spacing, start-up and power |
 | `make check` | the measurement tests, the layout, then `signoff run` on every configuration in `signoff/` (this is the test command, and what CI runs) |
 | `make corners`, `make mc` | the osc bench at every corner, and over 20 fixed-seed mismatch samples at tt |
-| `make trim CORNER=ss_hot` | the trim bench at one corner: code, trimmed and held frequency, THD and start-up |
+| `make trim CORNER=ss_hot` | the trim bench at one corner: the search on the model, the code on transistors, trimmed and held frequency, THD, start-up and the model's error |
+| `make model CORNER=tt` | the model bench at one corner: its parameters, the noise estimate and the frequency of all 64 codes |
+| `make model-curves`, `make model-held` | outside CI: the model's code curves of the three processes at 27 C and 1.8 V, and the trimmed code over temperature and supply, written to `doc/` |
+| `make logic` | the counter's self-checking testbench and reset test in Icarus, on the RTL and on its gate netlist |
+| `make flow` | the counter through the stock OpenROAD flow on sky130hd: setup and hold slack at the slow and fast corners with a 5 % derate, and detailed routing's violations |
 | `make testmode` | the whole circuit at tt with the counter co-simulated in Icarus: the count over 64 periods of SQA against the frequency of PHA |
 | `make datasheet` | the datasheet's curves and the rows table of `doc/datasheet.md` and of this page, from the last sign-off run (`RUN=build/run_x` for another) |
 | `make layout` | draws the core from `layout/core.tcl` in Magic, into `build/layout/` |
 | `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and its row), then osc and trim on the extracted core at tt |
 | `make crossings` | outside CI: the block benches, osc and trim at the four crossings of supply, temperature and passives, written to `doc/crossings.md` |
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit at `$PDK_ROOT`
-and the sign-off command `signoff`, which judges every row. Only a run whose last line is `SIGNOFF PASS`
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
+with its stock flow at `$FLOW_HOME`, the SKY130 kit at `$PDK_ROOT` and the sign-off command
+`signoff`, which judges every row. Only a run whose last line is `SIGNOFF PASS`
 is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
@@ -156,11 +194,13 @@ is signed off. `SIGNOFF OPEN` means that everything that failed is on the pendin
 | `xschem/` | leaf cells as xschem schematics and symbols, and the project's `xschemrc` |
 | `spice/` | `section`, `core` and `euphony`, hand-written SPICE above the leaf cells |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and the script that draws its picture |
-| `bench/` | one ngspice deck per bench, their shared pin sources, the trim command, and the crossing corners with their table writer |
-| `euphony/` | the measurement module that reads ngspice raw files |
+| `bench/` | one ngspice deck per bench, their shared pin sources, the trim, model and logic commands, the counter's testbenches, and the crossing corners with their table writer |
+| `euphony/` | the measurement module that reads ngspice raw files, the block runs and the ring model, and the test-mode post script |
+| `rtl/` | the SystemVerilog test-mode counter |
+| `flow/` | the counter's flow configuration, SDC and slack script, and the generator of its SPICE netlist on the kit's cells |
 | `signoff/` | the sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, `cases/` (synthetic raw files and their generator), `faults/` (planted bugs) |
-| `doc/` | the review table, the design notes, the crossings record, and the plots with their scripts |
+| `doc/` | the datasheet, the review table, the design notes, the crossings record, the model's records, and the plots with their script |
 
 
 ## Pending
