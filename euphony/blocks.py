@@ -176,13 +176,18 @@ def _run(folder, name, deck):
         raise BlockError(f"ngspice failed on {folder / name}.sp (exit {done.returncode})")
 
 
-def _table(path, complex_columns):
-    """wrdata output: each vector as a (scale, value) pair of columns."""
+def _load(path, columns):
     if not path.exists():
         raise BlockError(f"{path} was not written")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * 2 * complex_columns:
-        raise BlockError(f"{path}: {data.shape[1]} columns, expected {4 * complex_columns}")
+    if data.shape[1] != columns:
+        raise BlockError(f"{path}: {data.shape[1]} columns, expected {columns}")
+    return data
+
+
+def _table(path, complex_columns):
+    """wrdata output: each vector as a (scale, value) pair of columns."""
+    data = _load(path, 4 * complex_columns)
     scale = data[:, 0]
     values = [data[:, 4 * k + 1] + 1j * data[:, 4 * k + 3] for k in range(complex_columns)]
     return scale, values
@@ -253,11 +258,7 @@ def run_drive(blocks, drive_hz):
     _run(folder, "drive", _deck("model_drive.spice", blocks.header, blocks.netlist,
                                 blocks.temp, blocks.vdd, blocks.code, drive_hz))
     path = folder / "drive.txt"
-    if not path.exists():
-        raise BlockError(f"{path} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 36:
-        raise BlockError(f"{path}: {data.shape[1]} columns, expected 36")
+    data = _load(path, 36)
     time = data[:, 0] - DRIVE_SETTLE_S
     period = 1 / drive_hz
     hold = 2 * period
@@ -313,12 +314,7 @@ def run_noise(blocks):
     folder = blocks.folder
     _run(folder, "noise", _deck("model_noise.spice", blocks.header, blocks.netlist,
                                 blocks.temp, blocks.vdd, blocks.code))
-    path = folder / "density.txt"
-    if not path.exists():
-        raise BlockError(f"{path} was not written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2:
-        raise BlockError(f"{path}: {data.shape[1]} columns, expected 2")
+    data = _load(folder / "density.txt", 2)
 
     total, poly = None, 0
     path = folder / "contributions.txt"

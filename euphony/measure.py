@@ -5,6 +5,8 @@ gives the first guess of the period, because a 15 mV offset on a 150 mV sine
 moves a crossing by 6 degrees.
 """
 
+import sys
+
 import numpy as np
 
 
@@ -176,3 +178,19 @@ def phase_figures(time, phases, vcm, enable, periods=SETTLED_PERIODS):
         "offset_mv": 1e3 * worst(abs(c[0].real - reference) for c in coefficient),
         "startup_us": 1e6 * worst(starts),
     }
+
+
+def post_main(tool, figures, argv, errors):
+    """A post script's command line: one raw file in, its figures out as name = number."""
+    if len(argv) != 2:
+        print(f"usage: python3 -m euphony.{tool} RAW", file=sys.stderr)
+        return 2
+    try:
+        result = figures(argv[1])
+    except errors as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+

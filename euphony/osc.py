@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .measure import SETTLED_PERIODS, MeasureError, phase_figures
+from .measure import SETTLED_PERIODS, MeasureError, phase_figures, post_main
 from .raw import RawError, transient
 
 PHASES = ("v(pha)", "v(phb)", "v(phc)")
@@ -50,17 +50,7 @@ def figures(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    try:
-        result = figures(argv[1])
-    except (RawError, MeasureError) as error:
-        print(f"osc: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("osc", figures, argv, (RawError, MeasureError))
 
 
 if __name__ == "__main__":

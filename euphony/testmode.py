@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from .measure import MeasureError, refine_frequency
+from .measure import MeasureError, post_main, refine_frequency
 from .raw import RawError, transient
 
 CLOCK_HZ = 10e6
@@ -100,17 +100,7 @@ def figures(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
-        return 2
-    try:
-        result = figures(argv[1])
-    except (RawError, MeasureError) as error:
-        print(f"testmode: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("testmode", figures, argv, (RawError, MeasureError))
 
 
 if __name__ == "__main__":
