@@ -75,13 +75,15 @@ model: netlist layout build/core/core.spice
 	  signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
 # outside CI: the code curve of each process at 27 C and 1.8 V, where the tester trims,
-# recorded in doc/model_codes.csv
+# recorded in doc/model_codes.csv. The mid code's own row misses away from tt, so a
+# non-zero exit is reported and the gathering checks that every code was written.
 CURVE_CORNERS := ss_hot tt ff_hot
 model-curves: netlist layout build/core/core.spice
 	@for corner in $(CURVE_CORNERS); do \
 	  EUPHONY_MODEL_AT=27,1.8 EUPHONY_MODEL_CODES=all EUPHONY_MODEL_JOBS=$(MODEL_JOBS) \
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model_curves/$$corner \
-	    > build/model_curves.$$corner.log 2>&1 || { tail -5 build/model_curves.$$corner.log; exit 1; }; \
+	    > build/model_curves.$$corner.log 2>&1 \
+	    || echo "model-curves: $$corner exited non-zero (a row missed at that corner, or a failed run)"; \
 	done
 	python3 bench/model_curves.py codes build/model_curves $(CURVE_CORNERS) > doc/model_codes.csv
 
@@ -91,7 +93,8 @@ model-held: netlist layout build/core/core.spice doc/model_codes.csv
 	@for corner in $(CURVE_CORNERS); do \
 	  EUPHONY_MODEL_HELD=1 EUPHONY_MODEL_JOBS=$(MODEL_JOBS) \
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model_held/$$corner \
-	    > build/model_held.$$corner.log 2>&1 || { tail -5 build/model_held.$$corner.log; exit 1; }; \
+	    > build/model_held.$$corner.log 2>&1 \
+	    || echo "model-held: $$corner exited non-zero (a row missed at that corner, or a failed run)"; \
 	done
 	python3 bench/model_curves.py held build/model_held $(CURVE_CORNERS) > doc/model_held.csv
 

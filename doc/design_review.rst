@@ -63,8 +63,11 @@ of the whole configuration.
      - serious
      - The counter clocked at 10 MHz in power-down draws about 5.4 uA.
      - CLK is gated by EN and TM in ``clock_gate`` ahead of the counter.
-     - ``powerdown`` at tt with CLK running and TM high. The counter itself
-       is not built yet, so its leakage stays on the pending list.
+     - ``powerdown`` at tt and ff_hot with CLK running and TM high, carrying
+       the counter's gate netlist (134 sky130_fd_sc_hd cells) on the kit's
+       transistors: 1.668 uA at ff_hot, of which the counter takes 0.133 uA.
+       The kit's cell SPICE has no junction areas, so junction leakage is not
+       in that figure; the ff Liberty gives about 0.73 uA at 100 C.
    * - 6
      - serious
      - res_high_po rises 6.1 % from 27 to 125 C, so freq_held at ss_hot
@@ -286,3 +289,19 @@ core extracted in osc and trim and the block benches on the schematic.
        extracted core.
      - As row 14.
      - ``osc`` rail_room_mv at tt
+   * - 29
+     - serious
+     - At wake-up the op-amps lift their own outputs. In power-down the Miller
+       node X1 is held at VSS while PH sits at VCM, so when the bias returns
+       the output stage's sources push 40 uA into PH while M6 is still off, and
+       all three outputs rise by about M6's gate voltage (0.79 to 1.45 V at
+       ss_cold). opamp_rail_room was 171 mV at ss_cold. A switch from V2 to VR
+       during the preset made it worse (PHA 14 mV from VDD), because op-amp A
+       then integrates the 36 mV preset with nothing to null it.
+     - The output stage's gates reach IBIAS through RD, 32 units of
+       res_high_po_0p35 L 12 (about 410 kOhm), so the stage wakes about 0.9 us
+       after the tail and M6. 100 to 600 kOhm gave 282 to 479 mV at ss_cold;
+       a longer delay reverses the kick at ff_cold.
+     - ``osc`` rail_room_mv at every corner (406 to 581 mV on the extracted
+       core); ``core.toml`` DRC, LVS and core_ring with RD drawn
+

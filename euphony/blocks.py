@@ -17,6 +17,7 @@ PREVIOUS = {after: before for before, after in NEXT.items()}
 # phase of each section's drive in the block decks, as in the ring
 # the drive deck's bias start-up ahead of its first step
 DRIVE_SETTLE_S = 6e-6
+DRIVE_HOLD_PERIODS = 2
 DRIVE = {"a": 1.0, "b": np.exp(4j * np.pi / 3), "c": np.exp(2j * np.pi / 3)}
 LEAVES = {"gain": "gain_ota", "amp": "miller_opamp", "loop": "loop_ota", "res": "mos_resistor"}
 # section-level nets on each leaf's ports, as spice/section.spice wires them
@@ -160,6 +161,7 @@ def _deck(template, header, netlist, temp, vdd, code, drive_hz=None):
             line = re.sub(r"\bcode=\S+", f"code={code}", line)
         if drive_hz and line.startswith(".param fdrive="):
             line = re.sub(r"\bfdrive=\S+", f"fdrive={drive_hz:.6g}", line)
+            line = re.sub(r"\bhold=\S+", f"hold={{{DRIVE_HOLD_PERIODS}/fdrive}}", line)
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".temp {temp}", f".param vdd={vdd}",
                       f".include {netlist}", *body]) + "\n"
@@ -261,7 +263,7 @@ def run_drive(blocks, drive_hz):
     data = _load(path, 36)
     time = data[:, 0] - DRIVE_SETTLE_S
     period = 1 / drive_hz
-    hold = 2 * period
+    hold = DRIVE_HOLD_PERIODS * period
     steps = int(round(time[-1] / hold))
     if steps < 2:
         raise BlockError(f"{path}: the run ended after {time[-1]:.3g} s")
@@ -271,8 +273,8 @@ def run_drive(blocks, drive_hz):
         v1, ph, v2, fed, out, through_r = (data[:, 2 * (6 * index + k) + 1] for k in range(6))
         levels, responses = [], {name: [] for name in ("y1", "a", "t2", "gn")}
         for step in range(steps):
-            # the second period of each step, after the first has settled
-            window = (time >= step * hold + period) & (time <= (step + 1) * hold)
+            # the last period of each step, after the others have settled
+            window = (time >= (step + 1) * hold - period) & (time <= (step + 1) * hold)
             phasor = {name: _phasor(time[window], values[window], drive_hz)
                       for name, values in (("v1", v1), ("ph", ph), ("v2", v2), ("fed", fed), ("out", out))}
             levels.append(abs(phasor["ph"]))

@@ -135,9 +135,13 @@ last eight periods of the record, which is the window in which the osc bench tak
 
 ## Start-up
 
-EN turns on the references, mirrors and op-amps together. The release block holds the
-first section's V1 at a small offset until a timer, charged from the bias, runs out, so the
-ring starts from a known state and never waits on noise. The startup rows count from EN to
+EN turns on the references, mirrors and op-amps together. Each op-amp's output stage wakes
+about 0.9 us after its input stage, behind a 410 kOhm gate resistor, so that the outputs
+are not lifted towards VDD as the Miller node comes up. The release block holds the first
+section's V1 36 mV above VR and the other two at VR until a timer, charged from the bias,
+runs out, so the ring starts from a known state and never waits on noise. Note that the
+output stage's gates also take about 3 us to discharge after EN falls, so a sleep shorter
+than that gives the next wake-up less delay. The startup rows count from EN to
 every output within 10 % of its final amplitude, at the trimmed code (trim bench) and at
 the mid code over mismatch (osc bench).
 
@@ -157,12 +161,11 @@ The DAC gives IB1 = Iu (32 + TRIM), so to first order the frequency is proportio
 of the frequency at the mid code and 2 % near code 18. At ss the slower op-amps need a code
 near the top of the range, and at ff a code below the mid code.
 
-The figure gives the frequency at 27 C and 1.8 V against the code at each corner. The
-dots are the trim bench's transistor runs on the extracted core, the hollow dot at the mid
-code and the full dot at the chosen code. The lines are the Python model's curve, which
-the model has not written in this revision, so the figure shows the transistor runs
-alone. The ss and ff corners are trimmed at the same 27 C and 1.8 V, so their hot and cold
-dots fall on each other.
+The figure gives the frequency at 27 C and 1.8 V against the code for each process. The
+lines are the Python model's curves (`doc/model_codes.csv`, from `make model-curves`,
+model on the extracted core's wiring), and the dots are the trim bench's transistor runs
+at the chosen codes on the extracted core. The ss and ff corners are trimmed at the same
+27 C and 1.8 V, so their hot and cold dots fall on each other.
 
 ![frequency against trim code](trim_codes.png)
 
@@ -170,8 +173,9 @@ Once set, the code is held over supply and temperature. The figure gives the hel
 frequency against temperature (left) and supply (right). The full dots are the trim
 bench's held runs at the corner's own supply and temperature, so each dot moves both, and
 the hollow dots are the trimmed runs at 27 C and 1.8 V. The lines are the model at the
-corner's own supply (left) and temperature (right), not drawn in this revision for the
-same reason. The grey band is 2.0 MHz within 10 %.
+trimmed code (`doc/model_held.csv`, from `make model-held`), at the supply nearest the
+corner's own (left) and the temperature nearest the corner's own (right). The grey band
+is 2.0 MHz within 10 %.
 
 ![held frequency against temperature and supply](held.png)
 
@@ -200,12 +204,19 @@ after the ring has settled. The testmode_count row compares the counter's result
 In the run build/run_tm, PHA runs at 1.799 MHz over the window, which gives 355.69, and the
 counter reads 356 with ABOVE raised against the window of 320.
 
-Note that in this revision the counter takes SQA as low when its clear releases, two CLK
-periods after TM rises. If SQA is high at that moment, the window starts at the release
-instead of on an SQA edge, and the count can read short by up to one SQA period (5 counts
-at 2.0 MHz). In build/run_tm SQA rose 7 ns before the release, so that count is short by
-less than 0.1. A copy of the run with TM at 5.4 us (build/run_tm_late, outside CI) releases
-the counter while SQA is high and reads 354 against the same 355.69.
+The counter's synchroniser is set at the clear, so a counted window always starts on a
+real rising edge of SQA, whether SQA is high or low as TM rises.
+
+## Model
+
+The frequency comes from a Python model of the ring (`euphony/model.py`) built from block
+runs of the three sections at the corner, with the extracted core's wiring. Its large-
+signal part matters: on the extracted core OTA1 compresses at the 300 mV of PH, and the
+limit cycle runs about 15 % below the small-signal ring. The trim bench runs the tester's
+search on the model and confirms the chosen code on transistors, and model_agreement
+holds the model to 3 % of the transistors at the confirmed code, trimmed and held. The
+model's noise figure (model_noise_estimate) is an estimate from `.noise` of one section,
+because ngspice has no periodic noise analysis.
 
 ## Output load
 
@@ -228,7 +239,7 @@ not hold for such a load.
 ## Layout
 
 The core (three sections and the preset switch) is drawn by a Magic Tcl script and takes
-190,200 um2 (core.area_um2). Its own sign-off configuration requires zero DRC errors in
+191,240 um2 (core.area_um2, from `signoff run signoff/core.toml`). Its own sign-off configuration requires zero DRC errors in
 KLayout and Magic and an LVS match in netgen. The blocks around it are not drawn yet.
 
 ![core layout](core_layout.png)

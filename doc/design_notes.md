@@ -84,10 +84,81 @@ rails at the cost of a longer growth, and is left for the corner work.
 squared times A's offset while the servo was still raising VC, and PHC came within 52 mV
 of VSS at ff_cold. All three V1 are now held (A at VR + 36 mV, B and C at VR) by equal
 switches released together. The closest approach from EN went from 200 to 396 mV at tt
-and from 52 to 417 mV at ff_cold (osc, schematic). At ss_cold 155 mV remain, because the
-op-amps wake at about 0.75 us before the servo has raised VC, and with no R at V2 each
-local loop rings as a double integrator. Parking the op-amp bias until the release only
-moved the spike to the release (237 mV at ss_cold, scratch).
+and from 52 to 417 mV at ff_cold (osc, schematic). At ss_cold 155 mV remained. We first
+read this as the op-amps waking before the servo had raised VC, and parking the op-amp
+bias until the release only moved the spike to the release (237 mV at ss_cold, scratch).
+The next two entries give the real cause, found with more nodes saved.
+
+The runs of the next entries are osc on the extracted core at the mid code with no
+mismatch. A scratch run is a plain ngspice run of the deck that signoff sim wrote, with
+more nodes saved.
+
+**The op-amps lift their own outputs when they wake.** opamp_rail_room was missed at
+ss_cold (171 mV), ss_hot (230 mV) and tt (276 mV). With VC, V2, X1 and the op-amp bias
+saved (scratch at ss_cold, ss_hot and tt), VC had already reached its level (1.39 V at
+ss_cold by 1.1 us) when the op-amp bias arrived (1.2 us), so R was in place and the local
+loops were not running without it. The outputs rose as the op-amps woke. In power-down S3
+holds the Miller node X1 at VSS while PH sits at VCM, so Cc carries about one gate voltage
+of M6 more than in operation. When the bias returns, MO sources its 40 uA into PH while M6
+is still off, and X1 gets to M6's gate voltage mostly by being pulled up through Cc. All
+three outputs rose together by about that voltage (0.79 to 1.45 V at ss_cold, 0.98 to
+1.52 V at tt), then settled through their local loops without ringing. The kick follows
+M6's threshold, which is why ss_cold was the worst corner and ff_cold the best (518 mV).
+
+**A switch from V2 to VR during the preset stops A's hold.** An nfet_01v8 W 2 L 0.15 from
+each V2 to VR with its gate on PRESET (scratch at ss_cold) sent PHA to 14 mV from VDD for
+the whole hold, and B and C to 111 mV. With V2 tied to VR and V1A held 36 mV above it,
+op-amp A integrates the 36 mV and nothing in its loop can null it. This switch was not
+kept.
+
+**The output stage now wakes behind an RC.** MO's gates go to IBIAS through RD, 32 units of
+res_high_po_0p35 L 12 in series (about 410 kOhm). With MO's own 2.1 pF of gate this is a lag
+of about 0.9 us, so the tail and the NMOS mirror wake first and M6 is already conducting
+when MO starts to source. RD carries no DC current, so the bias and the power-down current
+are unchanged. In scratch runs at ss_cold, 100, 200, 400 and 600 kOhm gave 282, 360, 450
+and 479 mV. Too long a lag turns the race round at ff_cold, where M6 pulls the outputs down
+before MO is on (PH fell to 0.41 V there with 410 kOhm), so we took 410 kOhm to keep both
+ends clear. The ring with RD:
+
+| Corner | Rail room, before | Rail room, with RD | Frequency (MHz) | Amplitude (mV) | THD (%) | Start-up (us) |
+|---|---|---|---|---|---|---|
+| tt | 276.4 mV | 580.6 mV | 1.799 / 1.787 | 303.7 / 295.7 | 5.70 / 5.51 | 2.50 / 2.24 |
+| ss_hot | 229.8 mV | 489.4 mV | 1.366 / 1.356 | 318.6 / 307.7 | 4.57 / 4.34 | 3.66 / 2.95 |
+| ss_cold | 171.0 mV | 466.6 mV | 1.416 / 1.400 | 247.6 / 243.1 | 5.04 / 4.91 | 3.88 / 3.57 |
+| ff_cold | 518.2 mV | 406.5 mV | 2.181 / 2.167 | 274.2 / 267.2 | 6.19 / 5.99 | 2.06 / 1.85 |
+| ff_hot | 433.5 mV | 524.2 mV | 2.052 / 2.052 | 408.1 / 391.3 | 7.32 / 7.03 | 1.95 / 2.19 |
+
+In the last four columns the first figure is the run before RD and the second the run with it.
+
+The phase spacing error stays within 0.01 degrees of its old value at every corner (0.244
+degrees at tt). The ring runs 0.7 % slower at tt, and B falls 0.4 % (5.430 to 5.408 MHz
+in opamp_loaded at tt, schematic). We read this as MO's gate following PH through its Cgd
+at 2 MHz, now that RD separates it from the diode. The section loop keeps its margin (85.83 to 85.91 degrees in
+section_loop at tt, schematic), the DC gain stays at 65.44 dB and the power-down current at
+0.0049 uA (powerdown at tt, schematic). The trim at tt takes code 42 instead of 41 with an
+error of 0.22 % (was 0.38 %), 5.96 % THD (was 6.13 %) and 2.25 us start-up (was 2.51 us).
+At the two crossings where the crossings record has the row missed (92.9 mV at
+ss_cold_low_rc and 234.8 mV at ff_hot_low_vdd), osc with RD gives 464 mV and 329 mV
+(crossing corners, extracted core). On the schematic core at tt the row gives 588 mV
+(osc with `--schematic`), where the results table had 287 mV.
+
+**The mismatch samples are drawn anew.** The 96 new resistors change the order in which the
+mismatch draws are dealt to the devices, so the 20 fixed-seed samples at tt are different
+circuits from before (the per-sample offsets share nothing with the old run). Over those samples phase_spacing now peaks at 6.32 degrees (sample
+16) against 4.02 degrees (sample 1) before, and THD at 19.9 % (sample 16) against 16.9 %
+(sample 17). The means did not move (1.8 degrees and 10.3 % in both runs) and the output
+offset spread is 33 mV one sigma against 37 mV. To compare on the same draw, we kept the
+resistors in the sample decks and tied both ends of every unit, and MO's gates, to IBIAS
+(scratch). Sample 16 then gave 6.22 degrees and 20.2 % THD, sample 13 gave 4.90 degrees and
+15.3 %, against 6.32 degrees and 19.9 %, and 4.83 degrees and 14.9 % with RD in place. The
+larger worst case therefore comes from the new draw, not from RD. On the same samples the
+rail room went from 290 to 458 mV (sample 16) and from 275 to 510 mV (sample 13). Over all
+20 samples it is 454 to 599 mV, where it was 263 to 296 mV before. amplitude_mismatch
+improved from 188 to 221 mV and startup_mismatch from 3.25 to 2.79 us.
+
+Note that RD also slows the output stage going into power-down. After a sleep shorter than
+about three lags (3 us) MO's gates have not reached VDD, the next wake-up has less delay and
+the kick is larger. No bench covers a short sleep, and none was run.
 
 ## Servo offset
 
@@ -283,6 +354,10 @@ the two device kinds track, and the PTAT share of the DAC takes the difference.
 drain and source swapped. The square law cancels only to first order, and with VC near
 1.39 V (servo_loop, tt) the residual second harmonic is of the order of the signal over
 four overdrives. This adds to the limiter's THD and is not budgeted separately yet.
+
+**Counter pins.** The counter also brings out its count, COUNT[9:0], so that a tester can
+read the nearer of two codes directly, and it takes EN as its reset. A clear from EN or TM
+is asserted at once and released on the second CLK edge after both are high.
 
 ## Model
 
