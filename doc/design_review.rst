@@ -304,4 +304,25 @@ core extracted in osc and trim and the block benches on the schematic.
        a longer delay reverses the kick at ff_cold.
      - ``osc`` rail_room_mv at every corner (406 to 581 mV on the extracted
        core); ``core.toml`` DRC, LVS and core_ring with RD drawn
+   * - 30
+     - moderate
+     - With RD in place the model's code curve runs about 1.4 % slower than
+       before, while the ring on transistors runs 0.7 to 0.9 % slower. At
+       ss_hot, held, the model misses model_agreement (3.62 %), and the search
+       reaches code 63, so the one-code confirmation leaves 1.78 % of trim
+       error, above the half step of the trim budget.
+     - Not fixed. The block figure that moves with RD is not found yet; the
+       wiring split is not the cause (RD's inner nets carry under 0.3 fF to
+       any leaf net). model_agreement stays on the pending list. The
+       confirmation keeps its one-code move, as the trim procedure gives it.
+     - ``trim`` at ss_hot with and without RD (review runs, extracted core)
+   * - 31
+     - minor
+     - The notes of the RD change said that a sleep under about 3 us leaves
+       MO's gates low and the next wake-up with a larger kick. MO turns off
+       within 50 ns of EN falling, and a second wake after 0.5 to 3 us at
+       ss_cold gives the same rail room (467 to 469 mV) and start-up (3.57 us)
+       as the first.
+     - The notes and the datasheet now give these runs.
+     - review copies of ``osc`` with a second EN pulse at ss_cold and ff_cold
 

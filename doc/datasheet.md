@@ -136,12 +136,11 @@ last eight periods of the record, which is the window in which the osc bench tak
 ## Start-up
 
 EN turns on the references, mirrors and op-amps together. Each op-amp's output stage wakes
-about 0.9 us after its input stage, behind a 410 kOhm gate resistor, so that the outputs
-are not lifted towards VDD as the Miller node comes up. The release block holds the first
+a few tenths of a microsecond after its input stage, behind a 410 kOhm gate resistor, so
+that the outputs are not lifted towards VDD as the Miller node comes up. The release block holds the first
 section's V1 36 mV above VR and the other two at VR until a timer, charged from the bias,
-runs out, so the ring starts from a known state and never waits on noise. Note that the
-output stage's gates also take about 3 us to discharge after EN falls, so a sleep shorter
-than that gives the next wake-up less delay. The startup rows count from EN to
+runs out, so the ring starts from a known state and never waits on noise. A second wake
+after a short sleep (0.5 to 3 us at ss_cold) starts as the first does. The startup rows count from EN to
 every output within 10 % of its final amplitude, at the trimmed code (trim bench) and at
 the mid code over mismatch (osc bench).
 

@@ -112,9 +112,9 @@ op-amp A integrates the 36 mV and nothing in its loop can null it. This switch w
 kept.
 
 **The output stage now wakes behind an RC.** MO's gates go to IBIAS through RD, 32 units of
-res_high_po_0p35 L 12 in series (about 410 kOhm). With MO's own 2.1 pF of gate this is a lag
-of about 0.9 us, so the tail and the NMOS mirror wake first and M6 is already conducting
-when MO starts to source. RD carries no DC current, so the bias and the power-down current
+res_high_po_0p35 L 12 in series (about 410 kOhm). With MO's own 2.1 pF of gate this is a time
+constant of about 0.9 us, so the tail and the NMOS mirror wake first and M6 is already
+conducting when MO starts to source. RD carries no DC current, so the bias and the power-down current
 are unchanged. In scratch runs at ss_cold, 100, 200, 400 and 600 kOhm gave 282, 360, 450
 and 479 mV. Too long a lag turns the race round at ff_cold, where M6 pulls the outputs down
 before MO is on (PH fell to 0.41 V there with 410 kOhm), so we took 410 kOhm to keep both
@@ -156,9 +156,14 @@ rail room went from 290 to 458 mV (sample 16) and from 275 to 510 mV (sample 13)
 20 samples it is 454 to 599 mV, where it was 263 to 296 mV before. amplitude_mismatch
 improved from 188 to 221 mV and startup_mismatch from 3.25 to 2.79 us.
 
-Note that RD also slows the output stage going into power-down. After a sleep shorter than
-about three lags (3 us) MO's gates have not reached VDD, the next wake-up has less delay and
-the kick is larger. No bench covers a short sleep, and none was run.
+Going into power-down, MO turns off within about 50 ns of EN falling, because at ss_cold
+it runs close to weak inversion and its gate needs to rise only from 0.385 to 0.452 V. A
+second wake after a sleep of 0.5, 1 or 3 us at ss_cold gives 469, 468 and 467 mV of rail
+room and the same 3.57 us start-up as the first, and 598 mV after 0.5 us at ff_cold (a
+review's copies of the osc deck with a second EN pulse, extracted core). Note that MO's
+gate passes its turn-on level about 0.3 us after IBIAS does and then settles slowly: at
+ss_cold it is still 32 mV above its final value at 2.5 us, just before PRESET falls, so
+the output stage is not yet at full current when the ring is released.
 
 ## Servo offset
 
@@ -407,6 +412,15 @@ section's OTA2 gave 1.766 MHz against 1.755 MHz held at VR at ss_hot, code 59
 (transistors 1.801 MHz), and 1.956 against 1.974 MHz at ss, 27 C. Neither is better at
 both, so OUTN stays held at VR. The model's worst error, -2.6 % at ss_hot, has the model's
 amplitude 10 % above the transistors', which points at this output.
+
+**The op-amp's RD moved the model low.** With RD in the op-amp the model runs 2.4 % low
+at ss and 27 C (code 62, 1.987 against 2.036 MHz) and 3.6 % low at ss_hot held (1.777
+against 1.844 MHz), where before RD it was 1.2 and 2.5 % low (code 60). ff_cold, held,
+is 2.3 % low (trim at each corner). Holding each amplitude step five periods instead of
+two, in case RD's lag of about 0.9 us left the output stage unsettled, moved the ss_hot
+figure by 0.1 % (1.7769 against 1.7784 MHz), so that is not the cause. The model's PH
+amplitude there is 375 mV, 13 % above the ring's 331 mV, and OUTN's output swing into the next
+V1 is the suspect left. model_agreement stays on the pending list.
 
 ## Test-mode counter
 
