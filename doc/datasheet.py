@@ -194,10 +194,6 @@ def draw_codes(model, trims, corners, png, title):
     save(fig, png)
 
 
-def trim_code(trims, name):
-    return float(trims[name]["code"])
-
-
 def draw_held(model, trims, corners, png, title):
     colour = colours(corners)
     fig, (by_temp, by_vdd) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
@@ -207,7 +203,8 @@ def draw_held(model, trims, corners, png, title):
     for corner in corners:
         name = corner["name"]
         if model is not None:
-            rows = [r for r in model if r["corner"] == corner["process"] and r["code"] == trim_code(trims, name)]
+            # the model's lines are at the code that its own search finds, one set per process
+            rows = [r for r in model if r["corner"] == corner["process"]]
             if rows:
                 vdd = min({r["vdd"] for r in rows}, key=lambda v: abs(v - corner["vdd"]))
                 line = sorted((r for r in rows if r["vdd"] == vdd), key=lambda r: r["temp"])
@@ -253,6 +250,10 @@ def netlist_kind(row, benches):
     bench = next((b for b in benches if b["name"] == bench_name), None)
     if bench is None:
         return "no bench"
+    if bench_name == "model":
+        return "model, block runs with the extracted wiring"
+    if bench_name in ("logic", "flow"):
+        return "RTL and gate netlist" if bench_name == "logic" else "placed and routed counter"
     text = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
     whole = "core" in bench.get("cell", []) or "bench/whole_ip.spice" in text
     kind = "extracted core" if whole else "schematic"

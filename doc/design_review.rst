@@ -326,3 +326,10 @@ core extracted in osc and trim and the block benches on the schematic.
      - The notes and the datasheet now give these runs.
      - review copies of ``osc`` with a second EN pulse at ss_cold and ff_cold
 
+Rows 29 to 31 come from the op-amp's wake-up change (RD) and from its review by a reviewer
+who had no part in it. The reviewer worked the cases of the change at ss_cold, ff_cold and
+two ff crossings at -40 C, with short sleeps, AC, noise and power-down runs (extracted core,
+and schematic for the op-amp alone), and found the faults of rows 30 and 31; the other
+cases showed none. The figures of rows 29 to 31 come from the clean-clone CI run of this
+revision and from the review's runs.
+
