@@ -37,9 +37,9 @@ of the whole configuration.
      - OTA1, OTA2 and the replica pair are weak-inversion pairs behind the
        same 1/5 res_high_po attenuator, so gm is proportional to the tail
        current and f to IB1.
-     - ``trim``: code 26 at tt (error 0.83 %), code 40 at ss (0.63 %). At ff
-       the first-order law missed by 3.4 %, so the search now takes secant
-       steps on transistor runs and chooses code 12 (0.93 %).
+     - ``trim`` (search on the model, confirmed on transistors, extracted
+       core, CI run of this revision): code 43 at tt (1.26 %), 62 of 63 at ss
+       (1.78 %) and 25 at ff (0.004 %).
    * - 3
      - serious
      - The ideal pole with a 40 MHz second pole, the Miller zero and

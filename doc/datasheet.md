@@ -253,6 +253,8 @@ points. The rows table does not hold for such a load.
 
 The core (three sections and the preset switch) is drawn by a Magic Tcl script and takes
 191,240 um2 (core.area_um2, from `signoff run signoff/core.toml`). Its own sign-off configuration requires zero DRC errors in
-KLayout and Magic and an LVS match in netgen. The blocks around it are not drawn yet.
+KLayout and Magic and an LVS match in netgen. The blocks around it (mirrors, bias, DAC, servo,
+release, comparator, clock gate) and the counter are not drawn, and their area is not
+included.
 
 ![core layout](core_layout.png)
