@@ -420,7 +420,11 @@ is 2.3 % low (trim at each corner). Holding each amplitude step five periods ins
 two, in case RD's lag of about 0.9 us left the output stage unsettled, moved the ss_hot
 figure by 0.1 % (1.7769 against 1.7784 MHz), so that is not the cause. The model's PH
 amplitude there is 375 mV, 13 % above the ring's 331 mV, and OUTN's output swing into the next
-V1 is the suspect left. model_agreement stays on the pending list.
+V1 is the suspect left. With RD tied out of the model's op-amp copies (MO's gates on
+IBIAS) at tt, code 43, the model moves only from 1.9819 to 1.9884 MHz (0.33 %), so RD's own
+small- and large-signal figures are not what moved its error; the transistors run at
+2.0252 MHz there. The extracted couplings between the three sections are the same before
+and after RD (144 fF in all). model_agreement stays on the pending list.
 
 ## Test-mode counter
 
