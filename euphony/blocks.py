@@ -13,11 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SECTIONS = ("a", "b", "c")
 # the ring closes A -> C -> B -> A, so each section's OUTN drives the next one's V1
 NEXT = {"a": "c", "c": "b", "b": "a"}
-PREVIOUS = {after: before for before, after in NEXT.items()}
-# phase of each section's drive in the block decks, as in the ring
-# the drive deck's bias start-up ahead of its first step
+# the drive deck's bias start-up ahead of its first step, and the length of each step
 DRIVE_SETTLE_S = 6e-6
 DRIVE_HOLD_PERIODS = 2
+# phase of each section's drive in the block decks, as in the ring
 DRIVE = {"a": 1.0, "b": np.exp(4j * np.pi / 3), "c": np.exp(2j * np.pi / 3)}
 LEAVES = {"gain": "gain_ota", "amp": "miller_opamp", "loop": "loop_ota", "res": "mos_resistor"}
 # section-level nets on each leaf's ports, as spice/section.spice wires them
@@ -178,6 +177,12 @@ def _run(folder, name, deck):
         raise BlockError(f"ngspice failed on {folder / name}.sp (exit {done.returncode})")
 
 
+def interpolate(freq, values, f):
+    """Complex response at f, linear in log frequency."""
+    x = np.log(freq)
+    return np.interp(math.log(f), x, values.real) + 1j * np.interp(math.log(f), x, values.imag)
+
+
 def _load(path, columns):
     if not path.exists():
         raise BlockError(f"{path} was not written")
@@ -270,7 +275,8 @@ def run_drive(blocks, drive_hz):
 
     amplitude, compression = {}, {}
     for index, section in enumerate(SECTIONS):
-        v1, ph, v2, fed, out, through_r = (data[:, 2 * (6 * index + k) + 1] for k in range(6))
+        # the sixth vector of each section, the current through R, is not used here
+        v1, ph, v2, fed, out, _ = (data[:, 2 * (6 * index + k) + 1] for k in range(6))
         levels, responses = [], {name: [] for name in ("y1", "a", "t2", "gn")}
         for step in range(steps):
             # the last period of each step, after the others have settled
@@ -291,9 +297,7 @@ def run_drive(blocks, drive_hz):
         amplitude[section] = np.array(levels[:top])
         for name, values in responses.items():
             values = values[:top]
-            small = blocks.responses[section, name]
-            at_drive = (np.interp(math.log(drive_hz), np.log(blocks.freq), small.real)
-                        + 1j * np.interp(math.log(drive_hz), np.log(blocks.freq), small.imag))
+            at_drive = interpolate(blocks.freq, blocks.responses[section, name], drive_hz)
             compression[section, name] = np.array(values) / at_drive
     return DriveRun(drive_hz, amplitude, compression)
 

@@ -193,4 +193,3 @@ def post_main(tool, figures, argv, errors):
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
-

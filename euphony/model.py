@@ -47,12 +47,6 @@ class ModelError(Exception):
     pass
 
 
-def _interpolate(freq, values, f):
-    """Complex response at f, linear in log frequency."""
-    x = np.log(freq)
-    return np.interp(math.log(f), x, values.real) + 1j * np.interp(math.log(f), x, values.imag)
-
-
 @dataclass
 class Section:
     """One section's measured responses over freq and its wiring from the extracted core."""
@@ -73,7 +67,7 @@ class Section:
     drive: dict = None
 
     def at(self, name, f):
-        return _interpolate(self.freq, getattr(self, name), f)
+        return blocks.interpolate(self.freq, getattr(self, name), f)
 
     def compression(self, name, amplitude):
         """The block's describing response at this PH amplitude over its small-signal one,
