@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
 
-.PHONY: netlist layout core typ corners mc trim model model-curves model-held testmode datasheet crossings logic flow test check clean
+.PHONY: netlist layout core typ corners mc trim model model-curves model-held testmode datasheet heavy crossings logic flow test check clean
 
 netlist: $(NETLISTS)
 
@@ -117,6 +117,10 @@ DATASHEET_FLAGS ?=
 datasheet: $(VENV)/bin/pytest
 	$(VENV)/bin/python doc/datasheet.py --run $(RUN) --model-codes $(MODEL_CODES) --model-held $(MODEL_HELD) \
 	  $(DATASHEET_FLAGS)
+
+# outside CI: the osc bench at tt with twice the coil-driver load, for the datasheet
+heavy: netlist layout build/core/core.spice build/core/blocks.spice
+	signoff sim bench/heavy.toml osc_heavy --corner tt --samples 0 --out build/run_heavy
 
 # outside CI: a failed or missed run is recorded, not fatal; the four crossings run side by side
 crossings: netlist layout build/core/core.spice build/core/blocks.spice build/counter/freq_counter.spice

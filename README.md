@@ -149,7 +149,8 @@ sections apart and 120 degrees apart so that VR and VCM stay still, as in the ri
 the extracted core's wiring annotated into each leaf and onto V1, V2 and PH. A second run
 (`bench/model_drive.spice`) feeds V1 with sines of rising amplitude near the oscillation
 frequency and gives each block's describing response. The large signal matters: at code 32
-and tt the small-signal ring runs at 2.08 MHz, the limit cycle at 1.79 MHz. The model's
+and tt the model bench gives 2.04 MHz for the small-signal ring and 1.76 MHz for the limit
+cycle (sign-off run of this revision, model on the extracted wiring). The model's
 noise figure is an estimate from `.noise` of one section (`bench/model_noise.spice`),
 because ngspice has no periodic noise analysis; the same run checks that the poly
 resistors make noise.
@@ -187,6 +188,7 @@ drawn by `doc/datasheet.py` from that run's raw file. The layout of the core, dr
 | `make datasheet` | the datasheet's curves and the rows table of `doc/datasheet.md` and of this page, from the last sign-off run (`RUN=build/run_x` for another) |
 | `make layout` | draws the core from `layout/core.tcl` in Magic, into `build/layout/` |
 | `make core` | the layout, `signoff run signoff/core.toml` (DRC, LVS, extraction and its row), then osc and trim on the extracted core at tt |
+| `make heavy` | outside CI: the osc bench at tt with twice the coil-driver load (4 pF and 100 kOhm), for the datasheet |
 | `make crossings` | outside CI: the block benches, osc and trim at the four crossings of supply, temperature and passives, written to `doc/crossings.md` |
 
 The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD

@@ -221,7 +221,8 @@ real rising edge of SQA, whether SQA is high or low as TM rises.
 The frequency comes from a Python model of the ring (`euphony/model.py`) built from block
 runs of the three sections at the corner, with the extracted core's wiring. Its large-
 signal part matters: on the extracted core OTA1 compresses at the 300 mV of PH, and the
-limit cycle runs about 15 % below the small-signal ring. The trim bench runs the tester's
+limit cycle runs about 14 % below the small-signal ring (model bench at tt in the sign-off
+run, 1.76 against 2.04 MHz at the mid code). The trim bench runs the tester's
 search on the model and confirms the chosen code on transistors, and model_agreement
 holds the model to 3 % of the transistors at the confirmed code, trimmed and held. In
 this revision the model reads 2.1 to 2.8 % low at four corners and 3.6 % low at ss_hot,
@@ -236,8 +237,8 @@ because ngspice has no periodic noise analysis.
 The figures hold for the coil driver's input on each output, 2 pF to VSS and 200 kOhm to
 VCM. A heavier load adds phase lag at each op-amp's output, and every degree of lag in a
 section costs about 4 % of frequency and raises the limiter's THD. We ran the osc bench
-once at tt with 4 pF and 100 kOhm on every output (a copy of the deck outside CI, run
-build/run_heavy, mid code, extracted core) and compare it with the osc run at tt of the
+once at tt with 4 pF and 100 kOhm on every output (bench/osc_heavy.spice through
+bench/heavy.toml, `make heavy`, outside CI, mid code, extracted core) and compare it with the osc run at tt of the
 sign-off run that the rows table names.
 
 | Load on each output | Frequency | Amplitude | THD, worst phase | Phase error | Start-up | Power |

@@ -367,7 +367,9 @@ is asserted at once and released on the second CLK edge after both are high.
 ## Model
 
 The model's runs below are at code 32 or the trimmed code on the extracted core, against
-the trim bench's transistor runs of the same code and condition (build/run_main/final2).
+the trim bench's transistor runs of the same code and condition (build/run_main/final2,
+before the op-amp's RD). The model was run through euphony/model.py's predict, the code
+that the model bench calls, on the extracted netlist of those runs.
 
 **The small-signal ring runs 15 % fast.** Closing the three sections' small-signal
 responses in a ring gives 2.08 MHz at code 32 and tt, where the transistors run at
