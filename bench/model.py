@@ -56,9 +56,9 @@ def codes_asked():
 
 
 def predict_code(arguments):
-    folder, code, temp, vdd, ratio = arguments
+    folder, code, temp, vdd, regulation = arguments
     name = f"code{code}_{temp:g}_{vdd:g}"
-    return (code, temp, vdd), predict(folder / name, code, temp, vdd, limit_ratio=ratio).freq_hz
+    return (code, temp, vdd), predict(folder / name, code, temp, vdd, regulation=regulation).freq_hz
 
 
 def recorded_code(process):
@@ -95,6 +95,8 @@ def main():
     print(f"freq_mhz = {mid.freq_hz / 1e6:.6g}")
     print(f"small_signal_mhz = {mid.small_signal_hz / 1e6:.6g}")
     print(f"amplitude_mv = {1e3 * mid.amplitude_v:.6g}")
+    print(f"gm2_scale = {mid.scale:.6g}")
+    print(f"k_regulated = {ring.dc_gain('a') / mid.scale:.6g}")
     print(f"startup_margin = {ring.margin():.6g}")
     print(f"ideal_mhz = {math.sqrt(3) * section.pole_hz() / 1e6:.6g}")
     print(f"b_mhz = {bandwidth / 1e6:.6g}")
@@ -118,11 +120,10 @@ def main():
     if noise.poly_sources == 0:
         raise BlockError("no poly resistor made noise in the .noise run")
 
-    ratio = mid.freq_hz / mid.small_signal_hz
     corner = os.environ["SIGNOFF_CORNER"]
     codes = codes_asked()
     if codes:
-        curve = run_side_by_side([(folder, code, temp, vdd, ratio) for code in codes])
+        curve = run_side_by_side([(folder, code, temp, vdd, mid.regulation) for code in codes])
         with open(folder / "codes.csv", "w") as table:
             table.write("corner,code,temp,vdd,freq_mhz\n")
             for code in codes:
@@ -134,7 +135,7 @@ def main():
         process = os.environ["SIGNOFF_PROCESS"]
         code = recorded_code(process)
         grid = [(held_temp, held_vdd) for held_temp in HELD_TEMPS for held_vdd in HELD_VDDS]
-        held = run_side_by_side([(folder, code, t, v, ratio) for t, v in grid])
+        held = run_side_by_side([(folder, code, t, v, None) for t, v in grid])
         with open(folder / "held.csv", "w") as table:
             table.write("corner,code,temp,vdd,freq_mhz\n")
             for t, v in grid:

@@ -21,6 +21,8 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 # enable and start-up ahead of the settled periods, for a slow ring that needs a longer run
 STARTUP_ALLOWANCE = 6e-6
+# transistor runs at most that the confirmation may step past the searched code
+CONFIRM_STEPS = 4
 
 
 class TrimError(Exception):
@@ -90,21 +92,24 @@ def drift_pct(f_held, f_trimmed):
 
 
 class Model:
-    """The model's frequency in MHz at a code and condition, each run once, in its own folder."""
+    """The model's frequency in MHz at a code and condition, each run once, in its own folder.
+    amp_control's amplitude and the blocks' compression are run once for each condition."""
 
     def __init__(self, folder):
         self.folder = folder
         self.runs = {}
-        self.ratio = None
+        self.regulations = {}
 
     def __call__(self, code, vdd=TRIM_VDD, temp=TRIM_TEMP):
         key = (code, vdd, temp)
         if key not in self.runs:
             name = f"code{code}" if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else f"held{code}"
-            prediction = predict(self.folder / name, code, temp, vdd, limit_ratio=self.ratio)
-            self.ratio = prediction.freq_hz / prediction.small_signal_hz
+            prediction = predict(self.folder / name, code, temp, vdd,
+                                 regulation=self.regulations.get((vdd, temp)))
+            self.regulations.setdefault((vdd, temp), prediction.regulation)
             self.runs[key] = prediction.freq_hz / 1e6
-            log(f"model code {code} at {temp} C and {vdd} V: {self.runs[key]:.5g} MHz, "
+            log(f"model code {code} at {temp} C and {vdd} V: {self.runs[key]:.5g} MHz at "
+                f"{1e3 * prediction.amplitude_v:.4g} mV, gm2 x{prediction.scale:.4g}, "
                 f"count {count(prediction.freq_hz)}")
         return self.runs[key]
 
@@ -126,16 +131,24 @@ def main():
     model = Model(folder / "model")
     searched = search(lambda code: 1e6 * model(code))
 
-    # confirmed on transistors, one code on if the error is over half a step
+    # confirmed on transistors, stepping one code at a time while the error is over half a
+    # step; a step that crosses the target keeps the nearer of the two codes
     code = searched
     trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
-    error = trimmed["freq_mhz"] - TARGET_MHZ
-    neighbour = code + 1 if error < 0 else code - 1
-    if 0 <= neighbour <= 63:
+    for _ in range(CONFIRM_STEPS):
+        error = trimmed["freq_mhz"] - TARGET_MHZ
+        neighbour = code + 1 if error < 0 else code - 1
+        if not 0 <= neighbour <= 63:
+            break
         step = abs(model(neighbour) - model(code))
-        if abs(error) > step / 2:
-            code = neighbour
-            trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
+        if abs(error) <= step / 2:
+            break
+        stepped = run(f"code{neighbour}", neighbour, TRIM_VDD, TRIM_TEMP)
+        crossed = (stepped["freq_mhz"] - TARGET_MHZ) * error < 0
+        if not crossed or abs(stepped["freq_mhz"] - TARGET_MHZ) < abs(error):
+            code, trimmed = neighbour, stepped
+        if crossed:
+            break
 
     # held code at the corner's supply and temperature, and at its temperature alone
     held = run(f"held{code}", code, vdd, temp)
@@ -148,7 +161,9 @@ def main():
     chosen = [trimmed, held, at_temp]
     print(f"code = {code}")
     print(f"searched_code = {searched}")
+    print(f"code_room = {min(code, 63 - code)}")
     print(f"f_model_mhz = {model(code):.6g}")
+    print(f"amplitude_model_mv = {1e3 * model.regulations[TRIM_VDD, TRIM_TEMP].amplitude_v:.6g}")
     print(f"f_trimmed_mhz = {trimmed['freq_mhz']:.6g}")
     print(f"trim_error_pct = {error_pct(trimmed['freq_mhz']):.6g}")
     print(f"f_held_model_mhz = {model(code, vdd, temp):.6g}")

@@ -1,1 +1,1 @@
-"""Measurements of the euphony-phase oscillator's outputs."""
+"""euphony-phase in Python: the measurements of the phase outputs, the block runs and the ring model."""

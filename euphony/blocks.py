@@ -16,6 +16,9 @@ NEXT = {"a": "c", "c": "b", "b": "a"}
 # the drive deck's bias start-up ahead of its first step, and the length of each step
 DRIVE_SETTLE_S = 6e-6
 DRIVE_HOLD_PERIODS = 2
+# amp_control's run: the window at its end over which the amplitude must be still
+DETECTOR_WINDOW_S = 1e-6
+DETECTOR_SETTLED = 0.01
 # phase of each section's drive in the block decks, as in the ring
 DRIVE = {"a": 1.0, "b": np.exp(4j * np.pi / 3), "c": np.exp(2j * np.pi / 3)}
 LEAVES = {"gain": "gain_ota", "amp": "miller_opamp", "loop": "loop_ota", "res": "mos_resistor"}
@@ -300,6 +303,27 @@ def run_drive(blocks, drive_hz):
             at_drive = interpolate(blocks.freq, blocks.responses[section, name], drive_hz)
             compression[section, name] = np.array(values) / at_drive
     return DriveRun(drive_hz, amplitude, compression)
+
+
+def run_detector(blocks):
+    """amp_control alone, fed by a stand-in ring whose amplitude falls with the current
+    added to IB2, at the block run's condition. The amplitude that it settles at, volts,
+    is where the detector meets the target, whatever the stand-in's slope."""
+    folder = blocks.folder
+    _run(folder, "detector", _deck("model_detector.spice", blocks.header, blocks.netlist,
+                                   blocks.temp, blocks.vdd, blocks.code))
+    path = folder / "detector.txt"
+    data = _load(path, 2)
+    time, amplitude = data[:, 0], data[:, 1]
+    last = time >= time[-1] - DETECTOR_WINDOW_S
+    before = (time >= time[-1] - 2 * DETECTOR_WINDOW_S) & ~last
+    if not np.any(before) or not np.any(last):
+        raise BlockError(f"{path}: the run ended after {time[-1]:.3g} s")
+    settled, earlier = float(np.mean(amplitude[last])), float(np.mean(amplitude[before]))
+    if settled <= 0 or abs(settled - earlier) > DETECTOR_SETTLED * settled:
+        raise BlockError(f"{path}: the amplitude has not settled ({1e3 * earlier:.4g} mV, "
+                         f"then {1e3 * settled:.4g} mV)")
+    return settled
 
 
 @dataclass

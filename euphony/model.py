@@ -13,12 +13,13 @@ Y1 holds jw C_V1, T2 the pole of R with C_V2, and A the op-amp's second pole wit
 
 At low frequency H_s = -k with k = 1/(R gm2). The ring oscillates where the three
 sections' phases add to 180 degrees beyond their inversions (60 each, so w = sqrt(3) wp
-for ideal sections), at the amplitude where the loop gain falls to one. Each block's
-response there is its small-signal response times its describing response over the
+for ideal sections). amp_control holds PH at the amplitude where its detector meets its
+target and raises IB2 until the loop gain there is one. The model therefore takes that
+amplitude from a run of amp_control alone, and solves for the frequency where the phase
+closes and the rise of gm2 that brings the loop gain to one. Each block's response at
+that amplitude is its small-signal response times its describing response over the
 small-signal one, from a run that feeds V1 with sines of rising amplitude near the
-oscillation frequency. The large signal matters: on the extracted core the small-signal
-ring runs about 15 % faster than the limit cycle, because OTA1 compresses at 300 mV of PH
-and the phase of the compressed blocks moves.
+oscillation frequency.
 """
 
 import math
@@ -35,12 +36,10 @@ TARGET_MHZ = 2.0
 TARGET_COUNT = round(PERIODS * CLOCK_MHZ / TARGET_MHZ)
 CODES = range(64)
 REFERENCE_HZ = 2e6
-# amplitudes of PH searched for the limit cycle, volts
-SMALL_SIGNAL_V = 5e-3
-LARGEST_V = 0.6
-# large-signal runs at most, and how near the limit cycle each must be driven
-DRIVE_RUNS = 4
-DRIVE_TOLERANCE = 0.015
+# range of gm2 over its value at the fixed IB2 that the regulation may need
+SCALE_RANGE = (0.5, 4.0)
+# how near the solved frequency the blocks must have been driven
+DRIVE_TOLERANCE = 0.03
 
 
 class ModelError(Exception):
@@ -126,8 +125,9 @@ class Ring:
     def __init__(self, sections):
         self.sections = sections
 
-    def gain(self, name, f, amplitude=0.0):
-        """H_s from V1 of section name to V1 of the next section, at PH amplitude."""
+    def gain(self, name, f, amplitude=0.0, scale=1.0):
+        """H_s from V1 of section name to V1 of the next section, at PH amplitude, with
+        gm2 of every section raised scale times by the regulation's added IB2."""
         section = self.sections[name]
         after = self.sections[NEXT[name]]
 
@@ -136,31 +136,33 @@ class Ring:
         local = a / (1 + a * t2)
 
         current = section.at("gn", f) * section.compression("gn", amplitude)
-        node = after.at("y1", f) * after.compression("y1", amplitude) + section.at("yo", f)
+        node = (after.at("y1", f) * after.compression("y1", amplitude) + (scale - 1) * after.gm2
+                + section.at("yo", f))
         return current * local / node
 
-    def loop(self, f, amplitude=0.0):
+    def loop(self, f, amplitude=0.0, scale=1.0):
         product = 1.0 + 0j
         for name in SECTIONS:
-            product *= self.gain(name, f, amplitude)
+            product *= self.gain(name, f, amplitude, scale)
         return product
 
     def dc_gain(self, name):
         return abs(self.gain(name, self.sections[name].freq[0]))
 
-    def frequency(self, amplitude=0.0):
+    def frequency(self, amplitude=0.0, scale=1.0):
         """Where the phase of -loop falls through -180 degrees."""
-        grid = np.geomspace(2e5, 9e6, 240)
-        phase = np.unwrap([np.angle(-self.loop(f, amplitude)) for f in grid])
+        grid = np.geomspace(2e5, 9e6, 120)
+        phase = np.unwrap([np.angle(-self.loop(f, amplitude, scale)) for f in grid])
         phase -= 2 * np.pi * round(phase[0] / (2 * np.pi))
         below = np.nonzero(phase <= -np.pi)[0]
         if not len(below) or below[0] == 0:
             raise ModelError("the ring's phase never reaches 180 degrees in 0.2 to 9 MHz")
         low, high = grid[below[0] - 1], grid[below[0]]
         phase_low = phase[below[0] - 1]
-        for _ in range(40):
+        for _ in range(30):
             middle = math.sqrt(low * high)
-            phase_middle = phase_low + np.angle(self.loop(middle, amplitude) / self.loop(low, amplitude))
+            phase_middle = phase_low + np.angle(self.loop(middle, amplitude, scale)
+                                                / self.loop(low, amplitude, scale))
             if phase_middle > -np.pi:
                 low, phase_low = middle, phase_middle
             else:
@@ -172,26 +174,30 @@ class Ring:
         f = self.frequency()
         return abs(self.loop(f)) ** (1 / 3) - 1
 
-    def solve(self):
-        """Frequency and PH amplitude of the limit cycle: the smallest amplitude at which
-        the loop gain, at the frequency where its phase closes, falls to one."""
+    def regulated(self, amplitude):
+        """Frequency, and gm2 over its unregulated value, of the ring held at this PH
+        amplitude: the loop gain is one where the phase closes."""
         if self.margin() <= 0:
             raise ModelError("the ring has no small-signal gain to start")
-        driven = [s.drive_amplitude[-1] for s in self.sections.values() if s.drive_amplitude is not None]
-        grid = np.linspace(SMALL_SIGNAL_V, min(driven + [LARGEST_V]), 24)
-        excess = [abs(self.loop(self.frequency(a), a)) - 1 for a in grid]
-        falling = [i for i in range(1, len(grid)) if excess[i - 1] > 0 >= excess[i]]
-        if not falling:
-            raise ModelError(f"the loop gain stays above one up to {grid[-1]:.3g} V of PH")
-        low, high = grid[falling[0] - 1], grid[falling[0]]
-        for _ in range(25):
+
+        def excess(scale):
+            return abs(self.loop(self.frequency(amplitude, scale), amplitude, scale)) - 1
+
+        low, high = SCALE_RANGE
+        if excess(low) <= 0:
+            raise ModelError(f"the loop gain is under one at {1e3 * amplitude:.4g} mV of PH "
+                             f"even with gm2 at {low} of its value")
+        if excess(high) > 0:
+            raise ModelError(f"the loop gain stays above one at {1e3 * amplitude:.4g} mV of PH "
+                             f"with gm2 at {high} times its value")
+        for _ in range(30):
             middle = (low + high) / 2
-            if abs(self.loop(self.frequency(middle), middle)) > 1:
+            if excess(middle) > 0:
                 low = middle
             else:
                 high = middle
-        amplitude = (low + high) / 2
-        return self.frequency(amplitude), amplitude
+        scale = (low + high) / 2
+        return self.frequency(amplitude, scale), scale
 
 
 def section_from_run(run, name, drive=None):
@@ -212,42 +218,48 @@ def ring_from_run(run, drive=None):
 
 
 @dataclass
+class Regulation:
+    """The PH amplitude that amp_control settles at, and each block's compression there,
+    both measured once for a condition and shared by the codes run at it."""
+
+    amplitude_v: float
+    drive: blocks.DriveRun
+
+
+@dataclass
 class Prediction:
     run: blocks.BlockRun
     ring: Ring
     freq_hz: float
     amplitude_v: float
+    scale: float
     small_signal_hz: float
-    drive_hz: float
+    regulation: Regulation
 
 
-def predict(folder, code, temp, vdd, header=None, netlist=None, limit_ratio=None):
-    """Block runs at one code and condition, then the ring's limit cycle.
+def regulation_at(run, drive_hz):
+    """amp_control's amplitude at the run's condition, and the blocks driven there."""
+    return Regulation(blocks.run_detector(run), blocks.run_drive(run, drive_hz))
 
-    The large-signal run drives the blocks near the limit cycle's own frequency, because
-    their phase under compression moves with frequency. It starts from limit_ratio times
-    the small-signal frequency (a previous prediction's ratio) and is repeated at the
-    solved frequency while the two differ by more than DRIVE_TOLERANCE."""
+
+def predict(folder, code, temp, vdd, header=None, netlist=None, regulation=None):
+    """Block runs at one code and condition, then the ring held at the regulated amplitude.
+
+    Without a regulation of the same condition, amp_control and the large-signal drive are
+    run here, the drive at the small-signal frequency and once more at the solved one if
+    the two differ by more than DRIVE_TOLERANCE."""
     run = blocks.run_blocks(folder, code, temp, vdd, header, netlist)
     small_signal_hz = ring_from_run(run).frequency()
-    drive_hz = small_signal_hz * (limit_ratio or 1.0)
-    tried = []
-    for _ in range(DRIVE_RUNS):
-        ring = ring_from_run(run, blocks.run_drive(run, drive_hz))
-        freq_hz, amplitude_v = ring.solve()
-        if abs(freq_hz - drive_hz) <= DRIVE_TOLERANCE * freq_hz:
-            break
-        tried.append((drive_hz, freq_hz - drive_hz))
-        if len(tried) < 2:
-            drive_hz = freq_hz
-        else:
-            # secant on the solved frequency's distance from the drive's
-            (first, miss_first), (second, miss_second) = tried[-2:]
-            drive_hz = second - miss_second * (second - first) / (miss_second - miss_first)
-    else:
-        raise ModelError(f"code {code}: the limit cycle moved from the drive frequency "
-                         f"{drive_hz / 1e6:.4g} MHz in each of {DRIVE_RUNS} runs")
-    return Prediction(run, ring, freq_hz, amplitude_v, small_signal_hz, drive_hz)
+    fresh = regulation is None
+    if fresh:
+        regulation = regulation_at(run, small_signal_hz)
+    ring = ring_from_run(run, regulation.drive)
+    freq_hz, scale = ring.regulated(regulation.amplitude_v)
+    if fresh and abs(freq_hz - regulation.drive.drive_hz) > DRIVE_TOLERANCE * freq_hz:
+        regulation = Regulation(regulation.amplitude_v, blocks.run_drive(run, freq_hz))
+        ring = ring_from_run(run, regulation.drive)
+        freq_hz, scale = ring.regulated(regulation.amplitude_v)
+    return Prediction(run, ring, freq_hz, regulation.amplitude_v, scale, small_signal_hz, regulation)
 
 
 def count(freq_hz):

@@ -229,7 +229,10 @@ set core_sections {
   Xc {VDD VSS VCM VR V1C V1B PHC VC IB1C IB2C IBOAC EN}
   Xb {VDD VSS VCM VR V1B V1A PHB VC IB1B IB2B IBOAB EN}
 }
-set preset_nets {VCM VR PRESET V1A V1B V1C VSS}
+# leaves of the core level, bottom to top, each with its port nets
+set core_leaves {
+  preset {VCM VR PRESET V1A V1B V1C VSS}
+}
 
 # Drawing rules, um
 set track_pitch 0.9
@@ -689,22 +692,25 @@ proc draw_section {} {
 }
 
 proc draw_core {} {
-    global core_sections core_nets core_ports section_ports preset_nets leaf_tracks leaf_size bus_pitch section_info
+    global core_sections core_nets core_ports section_ports core_leaves leaf_tracks leaf_size bus_pitch section_info
     load core
     set left [expr {[trunk_x [llength $core_nets]] + 1.0}]
     set reach [dict create]
 
-    # preset at the bottom, then the sections
-    lassign $leaf_size(preset) w h bottom
-    getcell preset child 0 [um $bottom] parent [um $left] 0
-    foreach port $::ports(preset) net $preset_nets {
-        set ty $leaf_tracks(preset,$port)
-        set tx [trunk_x [lsearch $core_nets $net]]
-        hwire metal3 $ty $tx $left 0.4
-        via3 $tx $ty
-        dict lappend reach $net $ty
+    # the leaves of the core level at the bottom, then the sections
+    set y 0.0
+    foreach {leaf nets} $core_leaves {
+        lassign $leaf_size($leaf) w h bottom
+        getcell $leaf child 0 [um $bottom] parent [um $left] [um $y]
+        foreach port $::ports($leaf) net $nets {
+            set ty [expr {$y + $leaf_tracks($leaf,$port)}]
+            set tx [trunk_x [lsearch $core_nets $net]]
+            hwire metal3 $ty $tx $left 0.4
+            via3 $tx $ty
+            dict lappend reach $net $ty
+        }
+        set y [expr {$y + $h + 3.0}]
     }
-    set y [expr {$h + 3.0}]
     lassign $section_info section_width section_height
     foreach {instance nets} $core_sections {
         getcell section child 0 0 parent [um $left] [um $y]
@@ -742,7 +748,10 @@ foreach f [glob -nocomplain $out/*.mag $out/*.gds] { file delete $f }
 cd $out
 snap internal
 
-foreach cell {mos_resistor miller_opamp loop_ota gain_ota preset} {
+foreach cell {mos_resistor miller_opamp loop_ota gain_ota} {
+    draw_leaf $cell
+}
+foreach {cell nets} $core_leaves {
     draw_leaf $cell
 }
 draw_section

@@ -37,7 +37,21 @@ def test_ring_below_k_of_two_does_not_start():
     ring = ideal_ring(k=1.8)
     assert ring.margin() < 0
     with pytest.raises(model.ModelError):
-        ring.solve()
+        ring.regulated(0.1)
+
+
+def test_regulation_brings_k_to_two():
+    # ideal sections lose their excess gain k / 2 to gm2; the frequency stays sqrt(3) wp
+    ring = ideal_ring(k=2.2, pole_hz=1.0e6)
+    freq, scale = ring.regulated(0.14)
+    assert scale == pytest.approx(1.1, rel=2e-3)
+    assert freq == pytest.approx(math.sqrt(3) * 1.0e6, rel=2e-3)
+    assert abs(ring.loop(freq, 0.14, scale)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_regulation_past_its_range_fails():
+    with pytest.raises(model.ModelError):
+        ideal_ring(k=9.0).regulated(0.14)
 
 
 def test_spread_sections_take_the_mean_pole():
@@ -162,3 +176,34 @@ def test_noise_without_total_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "_run", lambda folder, name, deck: None)
     with pytest.raises(blocks.BlockError):
         blocks.run_noise(run)
+
+
+def detector_run(tmp_path, monkeypatch, rows):
+    run = blocks.BlockRun(tmp_path, "header", pathlib.Path("netlist"), np.array([1.0]), {},
+                          blocks.Wiring(), 27.0, 1.8, 32)
+    monkeypatch.setattr(blocks, "_run", lambda folder, name, deck: None)
+    monkeypatch.setattr(blocks, "_deck", lambda *arguments: "")
+    if rows is not None:
+        (tmp_path / "detector.txt").write_text("\n".join(f"{t:.9g} {a:.9g}" for t, a in rows) + "\n")
+    return run
+
+
+def test_detector_gives_the_settled_amplitude(tmp_path, monkeypatch):
+    # a step response settling to 140 mV with a 0.5 us time constant, 8 us long
+    rows = [(t, 0.14 + 0.1 * math.exp(-t / 0.5e-6)) for t in np.arange(0, 8e-6, 10e-9)]
+    run = detector_run(tmp_path, monkeypatch, rows)
+    assert blocks.run_detector(run) == pytest.approx(0.14, rel=2e-3)
+
+
+def test_detector_still_moving_fails(tmp_path, monkeypatch):
+    # still falling 20 mV per us at the end of the run
+    rows = [(t, 0.3 - 2e4 * t) for t in np.arange(0, 8e-6, 10e-9)]
+    run = detector_run(tmp_path, monkeypatch, rows)
+    with pytest.raises(blocks.BlockError):
+        blocks.run_detector(run)
+
+
+def test_detector_without_its_table_fails(tmp_path, monkeypatch):
+    run = detector_run(tmp_path, monkeypatch, None)
+    with pytest.raises(blocks.BlockError):
+        blocks.run_detector(run)
