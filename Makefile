@@ -62,8 +62,9 @@ typ: netlist layout build/core/core.spice
 corners: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) osc --samples 0
 
-mc: netlist layout build/core/core.spice
-	signoff sim $(CONFIG) osc --corner tt --samples $(SAMPLES)
+# the mismatch samples at one corner: tt in CI, any other outside it (make mc CORNER=ss_cold)
+mc: netlist layout build/core/core.spice build/core/blocks.spice
+	signoff sim $(CONFIG) osc --corner $(CORNER) --samples $(SAMPLES) --out build/mc/$(CORNER)
 
 trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)

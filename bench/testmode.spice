@@ -52,7 +52,9 @@ set filetype=binary
 * The fixture holds TM at a DC level, so its source gets the late edge here.
 alter @vtm[pulse] = [ 0 $&vdd $&ttm 1n 1n 1 2 ]
 
-tran 1n $&stop 0 5n
+* the count reads SQA's edges and PHA's fundamental, not its harmonics, so the
+* largest step is twice the osc bench's
+tran 1n $&stop 0 10n
 write testmode.raw v(pha) v(sqa) v(en) v(tm) v(vddpin) v(done) v(below) v(above)
 + v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 echo "code = $&code"
