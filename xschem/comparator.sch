@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 320 -370 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l15 lab=IBIAS}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l16 lab=VSS}
 T {two diode units: 10 uA tail} 240 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -600 0 0 {name=M1 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l17 lab=A}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l18 lab=TAIL}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l19 lab=INP}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l20 lab=VSS}
-T {LVT W/L 2/0.5: 0.3 V of tail room at VCM = 0.81 V, 5 fF input} -60 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -600 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {LVT W/L 8/0.5: near weak inversion, so IH/gm sets the hysteresis; tail 0.19 V above VSS at ss_cold} -60 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -600 0 0 {name=M2 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 320 -630 0 1 {name=l21 lab=B}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l22 lab=TAIL}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l23 lab=INN}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l24 lab=VSS}
-T {LVT W/L 2/0.5: pair} 240 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M3 L=0.6 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT W/L 8/0.5: pair} 240 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M3 L=1 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 20 -830 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l26 lab=A}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l27 lab=A}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l28 lab=VDD}
-T {LVT 4 x 0.5/0.6: diode load} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M4 L=0.6 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT 4 x 0.5/1: diode load} -60 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M4 L=1 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,26 +75,35 @@ C {devices/lab_pin.sym} 320 -830 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l30 lab=B}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l31 lab=B}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l32 lab=VDD}
-T {LVT 4 x 0.5/0.6: diode load} 240 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M5 L=0.6 W=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT 4 x 0.5/1: diode load} 240 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=MHA L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -830 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 620 -770 0 1 {name=l34 lab=A}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l35 lab=B}
-C {devices/lab_pin.sym} 620 -800 0 1 {name=l36 lab=VDD}
-T {LVT 5 x 0.5/0.6: cross pair at 5/4 of the diode, 10 mV hysteresis} 540 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -800 0 0 {name=M6 L=0.6 W=2.5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 620 -830 0 1 {name=l33 lab=A}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=l34 lab=H}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l35 lab=Y}
+C {devices/lab_pin.sym} 620 -800 0 1 {name=l36 lab=VSS}
+T {W/L 0.42/0.15: IH into A while OUT is high} 540 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -800 0 0 {name=MHB L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -830 0 1 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} 920 -770 0 1 {name=l38 lab=B}
-C {devices/lab_pin.sym} 880 -800 0 0 {name=l39 lab=A}
-C {devices/lab_pin.sym} 920 -800 0 1 {name=l40 lab=VDD}
-T {LVT 5 x 0.5/0.6: cross pair} 840 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=M7 L=0.6 W=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 920 -830 0 1 {name=l37 lab=B}
+C {devices/lab_pin.sym} 920 -770 0 1 {name=l38 lab=H}
+C {devices/lab_pin.sym} 880 -800 0 0 {name=l39 lab=Z}
+C {devices/lab_pin.sym} 920 -800 0 1 {name=l40 lab=VSS}
+T {W/L 0.42/0.15: IH into B while OUT is low} 840 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -800 0 0 {name=MH L=20 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 -830 0 1 {name=l105 lab=H}
+C {devices/lab_pin.sym} 1220 -770 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1180 -800 0 0 {name=l107 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 -800 0 1 {name=l108 lab=VSS}
+T {W/L 3.5/20: IH = 0.44 uA, 1/23 of the tail, for 10 mV of hysteresis} 1140 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1000 0 0 {name=M7 L=1 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,8 +111,8 @@ C {devices/lab_pin.sym} 20 -1030 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l42 lab=C}
 C {devices/lab_pin.sym} -20 -1000 0 0 {name=l43 lab=A}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l44 lab=VDD}
-T {LVT 2 x 0.5/0.6: half the A-side current} -60 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1000 0 0 {name=M8 L=0.6 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT 4 x 0.5/1: copies the A-side current} -60 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -1000 0 0 {name=M8 L=1 W=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,8 +120,8 @@ C {devices/lab_pin.sym} 320 -1030 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l46 lab=D}
 C {devices/lab_pin.sym} 280 -1000 0 0 {name=l47 lab=B}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l48 lab=VDD}
-T {LVT 4 x 0.5/0.6: twice M7, so D rises before the M9 diode lets go} 240 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -1000 0 0 {name=M9 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {LVT 4 x 0.5/1: equal to M7, so that D turns where IH balances the pair} 240 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1000 0 0 {name=M9 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,8 +129,8 @@ C {devices/lab_pin.sym} 620 -1030 0 1 {name=l49 lab=C}
 C {devices/lab_pin.sym} 620 -970 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l51 lab=C}
 C {devices/lab_pin.sym} 620 -1000 0 1 {name=l52 lab=VSS}
-T {W/L 1/1: mirror diode} 540 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W/L 1/2: mirror diode} 540 -1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=M10 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,7 +138,7 @@ C {devices/lab_pin.sym} 920 -1030 0 1 {name=l53 lab=D}
 C {devices/lab_pin.sym} 920 -970 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 880 -1000 0 0 {name=l55 lab=C}
 C {devices/lab_pin.sym} 920 -1000 0 1 {name=l56 lab=VSS}
-T {W/L 1/1: pulls D low when INP is high} 840 -1080 0 0 0.2 0.2 {}
+T {W/L 1/2: pulls D low when INP is high} 840 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
