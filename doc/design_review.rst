@@ -205,8 +205,8 @@ core extracted in osc and trim and the block benches on the schematic.
      - The op-amp's gain and the comparator's hysteresis and delay in the docs
        came from runs that were not kept.
      - ``opamp_loaded`` and ``comparator`` are benches with reported rows.
-     - ``opamp_loaded``: A0 65.4 dB at tt; ``comparator``: 9.84 mV and 9.2 ns
-       at tt
+     - ``opamp_loaded``: A0 65.4 dB at tt; ``comparator``: 10.7 mV and 4.7 ns
+       at tt since its hysteresis comes from a steered current
    * - 18
      - minor
      - Every schematic carried a note on how it was first placed, and the trim
@@ -280,9 +280,12 @@ core extracted in osc and trim and the block benches on the schematic.
        ff_cold). The schematic ring then oscillates at 42 MHz, and the lead,
        which follows Rz Cc, is too strong at ss and too weak at ff.
      - Rz is L 3.5, close to 1/gm6. Interpolated between the lengths run (10 to
-       12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5), L 3.5 keeps 7 to
-       9 dB; it was not run. A bench for that loop is not built yet.
-     - review AC runs of the in-phase loop at L 2.5, 7.5 and 10 (not kept)
+       12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5), L 3.5 was to keep 7
+       to 9 dB. The ``inphase_loop`` bench, with the drawn core's wiring, gives
+       7.3 to 9.4 dB at four corners but 5.84 dB at ff_hot, set by OTA2's
+       lag at V1 rather than by Rz; the row inphase_gain_margin is pending.
+     - ``inphase_loop`` at every corner, with no IB2 added and with 8 uA added
+       (section leaves with the extracted wiring)
    * - 28
      - minor
      - During the three-V1 hold PHA reaches 280 mV from VDD at tt on the

@@ -51,8 +51,9 @@ testmode simulate: its netlist is extracted with capacitance from the layout, an
 blocks around it (mirrors, gm_bias, DAC, servo, release, comparator, clock gate) stay
 schematic with estimated wire loads on their long nets. The block benches (section_loop,
 servo_loop, bias_startup, opamp_loaded, section_gain, the offset and comparator benches)
-run on the schematic, while powerdown holds the whole IP and so the extracted core. The
-table is the same as the datasheet's (`doc/datasheet.md`). `make datasheet` writes both
+run on the schematic, while powerdown holds the whole IP and so the extracted core.
+inphase_loop runs the three sections' leaves with their share of the drawn core's wiring,
+as the model's block runs do. The table is the same as the datasheet's (`doc/datasheet.md`). `make datasheet` writes both
 from the run folders named above the table, which for a release are those of the last
 sign-off run (tt, ss_hot, ss_cold, ff_cold and ff_hot, and the 20 fixed-seed mismatch
 samples at tt). A row that those runs did not reach reads "not run".
@@ -223,3 +224,4 @@ prints after the sign-off run:
 | phase_spacing, THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (about 170 mV at PH at three sigma against about 25 mV for 3 % THD) |
 | model_agreement | the model runs 2.3 to 2.4 % low at 27 C and 3.6 % low at ss_hot held, where its PH amplitude is 13 % high; OUTN's output swing into the next V1 is the suspect left |
 | crossing_ff_high_rc_trim | at ff with high passives, 125 C and 1.98 V the trim runs out of range (make crossings, not a CI corner) |
+| inphase_gain_margin | 5.84 dB at ff_hot with no IB2 added, against 6 dB, from OTA2's lag at V1 |
