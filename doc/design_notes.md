@@ -79,7 +79,10 @@ VSS at ss_cold. The current with EN low at ff_hot is 1.560 uA for the whole IP
 (powerdown, extracted core), against 1.668 uA before, and the test-mode count at tt reads
 358 against 358.3 (testmode, extracted core, 0.30 counts). The osc run at ff_hot gives
 2.051 MHz and 391 mV as before (extracted core), so the larger input pair on PHA does not
-move the ring. comparator_hysteresis is now an own row of at least 5 mV at every corner.
+move the ring. At the four crossings of bench/crossings.toml the hysteresis is 10.3 to
+11.9 mV and the delay 3.9 to 5.8 ns (comparator, schematic; doc/crossings.md still holds
+the old cell's 0.91 mV at the two ff_hot crossings). comparator_hysteresis is now an own
+row of at least 5 mV at every corner.
 
 ## Hierarchy and benches
 
@@ -397,8 +400,10 @@ and 5.29 dB, an ideal VR 6.60 dB and an ideal VCM 5.73 dB. Added IB2 raises gm2 
 with the least margin. The estimate of 7 to 9 dB above was about right at four corners.
 
 inphase_gain_margin therefore misses at ff_hot with no IB2 added (5.84 against 6 dB) and
-stands on the pending list. The fix is in OTA2's drawn nets, where DA, DB, PA and PB carry
-75 to 95 fF each, and is not done. The osc run at ff_hot (extracted core) agrees with a
+stands on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd
+and 6.57 dB at ss_cold_low_rc being the least with no IB2 added (inphase_loop on
+bench/crossings.toml). The fix is in OTA2's drawn nets, where DA, DB, PA and PB carry 75
+to 95 fF each, and is not done. The osc run at ff_hot (extracted core) agrees with a
 stable but lightly damped mode: the common mode of the three outputs settles within about
 80 ns after the op-amps wake, with one overshoot near 15 MHz and no lasting ringing. The
 bench leaves out the comparator's input on PHA (about 30 fF) and the preset's hold switches
