@@ -403,7 +403,9 @@ inphase_gain_margin therefore misses at ff_hot with no IB2 added (5.84 against 6
 stands on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd
 and 6.57 dB at ss_cold_low_rc being the least with no IB2 added (inphase_loop on
 bench/crossings.toml). The fix is in OTA2's drawn nets, where DA, DB, PA and PB carry 75
-to 95 fF each, and is not done. The osc run at ff_hot (extracted core) agrees with a
+to 95 fF each, and is not done. OTA2's spare outputs OUTP and OUTN, which section.spice
+returns to VDD, hang four more gates on the same nets: at W 0.42 they give 6.59 dB at
+ff_hot (scratch), a thin pass that would need the core redrawn and its benches rerun. The osc run at ff_hot (extracted core) agrees with a
 stable but lightly damped mode: the common mode of the three outputs settles within about
 80 ns after the op-amps wake, with one overshoot near 15 MHz and no lasting ringing. The
 bench leaves out the comparator's input on PHA (about 30 fF) and the preset's hold switches
