@@ -254,6 +254,8 @@ def netlist_kind(row, benches):
         return "model, block runs with the extracted wiring"
     if bench_name in ("logic", "flow"):
         return "RTL and gate netlist" if bench_name == "logic" else "placed and routed counter"
+    if bench_name == "inphase_loop":
+        return "section leaves with the extracted wiring"
     text = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
     whole = "core" in bench.get("cell", []) or "bench/whole_ip.spice" in text
     kind = "extracted core" if whole else "schematic"
@@ -335,6 +337,18 @@ def worst_entry(row, entries):
     return None
 
 
+def typical_text(row, entries, suffix):
+    """The figure at tt; for a row run at several conditions, the worst of those at tt, named."""
+    exact = [entry for entry in entries if entry[0] == "tt"]
+    if exact:
+        return f"{exact[0][1]:.4g}{suffix}"
+    conditions = [entry for entry in entries if entry[0].startswith("tt ") and "=" in entry[0]]
+    if not conditions:
+        return ""
+    chosen = worst_entry(row, conditions) or conditions[0]
+    return f"{chosen[1]:.4g}{suffix} at {chosen[0][3:]}"
+
+
 def rows_table(runs, rows, benches):
     values = read_values(runs)
     status = read_status(runs)
@@ -344,7 +358,7 @@ def rows_table(runs, rows, benches):
         entries = values.get(row["name"], [])
         unit = entries[0][2] if entries else row.get("unit", "")
         suffix = f" {unit}" if unit else ""
-        typical = next((f"{v:.4g}{suffix}" for w, v, _ in entries if w == "tt"), "")
+        typical = typical_text(row, entries, suffix)
         if not entries:
             typical = worst = "not run"
         elif (chosen := worst_entry(row, entries)) is not None:

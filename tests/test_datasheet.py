@@ -21,12 +21,15 @@ ROWS = [
     {"name": "area", "figure": "core.area_um2", "unit": "um2", "about": "Core area"},
     {"name": "gain_ota_offset", "figure": "offset_gain_ota.offset_mv", "unit": "mV", "samples": 20,
      "statistic": "sigma", "stretch": True, "about": "Input offset of OTA2"},
+    {"name": "inphase_gain_margin", "figure": "inphase_loop.gain_margin_db", "min": 6, "unit": "dB",
+     "at": {"ib2_extra": [0, 8e-6]}, "about": "Gain margin of the in-phase mode"},
 ]
 BENCHES = [{"name": "osc", "deck": "bench/osc.spice"},
            {"name": "trim", "command": "python3 bench/trim.py", "cell": ["core"]},
            {"name": "powerdown", "deck": "bench/powerdown.spice"},
            {"name": "section_loop", "deck": "bench/section_loop.spice"},
-           {"name": "offset_gain_ota", "deck": "bench/offset_gain_ota.spice"}]
+           {"name": "offset_gain_ota", "deck": "bench/offset_gain_ota.spice"},
+           {"name": "inphase_loop", "command": "python3 bench/inphase_loop.py", "cell": ["core"]}]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -49,6 +52,8 @@ def test_rows_table():
     assert cells["freq_untrimmed"][3] == "1.366 at ss_cold to 2.181 MHz at ff_hot"
     assert cells["area"][2:] == ["not run", "not run", "layout", "core", "not run"]
     assert cells["gain_ota_offset"][2:4] == ["", "10.4 mV at tt, sigma of 20 samples"]
+    assert cells["inphase_gain_margin"][2:5] == ["7.496 dB at ib2_extra=0", "5.841 dB at ff_hot ib2_extra=0",
+                                                 "section leaves with the extracted wiring"]
 
 
 def test_netlist_of_a_block_bench():
