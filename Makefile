@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CROSSINGS := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain osc trim
+CROSSING_BENCHES := section_loop servo_loop bias_startup powerdown comparator opamp_loaded section_gain inphase_loop osc trim
 
 .PHONY: netlist layout core typ corners mc trim model model-curves model-held testmode datasheet heavy crossings logic flow test check clean
 

@@ -394,7 +394,8 @@ of its inner nets and resonates with the 180 to 200 fF of wiring on V1. Scratch 
 the same deck at ff_hot with no IB2 added show it: without OTA2's inner wiring the margin
 is 9.17 dB, and without that on DA and DB alone 7.58 dB, on GA and GB 7.29 dB, on PA and PB
 6.73 dB. Without V1's wiring it falls to 0.74 dB at 29 MHz, and without any wiring it is
-4.18 dB at 40 MHz, the schematic case of the entry above. Rz at L 2.5 and L 5 gives 6.10
+4.18 dB at 40 MHz, the schematic case of the entry above (the bench with `--schematic`
+gives 2.58 dB at 47 MHz at tt). Rz at L 2.5 and L 5 gives 6.10
 and 5.29 dB, an ideal VR 6.60 dB and an ideal VCM 5.73 dB. Added IB2 raises gm2 and adds
 1.3 to 1.5 dB at every corner, so amplitude regulation only helps, and the ring starts
 with the least margin. The estimate of 7 to 9 dB above was about right at four corners.
