@@ -1,10 +1,4 @@
-"""inphase_loop bench: the ring's in-phase loop gain, with the extracted core's wiring.
-
-Runs bench/inphase_loop.spice once per corner with each section's leaves carrying the
-wiring of the drawn core, as the model's block runs do, and prints the gain margin of
-the worst section. SIGNOFF_IB2_EXTRA, set by the row's `at`, is the current added to
-each IB2 (0 when unset).
-"""
+"""inphase_loop bench: the ring's in-phase loop gain, with the drawn core's wiring."""
 
 import os
 import pathlib
@@ -49,11 +43,12 @@ def write_deck(folder, header, netlist, temp, vdd, ib2_extra):
     lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     body = []
     for line in lines[1:]:
-        if line.startswith(".param code="):
-            if "ib2_extra=" not in line:
-                raise LoopError(f"{DECK} has no ib2_extra parameter to set")
+        if line.startswith(".param ") and "ib2_extra=" in line:
             line = re.sub(r"\bib2_extra=\S+", f"ib2_extra={ib2_extra}", line)
+            ib2_extra = None
         body.append(line)
+    if ib2_extra is not None:
+        raise LoopError(f"{DECK} has no ib2_extra parameter to set")
     deck = "\n".join([lines[0], f".include {header}", f".temp {temp}", f".param vdd={vdd}",
                       f".include {netlist}", *body]) + "\n"
     (folder / "inphase.sp").write_text(deck)
@@ -65,6 +60,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     temp = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # the row's `at` sets the current added to each IB2; a plain run adds none
     ib2_extra = os.environ.get("SIGNOFF_IB2_EXTRA", "0").strip() or "0"
 
     # leaves with their share of the drawn wiring, section and shared nets to ground

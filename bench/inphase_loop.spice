@@ -12,7 +12,7 @@ Xdac VDDPIN VSSPIN NREF IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B I
 Xservo VDDPIN VSSPIN VCM VR IREP ITEST EN VC resistor_servo
 
 * current that amplitude regulation adds to each IB2, through a pfet mirror
-* W/L 4/2: 0.3 V of overdrive at 8 uA, 0.7 V of room above the OTA2 tail diode
+* W/L 4/2, as the fixture's IREF mirror: Vdsat 0.3 V at 8 uA, with 0.7 V to spare at tt
 Iextra XD 0 {ib2_extra}
 XMxd XD XD VDDPIN VDDPIN sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1

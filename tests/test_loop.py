@@ -169,3 +169,11 @@ def test_deck_takes_the_added_current(tmp_path):
     assert "ib2_extra=8e-06" in deck
     assert "ib2_extra=0 " not in deck
     assert ".temp 125" in deck
+
+
+def test_deck_without_the_parameter_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.param code=32\n.end\n")
+    monkeypatch.setattr(inphase, "DECK", deck)
+    with pytest.raises(loop.LoopError):
+        inphase.write_deck(tmp_path, "header.spice", "cells.spice", 27, 1.8, "0")
