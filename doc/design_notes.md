@@ -46,24 +46,23 @@ put about 1.3 mV rms at PH (model bench, extracted wiring), so 0.99 mV of hyster
 SQA chatter and the test-mode count slip. On a slow ramp at ff_hot the load currents moved
 back and forth without a jump, so the latch never regenerated. At the balance point the
 pfet_01v8_lvt loads at L 0.6 sat at a threshold of -0.01 V, with 0.34 V across them
-against a Vdsat of 0.26 V, and gm/gds fell to 7.4. The loop gain of the cross-coupled
-pair was then (20.9/22.6)^2 = 0.85, below one (operating point of the comparator bench at
+against a Vdsat of 0.26 V, and gm/gds fell to 7.4. The loop gain of the cross-coupled pair
+was then (20.9/22.6)^2 = 0.85, below one (operating point of the comparator bench at
 ff_hot, scratch). With standard-threshold loads the pair latched at every corner, but the
 5/4 ratio then gave 17 to 25 mV, and the 9/8 ratio that brings it back to 10 to 12 mV
 slowed the decision to 15 to 20 ns (scratch runs of the comparator deck at the five
-corners). Over the 20 mismatch samples at tt the old cell already
-spread from 3.9 to 18.0 mV (comparator bench, schematic), because the two trip points
-hang on two different pairs of small load devices.
+corners). Over the 20 mismatch samples at tt the old cell already spread from 3.9 to
+18.0 mV (comparator bench, schematic), because the two trip points hang on two different
+pairs of small load devices.
 
 The hysteresis now comes from a current instead of a ratio. The loads are plain diodes,
 and a sink IH (MH, W/L 3.5/20 off the IBIAS diode, about 0.44 uA, a twenty-third of the
 tail) is steered by MHA and MHB into A while OUT is high and into B while it is low. The
 pair trips where its current difference equals IH, so the hysteresis is twice IH over the
-pair's gm, and any offset moves both trip points alike. The pair went to W/L 8/0.5 so
-that it works near weak inversion, the loads and their copies M7 and M8 to L 1, and M9
-and M10 to L 2.
-M8 is now equal to M7, because without a latch the old 2 to 1 mirror would have set the
-trip about 20 mV off. The bench runs after the change (comparator, schematic):
+pair's gm, and any offset moves both trip points alike. The pair went to W/L 8/0.5 so that
+it works near weak inversion, the loads and their copies M7 and M8 to L 1, and M9 and M10
+to L 2. M8 is now equal to M7, because without a latch the old 2 to 1 mirror would have
+set the trip about 20 mV off. The bench runs after the change (comparator, schematic):
 
 | Corner | Hysteresis before | Hysteresis now | Delay before | Delay now |
 |---|---|---|---|---|
@@ -75,14 +74,14 @@ trip about 20 mV off. The bench runs after the change (comparator, schematic):
 
 Over the 20 mismatch samples at tt the hysteresis now stays within 10.4 to 10.9 mV, while
 the trip offset spreads by 5.5 mV one sigma (6.8 mV before). The tail sits 0.19 V above
-VSS at ss_cold. The current with EN low at ff_hot is 1.560 uA for the whole IP
-(powerdown, extracted core), against 1.668 uA before, and the test-mode count at tt reads
-358 against 358.3 (testmode, extracted core, 0.30 counts). The osc run at ff_hot gives
-2.051 MHz and 391 mV as before (extracted core), so the larger input pair on PHA does not
-move the ring. At the four crossings of bench/crossings.toml the hysteresis is 10.3 to
-11.9 mV and the delay 3.9 to 5.8 ns (comparator, schematic; doc/crossings.md still holds
-the old cell's 0.91 mV at the two ff_hot crossings). comparator_hysteresis is now an own
-row of at least 5 mV at every corner.
+VSS at ss_cold. The current with EN low at ff_hot is 1.560 uA for the whole IP (powerdown,
+extracted core), against 1.668 uA before, and the test-mode count at tt reads 358 against
+358.3 (testmode, extracted core, 0.30 counts). The osc run at ff_hot gives 2.051 MHz and
+391 mV as before (extracted core), so the larger input pair on PHA does not move the ring.
+At the four crossings of bench/crossings.toml the hysteresis is 10.3 to 11.9 mV and the
+delay 3.9 to 5.8 ns (comparator, schematic), where doc/crossings.md still holds the old
+cell's 0.91 mV at the two ff_hot crossings. comparator_hysteresis is now an own row of at least
+5 mV at every corner.
 
 ## Hierarchy and benches
 
@@ -374,11 +373,14 @@ sections' currents added. Each section's leaves carry their share of the drawn c
 wiring, split as for the model's block runs, with the wiring of V1, V2, PH, VR, VCM and VC
 to ground. The loop gain comes from a voltage run and a current run at each break
 (Middlebrook's two injections), because near 20 MHz the 2 pF coil-driver load is no longer
-light against the op-amp's output. The deck's first version had its breaks between the
-coil-driver load and OTA1 and read 31 dB at -175 degrees, flat down to 0.1 Hz. PH still
-reached OTA1's INN through the load's current into VCM, and that path was all the deck saw.
-With the break ahead of the load, the bench gives (inphase_loop, section leaves with the
-extracted wiring, no IB2 added and 8 uA added to each IB2):
+light against the op-amp's output. The gain margin is the least over every passage of the
+phase through -180 degrees. If the phase never gets there, the bench gives the loop gain
+where it comes closest and prints phase_crossings = 0, so that a near miss does not read
+as an infinite margin. The deck's first version had its breaks between the coil-driver
+load and OTA1 and read 31 dB at -175 degrees, flat down to 0.1 Hz. PH still reached OTA1's
+INN through the load's current into VCM, and that path was all the deck saw. With the
+break ahead of the load, the bench gives (inphase_loop, section leaves with the extracted
+wiring, no IB2 added and 8 uA added to each IB2):
 
 | Corner | Margin, no IB2 added | Margin, 8 uA added | Phase margin at unity, no IB2 added |
 |---|---|---|---|
@@ -392,25 +394,26 @@ The phase crosses -180 degrees at 15 to 26 MHz, not at the 40 to 50 MHz where th
 Rz acts, and the margin is set at V1. OTA2 wired as 1/gm2 turns inductive through the lag
 of its inner nets and resonates with the 180 to 200 fF of wiring on V1. Scratch runs of
 the same deck at ff_hot with no IB2 added show it: without OTA2's inner wiring the margin
-is 9.17 dB, and without that on DA and DB alone 7.58 dB, on GA and GB 7.29 dB, on PA and PB
-6.73 dB. Without V1's wiring it falls to 0.74 dB at 29 MHz, and without any wiring it is
-4.18 dB at 40 MHz, the schematic case of the entry above (the bench with `--schematic`
-gives 2.58 dB at 47 MHz at tt). Rz at L 2.5 and L 5 gives 6.10
-and 5.29 dB, an ideal VR 6.60 dB and an ideal VCM 5.73 dB. Added IB2 raises gm2 and adds
-1.3 to 1.5 dB at every corner, so amplitude regulation only helps, and the ring starts
-with the least margin. The estimate of 7 to 9 dB above was about right at four corners.
+is 9.17 dB, and without that on DA and DB alone 7.58 dB, on GA and GB 7.29 dB, on PA and
+PB 6.73 dB. Without V1's wiring it falls to 0.74 dB at 29 MHz, and without any wiring it
+is 4.18 dB at 40 MHz, the schematic case of the entry above (the bench with `--schematic`
+gives 2.58 dB at 47 MHz at tt). Rz at L 2.5 and L 5 gives 6.10 and 5.29 dB, an ideal VR
+6.60 dB and an ideal VCM 5.73 dB. Added IB2 raises gm2 and adds 1.3 to 1.5 dB at every
+corner, so amplitude regulation only helps, and the ring starts with the least margin. The
+estimate of 7 to 9 dB above was about right at four corners.
 
 inphase_gain_margin therefore misses at ff_hot with no IB2 added (5.84 against 6 dB) and
-stands on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd
-and 6.57 dB at ss_cold_low_rc being the least with no IB2 added (inphase_loop on
+stands on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd and
+6.57 dB at ss_cold_low_rc being the least with no IB2 added (inphase_loop on
 bench/crossings.toml). The fix is in OTA2's drawn nets, where DA, DB, PA and PB carry 75
 to 95 fF each, and is not done. OTA2's spare outputs OUTP and OUTN, which section.spice
 returns to VDD, hang four more gates on the same nets: at W 0.42 they give 6.59 dB at
-ff_hot (scratch), a thin pass that would need the core redrawn and its benches rerun. The osc run at ff_hot (extracted core) agrees with a
-stable but lightly damped mode: the common mode of the three outputs settles within about
-80 ns after the op-amps wake, with one overshoot near 15 MHz and no lasting ringing. The
-bench leaves out the comparator's input on PHA (about 30 fF) and the preset's hold switches
-on the three V1 (a few femtofarads each).
+ff_hot (scratch), a thin pass that would need the core redrawn and its benches rerun. The
+osc run at ff_hot (extracted core) agrees with a stable but lightly damped mode: the
+common mode of the three outputs settles within about 80 ns after the op-amps wake, with
+one overshoot near 15 MHz and no lasting ringing. The bench leaves out the comparator's
+input on PHA (about 30 fF) and the preset's hold switches on the three V1 (a few
+femtofarads each).
 
 **A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
 would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
