@@ -283,7 +283,7 @@ core extracted in osc and trim and the block benches on the schematic.
        12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5), L 3.5 was to keep 7
        to 9 dB. The ``inphase_loop`` bench, with the drawn core's wiring, gives
        7.3 to 9.4 dB at four corners but 5.84 dB at ff_hot, set by OTA2's
-       lag at V1 rather than by Rz; the row inphase_gain_margin is pending.
+       lag at V1 rather than by Rz, and the row inphase_gain_margin is pending.
      - ``inphase_loop`` at every corner, with no IB2 added and with 8 uA added
        (section leaves with the extracted wiring)
    * - 28
