@@ -110,6 +110,6 @@ def margins(freq, loop):
         if gain_db[index] > 0 >= gain_db[index + 1]:
             fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
             f, at = _between(freq, phase, index, fraction)
-            unity.append((180 + at, f))
+            unity.append((float(180 + at), float(f)))
     phase_margin, unity_hz = min(unity) if unity else (None, None)
     return Margins(float(margin), float(crossing), crossings, phase_margin, unity_hz)
