@@ -15,7 +15,7 @@ Xservo VDDPIN VSSPIN VCM VR IREP ITEST EN VC resistor_servo
 * series source, OUTN into VR through a source and R through a probe. The sources
 * of the three sections are 120 degrees apart, as in the ring, so that their
 * currents into VR and VCM cancel; in phase they would move both nodes.
-Xgain_a VDDPIN VSSPIN VR V1A V1A VDDPIN VDDPIN IB2A EN gain_ota_a
+Xgain_a VDDPIN VSSPIN VR V1A V1A IB2A EN gain_ota_a
 Xamp_a VDDPIN VSSPIN V1A V2A PHA IBOA1 EN miller_opamp_a
 Vloop_a PHA PLA DC 0 AC 0 0
 Xloop_a VDDPIN VSSPIN PLA VCM V2A NXA VDDPIN IB1A EN loop_ota_a
@@ -26,7 +26,7 @@ Vout_a NXA VR DC 0 AC 0 0
 Cla PHA 0 2p
 Rla PHA VCM 200k
 
-Xgain_b VDDPIN VSSPIN VR V1B V1B VDDPIN VDDPIN IB2B EN gain_ota_b
+Xgain_b VDDPIN VSSPIN VR V1B V1B IB2B EN gain_ota_b
 Xamp_b VDDPIN VSSPIN V1B V2B PHB IBOA2 EN miller_opamp_b
 Vloop_b PHB PLB DC 0 AC 0 240
 Xloop_b VDDPIN VSSPIN PLB VCM V2B NXB VDDPIN IB1B EN loop_ota_b
@@ -37,7 +37,7 @@ Vout_b NXB VR DC 0 AC 0 240
 Clb PHB 0 2p
 Rlb PHB VCM 200k
 
-Xgain_c VDDPIN VSSPIN VR V1C V1C VDDPIN VDDPIN IB2C EN gain_ota_c
+Xgain_c VDDPIN VSSPIN VR V1C V1C IB2C EN gain_ota_c
 Xamp_c VDDPIN VSSPIN V1C V2C PHC IBOA3 EN miller_opamp_c
 Vloop_c PHC PLC DC 0 AC 0 120
 Xloop_c VDDPIN VSSPIN PLC VCM V2C NXC VDDPIN IB1C EN loop_ota_c

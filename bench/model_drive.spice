@@ -28,7 +28,7 @@ Vamp AMP 0 PWL(0 0 {settle} 0 {settle+0*hold+1n} 2u {settle+1*hold} 2u
 
 * each section as in model_blocks, V1 fed with a sine current through a probe,
 * 120 degrees apart as in the ring
-Xgain_a VDDPIN VSSPIN VR V1A V1A VDDPIN VDDPIN IB2A EN gain_ota_a
+Xgain_a VDDPIN VSSPIN VR V1A V1A IB2A EN gain_ota_a
 Xamp_a VDDPIN VSSPIN V1A V2A PHA IBOA1 EN miller_opamp_a
 Vloop_a PHA PLA 0
 Xloop_a VDDPIN VSSPIN PLA VCM V2A NXA VDDPIN IB1A EN loop_ota_a
@@ -40,7 +40,7 @@ Vout_a NXA VR 0
 Cla PHA 0 2p
 Rla PHA VCM 200k
 
-Xgain_b VDDPIN VSSPIN VR V1B V1B VDDPIN VDDPIN IB2B EN gain_ota_b
+Xgain_b VDDPIN VSSPIN VR V1B V1B IB2B EN gain_ota_b
 Xamp_b VDDPIN VSSPIN V1B V2B PHB IBOA2 EN miller_opamp_b
 Vloop_b PHB PLB 0
 Xloop_b VDDPIN VSSPIN PLB VCM V2B NXB VDDPIN IB1B EN loop_ota_b
@@ -52,7 +52,7 @@ Vout_b NXB VR 0
 Clb PHB 0 2p
 Rlb PHB VCM 200k
 
-Xgain_c VDDPIN VSSPIN VR V1C V1C VDDPIN VDDPIN IB2C EN gain_ota_c
+Xgain_c VDDPIN VSSPIN VR V1C V1C IB2C EN gain_ota_c
 Xamp_c VDDPIN VSSPIN V1C V2C PHC IBOA3 EN miller_opamp_c
 Vloop_c PHC PLC 0
 Xloop_c VDDPIN VSSPIN PLC VCM V2C NXC VDDPIN IB1C EN loop_ota_c

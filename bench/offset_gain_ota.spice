@@ -15,8 +15,8 @@ XMbias1 BIASD BIASD BIASSUP BIASSUP sky130_fd_pr__pfet_01v8_lvt l=8 w=20 nf=1
 XMbias2 ITAIL BIASD BIASSUP BIASSUP sky130_fd_pr__pfet_01v8_lvt l=8 w=20 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* OUT on its own INN, spare outputs to VDD
-Xdut VDD 0 VR OUT OUT VDD VDD ITAIL EN gain_ota
+* OUT on its own INN
+Xdut VDD 0 VR OUT OUT ITAIL EN gain_ota
 
 * V1 in a section: op-amp gate, OTA1's OUTN, wire
 Cwire OUT 0 30f

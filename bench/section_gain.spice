@@ -15,7 +15,7 @@ Vprobe_ib2 IB2A IB2A_OTA 0
 Vprobe_ptat IPTAT IPTAT_DAC 0
 
 * section A, local loop broken at OTA1's input for AC
-Xgain VDDPIN VSSPIN VR V1 V1 VDDPIN VDDPIN IB2A_OTA EN gain_ota
+Xgain VDDPIN VSSPIN VR V1 V1 IB2A_OTA EN gain_ota
 Xamp VDDPIN VSSPIN V1 V2 PH IBOA1 EN miller_opamp
 Vinject PH PHLOOP DC 0 AC 1
 Xloop VDDPIN VSSPIN PHLOOP VCM V2 NEXT VDDPIN IB1A_OTA EN loop_ota
@@ -27,7 +27,7 @@ Cwire_v2 V2 VSSPIN 30f
 Cwire_ph PH VSSPIN 50f
 
 * next section's V1 on OUTN
-Xnext VDDPIN VSSPIN VR NEXT NEXT VDDPIN VDDPIN IB2C EN gain_ota
+Xnext VDDPIN VSSPIN VR NEXT NEXT IB2C EN gain_ota
 Cwire_next NEXT VSSPIN 30f
 
 * coil-driver input
@@ -35,7 +35,7 @@ Cload PH 0 2p
 Rload PH VCM 200k
 
 * third OTA2 output of the mirror
-Xidle1 VDDPIN VSSPIN VR IDLE1 IDLE1 VDDPIN VDDPIN IB2B EN gain_ota
+Xidle1 VDDPIN VSSPIN VR IDLE1 IDLE1 IB2B EN gain_ota
 Cidle IDLE1 VSSPIN 30f
 
 .control

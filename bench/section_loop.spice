@@ -11,7 +11,7 @@ Xdac VDDPIN VSSPIN NREF IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B I
 Xservo VDDPIN VSSPIN VCM VR IREP ITEST EN VC resistor_servo
 
 * section A opened between the op-amp output and OTA1's input
-Xgain VDDPIN VSSPIN VR V1 V1 VDDPIN VDDPIN IB2A EN gain_ota
+Xgain VDDPIN VSSPIN VR V1 V1 IB2A EN gain_ota
 Xamp VDDPIN VSSPIN V1 V2 PH IBOA1 EN miller_opamp
 Vinject PH PHLOOP DC 0 AC 1
 Xloop VDDPIN VSSPIN PHLOOP VCM V2 NEXT VDDPIN IB1A EN loop_ota
@@ -21,7 +21,7 @@ Cwire_v2 V2 VSSPIN 30f
 Cwire_ph PH VSSPIN 50f
 
 * next section's V1 takes OUTN
-Xnext VDDPIN VSSPIN VR NEXT NEXT VDDPIN VDDPIN IB2C EN gain_ota
+Xnext VDDPIN VSSPIN VR NEXT NEXT IB2C EN gain_ota
 Cwire_next NEXT VSSPIN 30f
 
 * coil-driver input on PH
@@ -29,7 +29,7 @@ Cload PH 0 2p
 Rload PH VCM 200k
 
 * other outputs of the bias chain, loaded by their own stages' diodes
-Xidle1 VDDPIN VSSPIN VR IDLE1 IDLE1 VDDPIN VDDPIN IB2B EN gain_ota
+Xidle1 VDDPIN VSSPIN VR IDLE1 IDLE1 IB2B EN gain_ota
 Cidle IDLE1 VSSPIN 30f
 
 .control

@@ -12,8 +12,8 @@ miller_opamp {
   B3  p    16   2    1  IBIAS IBIAS VDD VDD
   T   p    64   2    4  TAIL IBIAS VDD VDD
   O   p    128  2    8  OUT IBO VDD VDD
-  M1  plvt 5    1.5  2  X1 INP TAIL TAIL
-  M2  plvt 5    1.5  2  D2 INN TAIL TAIL
+  M1  plvt 7    2.1  2  X1 INP TAIL TAIL
+  M2  plvt 7    2.1  2  D2 INN TAIL TAIL
   M3  n    8    2    2  D2 D2 VSS VSS
   M4  n    8    2    2  X1 D2 VSS VSS
   M6  n    32   2    8  OUT X1 VSS VSS
@@ -37,35 +37,22 @@ gain_ota {
   MA   plvt 91   1    7  DA GA CS VDD
   MB   plvt 91   1    7  DB GB CS VDD
   MCA  n    12   1    1  DA VNC NA VSS
-  MBA  n    6    1    1  NA DA VSS VSS
+  MBA  n    6    2    1  NA DA VSS VSS
   MCB  n    12   1    1  DB VNC NB VSS
-  MBB  n    6    1    1  NB DB VSS VSS
-  MBO1 n    6    1    1  NO1 DA VSS VSS
+  MBB  n    6    2    1  NB DB VSS VSS
+  MBO1 n    6    2    1  NO1 DA VSS VSS
   MCO1 n    12   1    1  OUT VNC NO1 VSS
-  MBO2 n    6    1    1  NO2 DA VSS VSS
-  MCO2 n    12   1    1  OUTP VNC NO2 VSS
-  MBO3 n    6    1    1  NO3 DA VSS VSS
-  MCO3 n    12   1    1  PA VNC NO3 VSS
-  MBO4 n    6    1    1  NO4 DB VSS VSS
+  MBO4 n    6    2    1  NO4 DB VSS VSS
   MCO4 n    12   1    1  PB VNC NO4 VSS
-  MBO5 n    6    1    1  NO5 DB VSS VSS
-  MCO5 n    12   1    1  OUTN VNC NO5 VSS
   MQB  plvt 12   1    1  PB VPC QB VDD
-  MRB  plvt 8    1    1  QB PB VDD VDD
-  MQA  plvt 12   1    1  PA VPC QA VDD
-  MRA  plvt 8    1    1  QA PA VDD VDD
-  MRO1 plvt 8    1    1  QO1 PB VDD VDD
+  MRB  p    8    2    1  QB PB VDD VDD
+  MRO1 p    8    2    1  QO1 PB VDD VDD
   MQO1 plvt 12   1    1  OUT VPC QO1 VDD
-  MRO2 plvt 8    1    1  QO2 PB VDD VDD
-  MQO2 plvt 12   1    1  OUTP VPC QO2 VDD
-  MRO3 plvt 8    1    1  QO3 PA VDD VDD
-  MQO3 plvt 12   1    1  OUTN VPC QO3 VDD
   MS1  n    1    0.15 1  ITAIL ENB VSS VSS
   MS2  n    1    0.15 1  DA ENB VSS VSS
   MS3  n    1    0.15 1  DB ENB VSS VSS
   MS4  n    1    0.15 1  VNC ENB VSS VSS
   MS5  p    1    0.15 1  PT EN VDD VDD
-  MS6  p    1    0.15 1  PA EN VDD VDD
   MS7  p    1    0.15 1  PB EN VDD VDD
   MS8  p    1    0.15 1  VPC EN VDD VDD
   RT   chain 10.2 {INN 13 GB 10 GA 13 INP}
@@ -157,18 +144,17 @@ miller_opamp {
   M6 RZ CC CC
 }
 gain_ota {
-  ENP MS5 MS6 MS7 MS8 MPV MPW
-  MQA MQB MQO1 MQO2 MQO3
-  ~MRB MRO1 MRB MRO2 ~MRB
-  ~MRA MRA MRO3 ~MRA
+  ENP MS5 MS7 MS8 MPV MPW
+  MQB MQO1
+  ~MRB MRO1 MRB ~MRB
   ~MP0 MP0 MP1 MP1 MP0 ~MP0
   ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
   @res
   ENN MS1 MS2 MS3 MS4 MNV MNW
   ~MN0 MN0 MN1 MN1 MN0 ~MN0
-  MCA MCB MCO1 MCO2 MCO3 MCO4 MCO5
-  ~MBA MBO1 MBO2 MBA MBO3 ~MBA
-  ~MBB MBO4 MBB MBO5 ~MBB
+  MCA MCB MCO1 MCO4
+  ~MBA MBO1 MBA ~MBA
+  ~MBB MBO4 MBB ~MBB
 }
 loop_ota {
   @res @mim
@@ -204,7 +190,7 @@ array set quiet {
 
 array set ports {
   miller_opamp {VDD VSS INP INN OUT IBIAS EN}
-  gain_ota     {VDD VSS INP INN OUT OUTP OUTN ITAIL EN}
+  gain_ota     {VDD VSS INP INN OUT ITAIL EN}
   loop_ota     {VDD VSS INP INN OUTP OUTN OUTX ITAIL EN}
   mos_resistor {A B VC VSS}
   preset       {VCM VR PRESET V1A V1B V1C VSS}
@@ -217,7 +203,7 @@ set section_leaves {
   mos_resistor {V2 VR VC VSS}
   miller_opamp {VDD VSS IN V2 PH IBOA EN}
   loop_ota     {VDD VSS PH VCM V2 OUT VDD IB1 EN}
-  gain_ota     {VDD VSS VR IN IN VDD VDD IB2 EN}
+  gain_ota     {VDD VSS VR IN IN IB2 EN}
 }
 
 # Core: the ring A -> C -> B -> A, bottom to top, and the preset below

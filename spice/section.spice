@@ -2,8 +2,7 @@
 .subckt section VDD VSS VCM VR IN OUT PH VC IB1 IB2 IBOA EN
 
 * OTA2 with its output on its own input: 1/gm2 from V1 to VR
-* spare outputs return to VDD
-Xgain VDD VSS VR IN IN VDD VDD IB2 EN gain_ota
+Xgain VDD VSS VR IN IN IB2 EN gain_ota
 
 * integrator
 Xamp VDD VSS IN V2 PH IBOA EN miller_opamp

@@ -9,8 +9,6 @@ C {devices/iopin.sym} -280 -300 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -160 -300 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -40 -300 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} 80 -300 0 0 {name=p5 lab=OUT}
-C {devices/opin.sym} -400 -260 0 0 {name=p6 lab=OUTP}
-C {devices/opin.sym} -280 -260 0 0 {name=p7 lab=OUTN}
 C {devices/ipin.sym} -160 -260 0 0 {name=p8 lab=ITAIL}
 C {devices/ipin.sym} -40 -260 0 0 {name=p9 lab=EN}
 T {enable} -40 -120 0 0 0.4 0.4 {}
@@ -281,7 +279,7 @@ C {devices/lab_pin.sym} -20 2340 0 0 {name=l158 lab=VNC}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l159 lab=NA}
 C {devices/lab_pin.sym} 20 2340 0 1 {name=l160 lab=VSS}
 T {W/L 12/1: cascode} 40 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2340 0 0 {name=MBA L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 260 2340 0 0 {name=MBA L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -289,7 +287,7 @@ C {devices/lab_pin.sym} 280 2310 0 1 {name=l161 lab=NA}
 C {devices/lab_pin.sym} 240 2340 0 0 {name=l162 lab=DA}
 C {devices/lab_pin.sym} 280 2370 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 280 2340 0 1 {name=l164 lab=VSS}
-T {W/L 6/1: Ia diode, wide swing} 300 2265 0 0 0.16 0.16 {}
+T {W/L 6/2: Ia diode, L 2 for matching} 300 2265 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2340 0 0 {name=MCB L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -299,7 +297,7 @@ C {devices/lab_pin.sym} 500 2340 0 0 {name=l166 lab=VNC}
 C {devices/lab_pin.sym} 540 2370 0 1 {name=l167 lab=NB}
 C {devices/lab_pin.sym} 540 2340 0 1 {name=l168 lab=VSS}
 T {cascode} 560 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 2340 0 0 {name=MBB L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 780 2340 0 0 {name=MBB L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -308,7 +306,7 @@ C {devices/lab_pin.sym} 760 2340 0 0 {name=l170 lab=DB}
 C {devices/lab_pin.sym} 800 2370 0 1 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} 800 2340 0 1 {name=l172 lab=VSS}
 T {Ib diode, wide swing} 820 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2340 0 0 {name=MBO1 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2340 0 0 {name=MBO1 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -326,43 +324,7 @@ C {devices/lab_pin.sym} 1280 2340 0 0 {name=l178 lab=VNC}
 C {devices/lab_pin.sym} 1320 2370 0 1 {name=l179 lab=NO1}
 C {devices/lab_pin.sym} 1320 2340 0 1 {name=l180 lab=VSS}
 T {cascode to OUT} 1340 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2340 0 0 {name=MBO2 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 2310 0 1 {name=l181 lab=NO2}
-C {devices/lab_pin.sym} 1540 2340 0 0 {name=l182 lab=DA}
-C {devices/lab_pin.sym} 1580 2370 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 1580 2340 0 1 {name=l184 lab=VSS}
-T {Ia copy} 1600 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2340 0 0 {name=MCO2 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 2310 0 1 {name=l185 lab=OUTP}
-C {devices/lab_pin.sym} 1800 2340 0 0 {name=l186 lab=VNC}
-C {devices/lab_pin.sym} 1840 2370 0 1 {name=l187 lab=NO2}
-C {devices/lab_pin.sym} 1840 2340 0 1 {name=l188 lab=VSS}
-T {cascode to OUTP} 1860 2265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MBO3 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2530 0 1 {name=l189 lab=NO3}
-C {devices/lab_pin.sym} -20 2560 0 0 {name=l190 lab=DA}
-C {devices/lab_pin.sym} 20 2590 0 1 {name=l191 lab=VSS}
-C {devices/lab_pin.sym} 20 2560 0 1 {name=l192 lab=VSS}
-T {Ia copy} 40 2485 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2560 0 0 {name=MCO3 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 2530 0 1 {name=l193 lab=PA}
-C {devices/lab_pin.sym} 240 2560 0 0 {name=l194 lab=VNC}
-C {devices/lab_pin.sym} 280 2590 0 1 {name=l195 lab=NO3}
-C {devices/lab_pin.sym} 280 2560 0 1 {name=l196 lab=VSS}
-T {cascode to PA} 300 2485 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2560 0 0 {name=MBO4 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 2560 0 0 {name=MBO4 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -380,24 +342,6 @@ C {devices/lab_pin.sym} 760 2560 0 0 {name=l202 lab=VNC}
 C {devices/lab_pin.sym} 800 2590 0 1 {name=l203 lab=NO4}
 C {devices/lab_pin.sym} 800 2560 0 1 {name=l204 lab=VSS}
 T {cascode to PB} 820 2485 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2560 0 0 {name=MBO5 L=1 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 2530 0 1 {name=l205 lab=NO5}
-C {devices/lab_pin.sym} 1020 2560 0 0 {name=l206 lab=DB}
-C {devices/lab_pin.sym} 1060 2590 0 1 {name=l207 lab=VSS}
-C {devices/lab_pin.sym} 1060 2560 0 1 {name=l208 lab=VSS}
-T {Ib copy} 1080 2485 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2560 0 0 {name=MCO5 L=1 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 2530 0 1 {name=l209 lab=OUTN}
-C {devices/lab_pin.sym} 1280 2560 0 0 {name=l210 lab=VNC}
-C {devices/lab_pin.sym} 1320 2590 0 1 {name=l211 lab=NO5}
-C {devices/lab_pin.sym} 1320 2560 0 1 {name=l212 lab=VSS}
-T {cascode to OUTN} 1340 2485 0 0 0.16 0.16 {}
 T {source mirrors} -40 2660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2840 0 0 {name=MQB L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,7 +352,7 @@ C {devices/lab_pin.sym} -20 2840 0 0 {name=l214 lab=VPC}
 C {devices/lab_pin.sym} 20 2810 0 1 {name=l215 lab=QB}
 C {devices/lab_pin.sym} 20 2840 0 1 {name=l216 lab=VDD}
 T {W/L 12/1: cascode} 40 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 2840 0 0 {name=MRB L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 260 2840 0 0 {name=MRB L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -416,26 +360,8 @@ C {devices/lab_pin.sym} 280 2870 0 1 {name=l217 lab=QB}
 C {devices/lab_pin.sym} 240 2840 0 0 {name=l218 lab=PB}
 C {devices/lab_pin.sym} 280 2810 0 1 {name=l219 lab=VDD}
 C {devices/lab_pin.sym} 280 2840 0 1 {name=l220 lab=VDD}
-T {W/L 8/1: Ib diode, wide swing} 300 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2840 0 0 {name=MQA L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 2870 0 1 {name=l221 lab=PA}
-C {devices/lab_pin.sym} 500 2840 0 0 {name=l222 lab=VPC}
-C {devices/lab_pin.sym} 540 2810 0 1 {name=l223 lab=QA}
-C {devices/lab_pin.sym} 540 2840 0 1 {name=l224 lab=VDD}
-T {cascode} 560 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 2840 0 0 {name=MRA L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 2870 0 1 {name=l225 lab=QA}
-C {devices/lab_pin.sym} 760 2840 0 0 {name=l226 lab=PA}
-C {devices/lab_pin.sym} 800 2810 0 1 {name=l227 lab=VDD}
-C {devices/lab_pin.sym} 800 2840 0 1 {name=l228 lab=VDD}
-T {Ia diode, wide swing} 820 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2840 0 0 {name=MRO1 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {W/L 8/2 standard Vt: Ib diode, half the lvt mismatch} 300 2765 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2840 0 0 {name=MRO1 L=2 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -453,42 +379,6 @@ C {devices/lab_pin.sym} 1280 2840 0 0 {name=l234 lab=VPC}
 C {devices/lab_pin.sym} 1320 2810 0 1 {name=l235 lab=QO1}
 C {devices/lab_pin.sym} 1320 2840 0 1 {name=l236 lab=VDD}
 T {cascode to OUT} 1340 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 2840 0 0 {name=MRO2 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 2870 0 1 {name=l237 lab=QO2}
-C {devices/lab_pin.sym} 1540 2840 0 0 {name=l238 lab=PB}
-C {devices/lab_pin.sym} 1580 2810 0 1 {name=l239 lab=VDD}
-C {devices/lab_pin.sym} 1580 2840 0 1 {name=l240 lab=VDD}
-T {sources Ib} 1600 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 2840 0 0 {name=MQO2 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 2870 0 1 {name=l241 lab=OUTP}
-C {devices/lab_pin.sym} 1800 2840 0 0 {name=l242 lab=VPC}
-C {devices/lab_pin.sym} 1840 2810 0 1 {name=l243 lab=QO2}
-C {devices/lab_pin.sym} 1840 2840 0 1 {name=l244 lab=VDD}
-T {cascode to OUTP} 1860 2765 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3060 0 0 {name=MRO3 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 3090 0 1 {name=l245 lab=QO3}
-C {devices/lab_pin.sym} -20 3060 0 0 {name=l246 lab=PA}
-C {devices/lab_pin.sym} 20 3030 0 1 {name=l247 lab=VDD}
-C {devices/lab_pin.sym} 20 3060 0 1 {name=l248 lab=VDD}
-T {sources Ia} 40 2985 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 3060 0 0 {name=MQO3 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 3090 0 1 {name=l249 lab=OUTN}
-C {devices/lab_pin.sym} 240 3060 0 0 {name=l250 lab=VPC}
-C {devices/lab_pin.sym} 280 3030 0 1 {name=l251 lab=QO3}
-C {devices/lab_pin.sym} 280 3060 0 1 {name=l252 lab=VDD}
-T {cascode to OUTN} 300 2985 0 0 0.16 0.16 {}
 T {power-down} -40 3160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3340 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -535,15 +425,6 @@ C {devices/lab_pin.sym} 1020 3340 0 0 {name=l270 lab=EN}
 C {devices/lab_pin.sym} 1060 3310 0 1 {name=l271 lab=VDD}
 C {devices/lab_pin.sym} 1060 3340 0 1 {name=l272 lab=VDD}
 T {1/0.15: park switch} 1080 3265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 3340 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 3370 0 1 {name=l273 lab=PA}
-C {devices/lab_pin.sym} 1280 3340 0 0 {name=l274 lab=EN}
-C {devices/lab_pin.sym} 1320 3310 0 1 {name=l275 lab=VDD}
-C {devices/lab_pin.sym} 1320 3340 0 1 {name=l276 lab=VDD}
-T {1/0.15: park switch} 1340 3265 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 3340 0 0 {name=MS7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -13,8 +13,6 @@ L 4 100 -20 80 -20 {}
 L 4 -100 -30 -80 -30 {}
 L 4 -100 -10 -80 -10 {}
 L 4 100 0 80 0 {}
-L 4 100 20 80 20 {}
-L 4 100 40 80 40 {}
 L 4 -100 10 -80 10 {}
 L 4 -100 30 -80 30 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=VDD dir=inout}
@@ -22,8 +20,6 @@ B 5 97.5 -22.5 102.5 -17.5 {name=VSS dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=INP dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=INN dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=OUTP dir=out}
-B 5 97.5 37.5 102.5 42.5 {name=OUTN dir=out}
 B 5 -102.5 7.5 -97.5 12.5 {name=ITAIL dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=EN dir=in}
 T {VDD} 75 -46 0 1 0.2 0.2 {}
@@ -31,8 +27,6 @@ T {VSS} 75 -26 0 1 0.2 0.2 {}
 T {INP} -75 -36 0 0 0.2 0.2 {}
 T {INN} -75 -16 0 0 0.2 0.2 {}
 T {OUT} 75 -6 0 1 0.2 0.2 {}
-T {OUTP} 75 14 0 1 0.2 0.2 {}
-T {OUTN} 75 34 0 1 0.2 0.2 {}
 T {ITAIL} -75 4 0 0 0.2 0.2 {}
 T {EN} -75 24 0 0 0.2 0.2 {}
 T {@symname} -70 -100 0 0 0.3 0.3 {}

@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 320 -570 0 1 {name=l26 lab=OUT}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l27 lab=IBO}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l28 lab=VDD}
 T {eight units: 40 uA output stage, same unit as the tail} 240 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M1 L=1.5 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M1 L=2.1 W=7 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 20 -830 0 1 {name=l29 lab=TAIL}
 C {devices/lab_pin.sym} 20 -770 0 1 {name=l30 lab=X1}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l31 lab=INP}
 C {devices/lab_pin.sym} 20 -800 0 1 {name=l32 lab=TAIL}
-T {LVT W/L 5/1.5 nf 2: gm/Id near 7, so B follows the tail current less than in proportion. Body on the tail, so Vsb does not move with VR. L 2 holds B better over supply but raises the amplitude and THD at ss_cold} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M2 L=1.5 W=5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {LVT W/L 7/2.1 nf 2: gm/Id near 7, so B follows the tail current less than in proportion. Body on the tail, so Vsb does not move with VR. Twice the area of 5/1.5 for the input offset, which PH takes four times} -60 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=M2 L=2.1 W=7 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 320 -830 0 1 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 320 -770 0 1 {name=l34 lab=D2}
 C {devices/lab_pin.sym} 280 -800 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 320 -800 0 1 {name=l36 lab=TAIL}
-T {LVT W/L 5/1.5 nf 2: pair} 240 -880 0 0 0.2 0.2 {}
+T {LVT W/L 7/2.1 nf 2: pair} 240 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -800 0 0 {name=M3 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
