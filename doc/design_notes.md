@@ -318,9 +318,9 @@ mean THD from 10.3 to 8.7 % (5.1 to 4.9 %). The phase spacing misses by 0.1 degr
 sample, the same sample in both runs, and THD over mismatch is still over 3 %. That
 sample has 77 mV of offset (62 mV with k lowered), while the others with 60 to 80 mV sit
 at 0.5 to 2 degrees, so part of the spacing error comes from the sections' gain spread
-rather than the offset. What is left at PH is about 31 mV from
-OTA2 (its pair now half of it), 18 mV from OTA1 at OUTP, 16 mV from the op-amp and about
-14 mV from OTA1's limited output, one sigma each before the ring's feedback. The 50 mV
+rather than the offset. What is left at PH is about 31 mV from OTA2 (its pair now half
+of it), 18 mV from OTA1 at OUTP, 16 mV from the op-amp and about 14 mV from OTA1's limited
+output, one sigma each before the ring's feedback. The 50 mV
 budget needs about half of that again, which the block benches above only reach at a
 cost in lag that frequency_typ cannot carry.
 
@@ -337,12 +337,16 @@ before are those of the op-amp's RD entry.
 
 In each pair of figures the first is before the change and the second after it.
 
-k rose slightly, because OTA2's gm2 fell with the added lag: section_gain gives k = 2.244
-at tt (2.216 before), 2.165 at ff_hot (2.082) and 2.360 at ss_cold (2.323), with gm1 R
-unchanged (0.235 at tt). The larger k at ff_hot is most of the 13 % more amplitude and the
-0.7 points of THD there, which the regulated k takes back. The section's local loop keeps
+k rose slightly, because OTA2's gm2 fell by 1 % at tt and 4 % at ff_hot: section_gain
+gives k = 2.244 at tt (2.216 before), 2.165 at ff_hot (2.082) and 2.360 at ss_cold (2.323),
+with gm1 R unchanged (0.235 at tt). The larger k at ff_hot goes with 13 % more amplitude
+and 0.7 points more THD there, which the regulated k takes back. The section's local loop keeps
 83.1 to 87.2 degrees of margin (section_loop, five corners, schematic; 83.5 at ff_hot
-before), and the op-amp's gain-bandwidth is unchanged (5.41 MHz at tt, opamp_loaded).
+before), and the op-amp's gain-bandwidth is unchanged (5.41 MHz at tt, opamp_loaded). The
+power-down current at ff_hot is 1.61 uA (powerdown, 1.67 uA before). The drawn core
+passes `signoff run signoff/core.toml` (DRC, LVS, and core_ring at 0.24, 0.22 and 0.24
+degrees at tt, ss_hot and ff_cold), and its area fell from 1.91e5 to 1.82e5 um2 with the
+spare branches gone.
 
 **A planted fault that no longer applied.** `signoff run signoff/core.toml` failed its
 faults check after OTA2 lost its spare ports, because the patch of core_loop_outputs
