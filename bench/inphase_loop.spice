@@ -32,7 +32,7 @@ XMxc IB2C XD VDDPIN VDDPIN sky130_fd_pr__pfet_01v8 l=2 w=4 nf=1
 * well as OTA1: PH also reaches OTA1's INN through the load's current into VCM,
 * and a break between the load and OTA1 would leave that path closed. Each break
 * has a series source for the voltage run and a shunt source for the current run.
-Xgain_a VDDPIN VSSPIN VR V1A V1A VDDPIN VDDPIN IB2A EN gain_ota_a
+Xgain_a VDDPIN VSSPIN VR V1A V1A IB2A EN gain_ota_a
 Xamp_a VDDPIN VSSPIN V1A V2A OUTA IBOA1 EN miller_opamp_a
 Vbreak_a PHA OUTA DC 0 AC 0
 Iinject_a 0 PHA DC 0 AC 0
@@ -41,7 +41,7 @@ Xres_a V2A VR VC VSSPIN mos_resistor_a
 Cla PHA 0 2p
 Rla PHA VCM 200k
 
-Xgain_c VDDPIN VSSPIN VR V1C V1C VDDPIN VDDPIN IB2C EN gain_ota_c
+Xgain_c VDDPIN VSSPIN VR V1C V1C IB2C EN gain_ota_c
 Xamp_c VDDPIN VSSPIN V1C V2C OUTC IBOA3 EN miller_opamp_c
 Vbreak_c PHC OUTC DC 0 AC 0
 Iinject_c 0 PHC DC 0 AC 0
@@ -50,7 +50,7 @@ Xres_c V2C VR VC VSSPIN mos_resistor_c
 Clc PHC 0 2p
 Rlc PHC VCM 200k
 
-Xgain_b VDDPIN VSSPIN VR V1B V1B VDDPIN VDDPIN IB2B EN gain_ota_b
+Xgain_b VDDPIN VSSPIN VR V1B V1B IB2B EN gain_ota_b
 Xamp_b VDDPIN VSSPIN V1B V2B OUTB IBOA2 EN miller_opamp_b
 Vbreak_b PHB OUTB DC 0 AC 0
 Iinject_b 0 PHB DC 0 AC 0
