@@ -20,7 +20,7 @@ rtrim2 0 trim2 1k
 rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 
-xbias vdd 0 en iboa1 iboa2 iboa3 icmp irel iptat gm_bias
+xbias vdd 0 en iboa1 iboa2 iboa3 icmp irel iptat iamp gm_bias
 xgain vdd 0 iref en nref ib2a ib2b ib2c irep itest gain_mirror
 xdac vdd 0 nref iptat trim5 trim4 trim3 trim2 trim1 trim0 en ib1a ib1b ib1c trim_dac
 
@@ -41,6 +41,7 @@ xload2 iboa2 vdd bias_load_p
 xload3 iboa3 vdd bias_load_p
 xload4 icmp 0 bias_load
 xload5 irel 0 bias_load
+xload14 iamp 0 bias_load
 xload6 load_b2 0 bias_load
 xload7 ib2b 0 bias_load
 xload8 ib2c 0 bias_load

@@ -18,7 +18,7 @@ Rout PHSRC PHA 2k
 Cla PHA 0 2p
 Rla PHA VCM 200k
 
-Xbias VDD 0 EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT gm_bias
+Xbias VDD 0 EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
 Xsquare VDD 0 PHA VCM SQA EN ICMP comparator
 * the op-amps' and release's bias inputs
 XMboa1 IBOA1 IBOA1 0 0 sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

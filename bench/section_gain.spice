@@ -6,7 +6,7 @@ euphony-phase section_gain: gm1 R and k = 1/(R gm2) of section A, biased by the 
 
 * bias chain of the IP, with current probes on the tuning currents
 Xmirror VDDPIN VSSPIN IREF EN NREF IB2A IB2B IB2C IREP ITEST gain_mirror
-Xbias VDDPIN VSSPIN EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT gm_bias
+Xbias VDDPIN VSSPIN EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
 Xdac VDDPIN VSSPIN NREF IPTAT_DAC TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B IB1C trim_dac
 Xservo VDDPIN VSSPIN VCM VR IREP_SERVO ITEST EN VC resistor_servo
 Vprobe_ib1 IB1A IB1A_OTA 0

@@ -99,6 +99,15 @@ C {devices/lab_pin.sym} 20 -1070 0 1 {name=l53 lab=IPTAT}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=l54 lab=PO}
 C {devices/lab_pin.sym} 20 -1100 0 1 {name=l55 lab=VDD}
 T {5 fingers: 2.5 uA} -60 -1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -1100 0 0 {name=MG L=6 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 -1130 0 1 {name=l237 lab=VSO}
+C {devices/lab_pin.sym} 440 -1070 0 1 {name=l238 lab=IAMP}
+C {devices/lab_pin.sym} 400 -1100 0 0 {name=l239 lab=PO}
+C {devices/lab_pin.sym} 440 -1100 0 1 {name=l240 lab=VDD}
+T {as MF: 2.5 uA to amp_control} 360 -1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MU1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -288,3 +297,4 @@ C {devices/opin.sym} -450 -450 0 0 {name=p6 lab=IBOA3}
 C {devices/opin.sym} -300 -450 0 0 {name=p7 lab=ICMP}
 C {devices/opin.sym} -150 -450 0 0 {name=p8 lab=IREL}
 C {devices/opin.sym} -600 -500 0 0 {name=p9 lab=IPTAT}
+C {devices/opin.sym} -450 -500 0 0 {name=p10 lab=IAMP}
