@@ -1,6 +1,6 @@
 # euphony-phase build and runs
 SHELL := /bin/bash
-CELLS := miller_opamp loop_ota gain_ota mos_resistor resistor_servo gm_bias \
+CELLS := miller_opamp loop_ota gain_ota mos_resistor resistor_servo gm_bias amp_control \
          trim_dac gain_mirror comparator release clock_gate
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/euphony.toml
@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # drawn core: the script is the source, nothing drawn is committed
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LEAVES := miller_opamp loop_ota gain_ota mos_resistor
-BIAS_BLOCKS := gain_mirror gm_bias trim_dac resistor_servo release comparator clock_gate
+BIAS_BLOCKS := gain_mirror gm_bias trim_dac resistor_servo release comparator clock_gate amp_control
 
 layout: build/layout/core.mag
 

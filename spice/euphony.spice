@@ -1,10 +1,18 @@
 * euphony: the analog part of the IP, handing SQA and the gated clock GCLK to the counter
 .subckt euphony VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
 + PHA PHB PHC SQA GCLK
+Xblocks VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
++ PHA PHB PHC SQA GCLK PHA PHB PHC euphony_blocks
+.ends euphony
+
+* the blocks, with amp_control's phase inputs SENSEA..C on pins of their own so
+* that the regulation bench can step the target between PH and the detector
+.subckt euphony_blocks VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
++ PHA PHB PHC SQA GCLK SENSEA SENSEB SENSEC
 
 * references and bias
 Xmirror VDD VSS IREF EN NREF IB2A IB2B IB2C IREP ITEST gain_mirror
-Xbias VDD VSS EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT gm_bias
+Xbias VDD VSS EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
 Xdac VDD VSS NREF IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B IB1C trim_dac
 Xservo VDD VSS VCM VR IREP ITEST EN VC resistor_servo
 
@@ -12,6 +20,9 @@ Xservo VDD VSS VCM VR IREP ITEST EN VC resistor_servo
 Xcore VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOA1 IBOA2 IBOA3 EN PRESET
 + PHA PHB PHC core
 Xrelease VDD VSS EN IREL PRESET release
+
+* amplitude regulation, its outputs added to the fixed IB2 mirror
+Xamp VDD VSS SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C amp_control
 
 * test-mode path
 Xsquare VDD VSS PHA VCM SQA EN ICMP comparator
@@ -21,4 +32,4 @@ Xgate VDD VSS CLK EN TM GCLK clock_gate
 Cwire_vr VR VSS 100f
 Cwire_vc VC VSS 60f
 Cwire_vcm VCM VSS 100f
-.ends euphony
+.ends euphony_blocks
