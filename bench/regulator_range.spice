@@ -1,0 +1,78 @@
+euphony-phase regulator range: amp_control's added current at both ends and at the preset
+
+* supply and enable
+Vdd VDD 0 {vdd}
+Ven ENSRC 0 PULSE(0 {vdd} 0.1u 1n 1n 1 2)
+Ren ENSRC EN 1k
+Vpr PRSRC 0 PWL(0 0 8u 0 8.001u {vdd})
+Rpr PRSRC PRESET 1k
+
+* VCM as at the pin
+Vcmsrc VCMSRC 0 {vdd/2}
+Rcm VCMSRC VCM 2k
+Ccm VCM 0 10p
+
+* Phases through the op-amps' output resistance: equal until 4 us, so the
+* detector reads no amplitude, then one instant of a 300 mV three-phase set
+* (A at its peak, B and C at minus half), far over any target, until 8 us,
+* then equal again with PRESET high.
+Vpa PASRC VCMSRC PWL(0 0 4u 0 4.01u 300m 8u 300m 8.01u 0)
+Vpb PBSRC VCMSRC PWL(0 0 4u 0 4.01u -150m 8u -150m 8.01u 0)
+Vpc PCSRC VCMSRC PWL(0 0 4u 0 4.01u -150m 8u -150m 8.01u 0)
+Rpa PASRC PHA 2k
+Rpb PBSRC PHB 2k
+Rpc PCSRC PHC 2k
+
+Xbias VDD 0 EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
+Vsupply VDD VDDAMP 0
+Xamp VDDAMP 0 PHA PHB PHC IAMP EN PRESET KA KB KC amp_control
+
+* each output into OTA2's tail diode, two nfet W/L 8/4, through a current probe
+.subckt tail_diode in vss
+XM1 in in vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+XM2 in in vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+.ends
+Vka KA TA 0
+Vkb KB TB 0
+Vkc KC TC 0
+XLa TA 0 tail_diode
+XLb TB 0 tail_diode
+XLc TC 0 tail_diode
+
+.save i(vka) i(vkb) i(vkc) i(vsupply)
+
+.control
+set num_threads=1
+tran 2n 12u 0 2n
+
+* the worst of the three outputs at each end
+meas tran ka_low avg i(vka) from=3.5u to=4u
+meas tran kb_low avg i(vkb) from=3.5u to=4u
+meas tran kc_low avg i(vkc) from=3.5u to=4u
+meas tran ka_high avg i(vka) from=7.5u to=8u
+meas tran kb_high avg i(vkb) from=7.5u to=8u
+meas tran kc_high avg i(vkc) from=7.5u to=8u
+meas tran ka_preset avg i(vka) from=11.5u to=12u
+meas tran supply_high avg i(vsupply) from=7.5u to=8u
+let low = 1e6 * ka_low
+if kb_low * 1e6 > low
+  let low = 1e6 * kb_low
+end
+if kc_low * 1e6 > low
+  let low = 1e6 * kc_low
+end
+let high = 1e6 * ka_high
+if kb_high * 1e6 < high
+  let high = 1e6 * kb_high
+end
+if kc_high * 1e6 < high
+  let high = 1e6 * kc_high
+end
+let preset = 1e6 * ka_preset
+let supply = 1e6 * supply_high
+echo "ik_min_ua = $&low"
+echo "ik_max_ua = $&high"
+echo "ik_preset_ua = $&preset"
+echo "idd_max_ua = $&supply"
+.endc
+.end
