@@ -58,7 +58,7 @@ for phase, tap in (("A", "TA"), ("B", "TB"), ("C", "TC")):
     units = chain(f"S{phase}", f"PH{phase}", tap, "N")
     for i, (name, top, bottom) in enumerate(units):
         star.append((res(name, top, bottom, UNIT_L),
-                     f"L {UNIT_L}: PH{phase} to the mean N, tap {tap} halfway" if i == 0 else ""))
+                     f"L {UNIT_L}: five units a half, PH{phase} to N, {tap} halfway" if i == 0 else ""))
 group("star: the mean N and the taps halfway to it", *star)
 
 cross = []
@@ -66,58 +66,58 @@ for far, (one, other) in (("A", ("B", "C")), ("B", ("C", "A")), ("C", ("A", "B")
     units = chain(f"X{far}", f"PH{one}", f"M{far}", f"PH{other}")
     for i, (name, top, bottom) in enumerate(units):
         cross.append((res(name, top, bottom, UNIT_L),
-                      f"L {UNIT_L}: M{far} = (PH{one} + PH{other})/2, minus half of PH{far}" if i == 0 else ""))
+                      f"M{far} = (PH{one} + PH{other})/2, minus half of PH{far} about N; each PH sees 250k" if i == 0 else ""))
 group("midpoints of the other two phases", *cross)
 
 followers = []
 for gate in ("TA", "TB", "TC", "MA", "MB", "MC"):
     followers.append((mos("nfet_01v8_lvt", f"MF{gate}", "VDD", gate, "S", "VSS", 8, 1),
-                      "W/L 8/1 lvt: weak inversion as OTA1's pair" if gate == "TA" else ""))
+                      "W/L 8/1 lvt: weak inversion at 0.17 uA, the scale of OTA1's pair" if gate == "TA" else ""))
 for i in range(6):
     followers.append((mos("nfet_01v8_lvt", f"MR{i + 1}", "VDD", "N", "SR", "VSS", 8, 1),
-                      "replica of the six at N" if i == 0 else ""))
+                      "replica at N: balance where the mean of ln(sum exp) is ln m" if i == 0 else ""))
 group("detector: six source-coupled followers and their replica", *followers)
 
 group("bias",
-      (mos("nfet_01v8", "MB0", "IBIAS", "IBIAS", "VSS", "VSS", 2, 4, count=10), "ten W/L 2/4 units: IBIAS diode, 2.5 uA"),
+      (mos("nfet_01v8", "MB0", "IBIAS", "IBIAS", "VSS", "VSS", 2, 4, count=10), "ten W/L 2/4 units: IBIAS diode, ratios from equal devices"),
       (mos("nfet_01v8", "MTM", "S", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: main tail, 1 uA"),
-      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 2, 4, count=2), "two units: replica tail, m = 2"),
+      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 2, 4, count=2), "two units: replica tail, m = 2 sets the target"),
       (mos("nfet_01v8", "MB1", "PB", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: 1 uA to the PMOS diode"),
-      (mos("pfet_01v8_lvt", "MPB", "PB", "PB", "VDD", "VDD", 4, 4, count=2), "two W/L 4/4 lvt units: PMOS diode"),
-      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=2), "error amplifier tail, 1 uA"),
-      (mos("pfet_01v8_lvt", "MPP", "PP", "PB", "VDD", "VDD", 4, 4, count=10), "5 uA preset source"),
-      (mos("pfet_01v8", "MPS", "VPRE", "PRB", "PP", "VDD", 1, 0.15), "on during PRESET only"))
+      (mos("pfet_01v8_lvt", "MPB", "PB", "PB", "VDD", "VDD", 4, 4, count=2), "two W/L 4/4 lvt units: PMOS diode, 1 uA"),
+      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=2), "error amplifier tail, 1 uA: gm near 7 uS"),
+      (mos("pfet_01v8_lvt", "MPP", "PP", "PB", "VDD", "VDD", 4, 4, count=10), "ten units: 5 uA into the preset diode"),
+      (mos("pfet_01v8", "MPS", "VPRE", "PRB", "PP", "VDD", 1, 0.15), "preset current only while PRESET is high"))
 
 group("error amplifier",
-      (mos("pfet_01v8_lvt", "MEA", "DN", "S", "CSO", "CSO", 8, 2), "W/L 8/2 lvt: pair, S on the diode side"),
-      (mos("pfet_01v8_lvt", "MEB", "VREG", "SR", "CSO", "CSO", 8, 2), "replica SR on the output side"),
-      (mos("nfet_01v8", "MLA", "DN", "DN", "VSS", "VSS", 2, 4), "W/L 2/4: load mirror"),
+      (mos("pfet_01v8_lvt", "MEA", "DN", "S", "CSO", "CSO", 8, 2), "W/L 8/2 lvt: pair in weak inversion, S on the diode side"),
+      (mos("pfet_01v8_lvt", "MEB", "VREG", "SR", "CSO", "CSO", 8, 2), "SR on the output side: VREG rises with the amplitude"),
+      (mos("nfet_01v8", "MLA", "DN", "DN", "VSS", "VSS", 2, 4), "W/L 2/4: load mirror, strong enough to keep its offset small"),
       (mos("nfet_01v8", "MLB", "VREG", "DN", "VSS", "VSS", 2, 4), ""))
 
 ZERO_UNITS = 9
 rz = [(res(f"RZ{i + 1}", "VREG" if i == 0 else f"Z{i}", "VINT" if i == ZERO_UNITS - 1 else f"Z{i + 1}", UNIT_L),
        "9 units of L 100: 0.9 MOhm, zero at 0.9 us with CREG" if i == 0 else "") for i in range(ZERO_UNITS)]
 group("integrator and its zero",
-      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF"),
+      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF: integral gain 1.3 to 2.5e6 per second"),
       (cap("CF", "VREG", "VSS", 6), "6 um square: pole near 2 MHz against the 12 MHz ripple"),
       *rz)
 
 rs = [(res(f"RS{i + 1}", "VS" if i == 0 else f"V{i}", "VSS" if i == 3 else f"V{i + 1}", 5.3),
-       "4 units of L 5.3: 25k degeneration" if i == 0 else "") for i in range(4)]
+       "four units of L 5.3: 25k, sets about 30 uS from VREG" if i == 0 else "") for i in range(4)]
 group("current outputs",
-      (mos("nfet_01v8_lvt", "MV", "PG", "VREG", "VS", "VSS", 4, 2), "W/L 4/2 lvt: VREG to current"),
+      (mos("nfet_01v8_lvt", "MV", "PG", "VREG", "VS", "VSS", 4, 2), "W/L 4/2 lvt: VREG to current, 0 to 11 uA at tt"),
       *rs,
-      (mos("pfet_01v8_lvt", "MPD", "PG", "PG", "VDD", "VDD", 8, 4, 2), "W/L 8/4: output diode"),
+      (mos("pfet_01v8_lvt", "MPD", "PG", "PG", "VDD", "VDD", 8, 4, 2), "W/L 8/4 lvt: output diode, 1:1"),
       (mos("pfet_01v8_lvt", "MKA", "IKA", "PG", "VDD", "VDD", 8, 4, 2), "1:1 into IB2A"),
       (mos("pfet_01v8_lvt", "MKB", "IKB", "PG", "VDD", "VDD", 8, 4, 2), "1:1 into IB2B"),
       (mos("pfet_01v8_lvt", "MKC", "IKC", "PG", "VDD", "VDD", 8, 4, 2), "1:1 into IB2C"))
 
 group("preset",
-      (mos("nfet_01v8_lvt", "MVP", "VPRE", "VPRE", "VSP", "VSS", 4, 2, count=2), "two MV: VREG for half their current"),
+      (mos("nfet_01v8_lvt", "MVP", "VPRE", "VPRE", "VSP", "VSS", 4, 2, count=2), "two MV on half of RS: VREG that gives 2.5 uA"),
       (res("RSP1", "VSP", "V0", 5.3), "two RS units"),
       (res("RSP2", "V0", "VSS", 5.3), ""),
       (mos("nfet_01v8", "MSV", "VREG", "PRESET", "VPRE", "VSS", 0.42, 0.15), "preloads VREG"),
-      (mos("nfet_01v8", "MSI", "VINT", "PRESET", "VPRE", "VSS", 0.42, 0.15), "and CREG"))
+      (mos("nfet_01v8", "MSI", "VINT", "PRESET", "VPRE", "VSS", 0.42, 0.15), "and CREG, with the ring held"))
 
 group("off state",
       (mos("nfet_01v8", "MQ1", "VREG", "ENB", "VSS", "VSS", 0.42, 0.15), "VREG low"),

@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 580 0 0 {name=RSA1 L=100 model=res_high_
 C {devices/lab_pin.sym} 0 550 0 1 {name=l17 lab=PHA}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l18 lab=SA1}
 C {devices/lab_pin.sym} -20 580 0 0 {name=l19 lab=VSS}
-T {L 100: PHA to the mean N, tap TA halfway} 40 505 0 0 0.16 0.16 {}
+T {L 100: five units a half, PHA to N, TA halfway} 40 505 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 580 0 0 {name=RSA2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 550 0 1 {name=l20 lab=SA1}
 C {devices/lab_pin.sym} 260 610 0 1 {name=l21 lab=SA2}
@@ -98,7 +98,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 520 860 0 0 {name=RSB1 L=100 model=res_hig
 C {devices/lab_pin.sym} 520 830 0 1 {name=l47 lab=PHB}
 C {devices/lab_pin.sym} 520 890 0 1 {name=l48 lab=SB1}
 C {devices/lab_pin.sym} 500 860 0 0 {name=l49 lab=VSS}
-T {L 100: PHB to the mean N, tap TB halfway} 560 785 0 0 0.16 0.16 {}
+T {L 100: five units a half, PHB to N, TB halfway} 560 785 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 860 0 0 {name=RSB2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 830 0 1 {name=l50 lab=SB1}
 C {devices/lab_pin.sym} 780 890 0 1 {name=l51 lab=SB2}
@@ -139,7 +139,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1140 0 0 {name=RSC1 L=100 model=res_h
 C {devices/lab_pin.sym} 1040 1110 0 1 {name=l77 lab=PHC}
 C {devices/lab_pin.sym} 1040 1170 0 1 {name=l78 lab=SC1}
 C {devices/lab_pin.sym} 1020 1140 0 0 {name=l79 lab=VSS}
-T {L 100: PHC to the mean N, tap TC halfway} 1080 1065 0 0 0.16 0.16 {}
+T {L 100: five units a half, PHC to N, TC halfway} 1080 1065 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1140 0 0 {name=RSC2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 1110 0 1 {name=l80 lab=SC1}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l81 lab=SC2}
@@ -181,7 +181,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 1940 0 0 {name=RXA1 L=100 model=res_high
 C {devices/lab_pin.sym} 0 1910 0 1 {name=l107 lab=PHB}
 C {devices/lab_pin.sym} 0 1970 0 1 {name=l108 lab=XA1}
 C {devices/lab_pin.sym} -20 1940 0 0 {name=l109 lab=VSS}
-T {L 100: MA = (PHB + PHC)/2, minus half of PHA} 40 1865 0 0 0.16 0.16 {}
+T {MA = (PHB + PHC)/2, minus half of PHA about N; each PH sees 250k} 40 1865 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 1940 0 0 {name=RXA2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1910 0 1 {name=l110 lab=XA1}
 C {devices/lab_pin.sym} 260 1970 0 1 {name=l111 lab=XA2}
@@ -222,7 +222,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 520 2220 0 0 {name=RXB1 L=100 model=res_hi
 C {devices/lab_pin.sym} 520 2190 0 1 {name=l137 lab=PHC}
 C {devices/lab_pin.sym} 520 2250 0 1 {name=l138 lab=XB1}
 C {devices/lab_pin.sym} 500 2220 0 0 {name=l139 lab=VSS}
-T {L 100: MB = (PHC + PHA)/2, minus half of PHB} 560 2145 0 0 0.16 0.16 {}
+T {MB = (PHC + PHA)/2, minus half of PHB about N; each PH sees 250k} 560 2145 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 2220 0 0 {name=RXB2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 2190 0 1 {name=l140 lab=XB1}
 C {devices/lab_pin.sym} 780 2250 0 1 {name=l141 lab=XB2}
@@ -263,7 +263,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1040 2500 0 0 {name=RXC1 L=100 model=res_h
 C {devices/lab_pin.sym} 1040 2470 0 1 {name=l167 lab=PHA}
 C {devices/lab_pin.sym} 1040 2530 0 1 {name=l168 lab=XC1}
 C {devices/lab_pin.sym} 1020 2500 0 0 {name=l169 lab=VSS}
-T {L 100: MC = (PHA + PHB)/2, minus half of PHC} 1080 2425 0 0 0.16 0.16 {}
+T {MC = (PHA + PHB)/2, minus half of PHC about N; each PH sees 250k} 1080 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 2500 0 0 {name=RXC2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 2470 0 1 {name=l170 lab=XC1}
 C {devices/lab_pin.sym} 1300 2530 0 1 {name=l171 lab=XC2}
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 20 3270 0 1 {name=l197 lab=VDD}
 C {devices/lab_pin.sym} -20 3300 0 0 {name=l198 lab=TA}
 C {devices/lab_pin.sym} 20 3330 0 1 {name=l199 lab=S}
 C {devices/lab_pin.sym} 20 3300 0 1 {name=l200 lab=VSS}
-T {W/L 8/1 lvt: weak inversion as OTA1's pair} 40 3225 0 0 0.16 0.16 {}
+T {W/L 8/1 lvt: weak inversion at 0.17 uA, the scale of OTA1's pair} 40 3225 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 3300 0 0 {name=MFTB L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 1580 3270 0 1 {name=l221 lab=VDD}
 C {devices/lab_pin.sym} 1540 3300 0 0 {name=l222 lab=N}
 C {devices/lab_pin.sym} 1580 3330 0 1 {name=l223 lab=SR}
 C {devices/lab_pin.sym} 1580 3300 0 1 {name=l224 lab=VSS}
-T {replica of the six at N} 1600 3225 0 0 0.16 0.16 {}
+T {replica at N: balance where the mean of ln(sum exp) is ln m} 1600 3225 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 3300 0 0 {name=MR2 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 20 4070 0 1 {name=l245 lab=IBIAS}
 C {devices/lab_pin.sym} -20 4100 0 0 {name=l246 lab=IBIAS}
 C {devices/lab_pin.sym} 20 4130 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 20 4100 0 1 {name=l248 lab=VSS}
-T {ten W/L 2/4 units: IBIAS diode, 2.5 uA} 40 4025 0 0 0.16 0.16 {}
+T {ten W/L 2/4 units: IBIAS diode, ratios from equal devices} 40 4025 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 4100 0 0 {name=MTM[3:0] L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 540 4070 0 1 {name=l253 lab=SR}
 C {devices/lab_pin.sym} 500 4100 0 0 {name=l254 lab=IBIAS}
 C {devices/lab_pin.sym} 540 4130 0 1 {name=l255 lab=VSS}
 C {devices/lab_pin.sym} 540 4100 0 1 {name=l256 lab=VSS}
-T {two units: replica tail, m = 2} 560 4025 0 0 0.16 0.16 {}
+T {two units: replica tail, m = 2 sets the target} 560 4025 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 4100 0 0 {name=MB1[3:0] L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -444,7 +444,7 @@ C {devices/lab_pin.sym} 1060 4070 0 1 {name=l261 lab=VDD}
 C {devices/lab_pin.sym} 1020 4100 0 0 {name=l262 lab=PB}
 C {devices/lab_pin.sym} 1060 4130 0 1 {name=l263 lab=PB}
 C {devices/lab_pin.sym} 1060 4100 0 1 {name=l264 lab=VDD}
-T {two W/L 4/4 lvt units: PMOS diode} 1080 4025 0 0 0.16 0.16 {}
+T {two W/L 4/4 lvt units: PMOS diode, 1 uA} 1080 4025 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 4100 0 0 {name=MPT[1:0] L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -453,7 +453,7 @@ C {devices/lab_pin.sym} 1320 4070 0 1 {name=l265 lab=VDD}
 C {devices/lab_pin.sym} 1280 4100 0 0 {name=l266 lab=PB}
 C {devices/lab_pin.sym} 1320 4130 0 1 {name=l267 lab=CSO}
 C {devices/lab_pin.sym} 1320 4100 0 1 {name=l268 lab=VDD}
-T {error amplifier tail, 1 uA} 1340 4025 0 0 0.16 0.16 {}
+T {error amplifier tail, 1 uA: gm near 7 uS} 1340 4025 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 4100 0 0 {name=MPP[9:0] L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -462,7 +462,7 @@ C {devices/lab_pin.sym} 1580 4070 0 1 {name=l269 lab=VDD}
 C {devices/lab_pin.sym} 1540 4100 0 0 {name=l270 lab=PB}
 C {devices/lab_pin.sym} 1580 4130 0 1 {name=l271 lab=PP}
 C {devices/lab_pin.sym} 1580 4100 0 1 {name=l272 lab=VDD}
-T {5 uA preset source} 1600 4025 0 0 0.16 0.16 {}
+T {ten units: 5 uA into the preset diode} 1600 4025 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 4100 0 0 {name=MPS L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 1840 4070 0 1 {name=l273 lab=PP}
 C {devices/lab_pin.sym} 1800 4100 0 0 {name=l274 lab=PRB}
 C {devices/lab_pin.sym} 1840 4130 0 1 {name=l275 lab=VPRE}
 C {devices/lab_pin.sym} 1840 4100 0 1 {name=l276 lab=VDD}
-T {on during PRESET only} 1860 4025 0 0 0.16 0.16 {}
+T {preset current only while PRESET is high} 1860 4025 0 0 0.16 0.16 {}
 T {error amplifier} -40 4440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4620 0 0 {name=MEA L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -481,7 +481,7 @@ C {devices/lab_pin.sym} 20 4590 0 1 {name=l277 lab=CSO}
 C {devices/lab_pin.sym} -20 4620 0 0 {name=l278 lab=S}
 C {devices/lab_pin.sym} 20 4650 0 1 {name=l279 lab=DN}
 C {devices/lab_pin.sym} 20 4620 0 1 {name=l280 lab=CSO}
-T {W/L 8/2 lvt: pair, S on the diode side} 40 4545 0 0 0.16 0.16 {}
+T {W/L 8/2 lvt: pair in weak inversion, S on the diode side} 40 4545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 4620 0 0 {name=MEB L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 280 4590 0 1 {name=l281 lab=CSO}
 C {devices/lab_pin.sym} 240 4620 0 0 {name=l282 lab=SR}
 C {devices/lab_pin.sym} 280 4650 0 1 {name=l283 lab=VREG}
 C {devices/lab_pin.sym} 280 4620 0 1 {name=l284 lab=CSO}
-T {replica SR on the output side} 300 4545 0 0 0.16 0.16 {}
+T {SR on the output side: VREG rises with the amplitude} 300 4545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 4620 0 0 {name=MLA L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -499,7 +499,7 @@ C {devices/lab_pin.sym} 540 4590 0 1 {name=l285 lab=DN}
 C {devices/lab_pin.sym} 500 4620 0 0 {name=l286 lab=DN}
 C {devices/lab_pin.sym} 540 4650 0 1 {name=l287 lab=VSS}
 C {devices/lab_pin.sym} 540 4620 0 1 {name=l288 lab=VSS}
-T {W/L 2/4: load mirror} 560 4545 0 0 0.16 0.16 {}
+T {W/L 2/4: load mirror, strong enough to keep its offset small} 560 4545 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 4620 0 0 {name=MLB L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -512,7 +512,7 @@ T {integrator and its zero} -40 4960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5140 0 0 {name=CREG model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 5110 0 1 {name=l293 lab=VINT}
 C {devices/lab_pin.sym} 0 5170 0 1 {name=l294 lab=VSS}
-T {22 um square MIM, 1 pF} 40 5065 0 0 0.16 0.16 {}
+T {22 um square MIM, 1 pF: integral gain 1.3 to 2.5e6 per second} 40 5065 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 5140 0 0 {name=CF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 5110 0 1 {name=l295 lab=VREG}
 C {devices/lab_pin.sym} 260 5170 0 1 {name=l296 lab=VSS}
@@ -563,12 +563,12 @@ C {devices/lab_pin.sym} 20 5910 0 1 {name=l324 lab=PG}
 C {devices/lab_pin.sym} -20 5940 0 0 {name=l325 lab=VREG}
 C {devices/lab_pin.sym} 20 5970 0 1 {name=l326 lab=VS}
 C {devices/lab_pin.sym} 20 5940 0 1 {name=l327 lab=VSS}
-T {W/L 4/2 lvt: VREG to current} 40 5865 0 0 0.16 0.16 {}
+T {W/L 4/2 lvt: VREG to current, 0 to 11 uA at tt} 40 5865 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 5940 0 0 {name=RS1 L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 5910 0 1 {name=l328 lab=VS}
 C {devices/lab_pin.sym} 260 5970 0 1 {name=l329 lab=V1}
 C {devices/lab_pin.sym} 240 5940 0 0 {name=l330 lab=VSS}
-T {4 units of L 5.3: 25k degeneration} 300 5865 0 0 0.16 0.16 {}
+T {four units of L 5.3: 25k, sets about 30 uS from VREG} 300 5865 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 5940 0 0 {name=RS2 L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 5910 0 1 {name=l331 lab=V1}
 C {devices/lab_pin.sym} 520 5970 0 1 {name=l332 lab=V2}
@@ -589,7 +589,7 @@ C {devices/lab_pin.sym} 1320 5910 0 1 {name=l340 lab=VDD}
 C {devices/lab_pin.sym} 1280 5940 0 0 {name=l341 lab=PG}
 C {devices/lab_pin.sym} 1320 5970 0 1 {name=l342 lab=PG}
 C {devices/lab_pin.sym} 1320 5940 0 1 {name=l343 lab=VDD}
-T {W/L 8/4: output diode} 1340 5865 0 0 0.16 0.16 {}
+T {W/L 8/4 lvt: output diode, 1:1} 1340 5865 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 5940 0 0 {name=MKA L=4 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -626,7 +626,7 @@ C {devices/lab_pin.sym} 20 6710 0 1 {name=l356 lab=VPRE}
 C {devices/lab_pin.sym} -20 6740 0 0 {name=l357 lab=VPRE}
 C {devices/lab_pin.sym} 20 6770 0 1 {name=l358 lab=VSP}
 C {devices/lab_pin.sym} 20 6740 0 1 {name=l359 lab=VSS}
-T {two MV: VREG for half their current} 40 6665 0 0 0.16 0.16 {}
+T {two MV on half of RS: VREG that gives 2.5 uA} 40 6665 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 6740 0 0 {name=RSP1 L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 6710 0 1 {name=l360 lab=VSP}
 C {devices/lab_pin.sym} 260 6770 0 1 {name=l361 lab=V0}
@@ -653,7 +653,7 @@ C {devices/lab_pin.sym} 1060 6710 0 1 {name=l370 lab=VINT}
 C {devices/lab_pin.sym} 1020 6740 0 0 {name=l371 lab=PRESET}
 C {devices/lab_pin.sym} 1060 6770 0 1 {name=l372 lab=VPRE}
 C {devices/lab_pin.sym} 1060 6740 0 1 {name=l373 lab=VSS}
-T {and CREG} 1080 6665 0 0 0.16 0.16 {}
+T {and CREG, with the ring held} 1080 6665 0 0 0.16 0.16 {}
 T {off state} -40 7080 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 7260 0 0 {name=MQ1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
