@@ -1,12 +1,12 @@
-euphony-phase regulation: a 10 % step of the amplitude target in the running ring
+euphony-phase regulation: a step of the amplitude target in the running ring
 .include $ROOT/spice/section.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/euphony.spice
 
 * The target is stepped where the bench can reach it, between the phase outputs
 * and amp_control's detector: a resistor in series with each detector input
-* goes from 1 Ohm to 30 kOhm at tstep. Against the star's 250 kOhm per phase
-* the detector then sees 0.89 of PH, and the loop raises PH by 7 to 11 %.
+* goes from 1 Ohm to 30 kOhm at tstep. Against the detector's input (2.5 pF
+* into 200 kOhm) the loop then raises PH by 10 to 14 %.
 * The post script takes tstep in us from its own command line.
 .param code=32 ten=0.2u tstep=7.5u stop=12.5u tm=0 en_dc=0 rstep=30k
 .csparam stop={stop}

@@ -12,20 +12,23 @@ Vcmsrc VCMSRC 0 {vdd/2}
 Rcm VCMSRC VCM 2k
 Ccm VCM 0 10p
 
-* Phases through the op-amps' output resistance: equal until 4 us, so the
-* detector reads no amplitude, then one instant of a 300 mV three-phase set
-* (A at its peak, B and C at minus half), far over any target, until 8 us,
-* then equal again with PRESET high.
-Vpa PASRC VCMSRC PWL(0 0 4u 0 4.01u 300m 8u 300m 8.01u 0)
-Vpb PBSRC VCMSRC PWL(0 0 4u 0 4.01u -150m 8u -150m 8.01u 0)
-Vpc PCSRC VCMSRC PWL(0 0 4u 0 4.01u -150m 8u -150m 8.01u 0)
+* Phases through the op-amps' output resistance: at VCM until 4 us, so the
+* detector reads no amplitude, then a 300 mV three-phase set at 2 MHz, far over
+* any target, until a second set in antiphase cancels it at 8 us, then at VCM
+* again with PRESET high.
+Vpa1 PA1 VCMSRC SIN(0 300m 2Meg 4u 0 0)
+Vpa2 PASRC PA1 SIN(0 300m 2Meg 8u 0 180)
+Vpb1 PB1 VCMSRC SIN(0 300m 2Meg 4u 0 -120)
+Vpb2 PBSRC PB1 SIN(0 300m 2Meg 8u 0 60)
+Vpc1 PC1 VCMSRC SIN(0 300m 2Meg 4u 0 120)
+Vpc2 PCSRC PC1 SIN(0 300m 2Meg 8u 0 -60)
 Rpa PASRC PHA 2k
 Rpb PBSRC PHB 2k
 Rpc PCSRC PHC 2k
 
 Xbias VDD 0 EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
 Vsupply VDD VDDAMP 0
-Xamp VDDAMP 0 PHA PHB PHC IAMP EN PRESET KA KB KC amp_control
+Xamp VDDAMP 0 VCM PHA PHB PHC IAMP EN PRESET KA KB KC amp_control
 
 * each output into OTA2's tail diode, two nfet W/L 8/4, through a current probe
 .subckt tail_diode in vss

@@ -22,7 +22,7 @@ Xcore VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOA1 IBOA2 IBOA3 EN PRESE
 Xrelease VDD VSS EN IREL PRESET release
 
 * amplitude regulation, its outputs added to the fixed IB2 mirror
-Xamp VDD VSS SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C amp_control
+Xamp VDD VSS VCM SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C amp_control
 
 * test-mode path
 Xsquare VDD VSS PHA VCM SQA EN ICMP comparator

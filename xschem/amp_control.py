@@ -8,7 +8,7 @@ MOS_AREAS = '''ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf +
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0'''
 
-PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "PHA"), ("ipin", "PHB"), ("ipin", "PHC"),
+PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VCM"), ("ipin", "PHA"), ("ipin", "PHB"), ("ipin", "PHC"),
          ("ipin", "IBIAS"), ("ipin", "EN"), ("ipin", "PRESET"),
          ("opin", "IKA"), ("opin", "IKB"), ("opin", "IKC")]
 
@@ -39,8 +39,9 @@ def cap(name, top, bottom, side):
     return ("cap", name, top, bottom, side)
 
 
-# groups of (heading, [(device, note)])
+# groups of (heading, [(device, note)]), and free notes under the ports
 GROUPS = []
+NOTES = []
 
 
 def group(heading, *items):
@@ -53,20 +54,36 @@ group("enable",
       (mos("nfet_01v8", "MI3", "PRB", "PRESET", "VSS", "VSS", 0.42, 0.15), "PRESET inverter"),
       (mos("pfet_01v8", "MI4", "PRB", "PRESET", "VDD", "VDD", 0.84, 0.15), "PRESET inverter"))
 
+BIAS_UNITS = 10
+bias = []
+for phase in "ABC":
+    for i in range(BIAS_UNITS):
+        top = f"X{phase}" if i == 0 else f"B{phase}{i}"
+        bottom = "VCM" if i == BIAS_UNITS - 1 else f"B{phase}{i + 1}"
+        bias.append((res(f"RB{phase}{i + 1}", top, bottom, UNIT_L),
+                     "ten units of L 100: 1 MOhm from each X to VCM" if phase == "A" and i == 0 else ""))
+group("coupling: the detector reads no DC offset of a phase",
+      (cap("CCA", "XA", "PHA", 35), "35 um square MIM, 2.5 pF, bottom plate on PH: corner 320 kHz with 200k at X"),
+      (cap("CCB", "XB", "PHB", 35), ""),
+      (cap("CCC", "XC", "PHC", 35), ""),
+      *bias)
+NOTES.append("Each X takes its DC through its own resistor, so that the star and N carry no "
+             "common-mode current: a slow common-mode step then moves no level against N.")
+
 star = []
 for phase, tap in (("A", "TA"), ("B", "TB"), ("C", "TC")):
-    units = chain(f"S{phase}", f"PH{phase}", tap, "N")
+    units = chain(f"S{phase}", f"X{phase}", tap, "N")
     for i, (name, top, bottom) in enumerate(units):
         star.append((res(name, top, bottom, UNIT_L),
-                     f"L {UNIT_L}: five units a half, PH{phase} to N, {tap} halfway" if i == 0 else ""))
+                     f"L {UNIT_L}: five units a half, X{phase} to N, {tap} halfway" if i == 0 else ""))
 group("star: the mean N and the taps halfway to it", *star)
 
 cross = []
 for far, (one, other) in (("A", ("B", "C")), ("B", ("C", "A")), ("C", ("A", "B"))):
-    units = chain(f"X{far}", f"PH{one}", f"M{far}", f"PH{other}")
+    units = chain(f"Y{far}", f"X{one}", f"M{far}", f"X{other}")
     for i, (name, top, bottom) in enumerate(units):
         cross.append((res(name, top, bottom, UNIT_L),
-                      f"M{far} = (PH{one} + PH{other})/2, minus half of PH{far} about N; each PH sees 250k" if i == 0 else ""))
+                      f"M{far} = (X{one} + X{other})/2, minus half of X{far} about N; each X sees 250k" if i == 0 else ""))
 group("midpoints of the other two phases", *cross)
 
 followers = []
@@ -75,16 +92,16 @@ for gate in ("TA", "TB", "TC", "MA", "MB", "MC"):
                       "W/L 8/1 lvt: weak inversion at 0.17 uA, the scale of OTA1's pair" if gate == "TA" else ""))
 for i in range(6):
     followers.append((mos("nfet_01v8_lvt", f"MR{i + 1}", "VDD", "N", "SR", "VSS", 8, 1),
-                      "replica at N: balance where the mean of ln(sum exp) is ln m" if i == 0 else ""))
+                      "replica at N with half the tail: m = 2 sets the target" if i == 0 else ""))
 group("detector: six source-coupled followers and their replica", *followers)
 
 group("bias",
       (mos("nfet_01v8", "MB0", "IBIAS", "IBIAS", "VSS", "VSS", 2, 4, count=10), "ten W/L 2/4 units: IBIAS diode, ratios from equal devices"),
       (mos("nfet_01v8", "MTM", "S", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: main tail, 1 uA"),
-      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 2, 4, count=2), "two units: replica tail, m = 2 sets the target"),
+      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 2, 4, count=2), "two units: replica tail, 0.5 uA"),
       (mos("nfet_01v8", "MB1", "PB", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: 1 uA to the PMOS diode"),
       (mos("pfet_01v8_lvt", "MPB", "PB", "PB", "VDD", "VDD", 4, 4, count=2), "two W/L 4/4 lvt units: PMOS diode, 1 uA"),
-      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=2), "error amplifier tail, 1 uA: gm near 7 uS"),
+      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=4), "four units: error amplifier tail, 2 uA, gm near 14 uS"),
       (mos("pfet_01v8_lvt", "MPP", "PP", "PB", "VDD", "VDD", 4, 4, count=10), "ten units: 5 uA into the preset diode"),
       (mos("pfet_01v8", "MPS", "VPRE", "PRB", "PP", "VDD", 1, 0.15), "preset current only while PRESET is high"))
 
@@ -98,7 +115,7 @@ ZERO_UNITS = 9
 rz = [(res(f"RZ{i + 1}", "VREG" if i == 0 else f"Z{i}", "VINT" if i == ZERO_UNITS - 1 else f"Z{i + 1}", UNIT_L),
        "9 units of L 100: 0.9 MOhm, zero at 0.9 us with CREG" if i == 0 else "") for i in range(ZERO_UNITS)]
 group("integrator and its zero",
-      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF: integral gain 1.3 to 2.5e6 per second"),
+      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF: integral gain 2.3 to 3.6e6 per second"),
       (cap("CF", "VREG", "VSS", 6), "6 um square: pole near 2 MHz against the 12 MHz ripple"),
       *rz)
 
@@ -138,6 +155,9 @@ def write():
         x = -400 + 120 * (i % 5)
         y = -300 + 40 * (i // 5)
         lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{i + 1} lab={net}}}")
+
+    for i, note in enumerate(NOTES):
+        lines.append(f"T {{{note}}} 400 {-300 + 40 * i} 0 0 0.2 0.2 {{}}")
 
     labels = 0
     y = -120
