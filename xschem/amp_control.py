@@ -88,34 +88,34 @@ group("midpoints of the other two phases", *cross)
 
 followers = []
 for gate in ("TA", "TB", "TC", "MA", "MB", "MC"):
-    followers.append((mos("nfet_01v8_lvt", f"MF{gate}", "VDD", gate, "S", "VSS", 8, 1),
-                      "W/L 8/1 lvt: weak inversion at 0.17 uA, the scale of OTA1's pair" if gate == "TA" else ""))
+    followers.append((mos("nfet_01v8_lvt", f"MF{gate}", "VDD", gate, "S", "VSS", 32, 1, 4),
+                      "W/L 32/1 lvt: deep weak inversion as OTA1's pair, 32 um2 for matching" if gate == "TA" else ""))
 for i in range(6):
-    followers.append((mos("nfet_01v8_lvt", f"MR{i + 1}", "VDD", "N", "SR", "VSS", 8, 1),
+    followers.append((mos("nfet_01v8_lvt", f"MR{i + 1}", "VDD", "N", "SR", "VSS", 32, 1, 4),
                       "replica at N with half the tail: m = 2 sets the target" if i == 0 else ""))
 group("detector: six source-coupled followers and their replica", *followers)
 
 group("bias",
-      (mos("nfet_01v8", "MB0", "IBIAS", "IBIAS", "VSS", "VSS", 2, 4, count=10), "ten W/L 2/4 units: IBIAS diode, ratios from equal devices"),
-      (mos("nfet_01v8", "MTM", "S", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: main tail, 1 uA"),
-      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 2, 4, count=2), "two units: replica tail, 0.5 uA"),
-      (mos("nfet_01v8", "MB1", "PB", "IBIAS", "VSS", "VSS", 2, 4, count=4), "four units: 1 uA to the PMOS diode"),
+      (mos("nfet_01v8", "MB0", "IBIAS", "IBIAS", "VSS", "VSS", 4, 8, count=10), "ten W/L 4/8 units: IBIAS diode, ratios from equal devices"),
+      (mos("nfet_01v8", "MTM", "S", "IBIAS", "VSS", "VSS", 4, 8, count=4), "four units: main tail, 1 uA"),
+      (mos("nfet_01v8", "MTR", "SR", "IBIAS", "VSS", "VSS", 4, 8, count=2), "two units: replica tail, 0.5 uA"),
+      (mos("nfet_01v8", "MB1", "PB", "IBIAS", "VSS", "VSS", 4, 8, count=4), "four units: 1 uA to the PMOS diode"),
       (mos("pfet_01v8_lvt", "MPB", "PB", "PB", "VDD", "VDD", 4, 4, count=2), "two W/L 4/4 lvt units: PMOS diode, 1 uA"),
-      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=4), "four units: error amplifier tail, 2 uA, gm near 14 uS"),
+      (mos("pfet_01v8_lvt", "MPT", "CSO", "PB", "VDD", "VDD", 4, 4, count=2), "two units: error amplifier tail, 1 uA"),
       (mos("pfet_01v8_lvt", "MPP", "PP", "PB", "VDD", "VDD", 4, 4, count=10), "ten units: 5 uA into the preset diode"),
       (mos("pfet_01v8", "MPS", "VPRE", "PRB", "PP", "VDD", 1, 0.15), "preset current only while PRESET is high"))
 
 group("error amplifier",
-      (mos("pfet_01v8_lvt", "MEA", "DN", "S", "CSO", "CSO", 8, 2), "W/L 8/2 lvt: pair in weak inversion, S on the diode side"),
-      (mos("pfet_01v8_lvt", "MEB", "VREG", "SR", "CSO", "CSO", 8, 2), "SR on the output side: VREG rises with the amplitude"),
-      (mos("nfet_01v8", "MLA", "DN", "DN", "VSS", "VSS", 2, 4), "W/L 2/4: load mirror, strong enough to keep its offset small"),
-      (mos("nfet_01v8", "MLB", "VREG", "DN", "VSS", "VSS", 2, 4), ""))
+      (mos("pfet_01v8", "MEA", "DN", "S", "CSO", "CSO", 32, 4, 4), "W/L 32/4: standard Vt, which matches better than lvt, S on the diode side"),
+      (mos("pfet_01v8", "MEB", "VREG", "SR", "CSO", "CSO", 32, 4, 4), "SR on the output side: VREG rises with the amplitude"),
+      (mos("nfet_01v8", "MLA", "DN", "DN", "VSS", "VSS", 4, 8), "W/L 4/8: load mirror, low gm against the pair's"),
+      (mos("nfet_01v8", "MLB", "VREG", "DN", "VSS", "VSS", 4, 8), ""))
 
 ZERO_UNITS = 9
 rz = [(res(f"RZ{i + 1}", "VREG" if i == 0 else f"Z{i}", "VINT" if i == ZERO_UNITS - 1 else f"Z{i + 1}", UNIT_L),
        "9 units of L 100: 0.9 MOhm, zero at 0.9 us with CREG" if i == 0 else "") for i in range(ZERO_UNITS)]
 group("integrator and its zero",
-      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF: integral gain 2.3 to 3.6e6 per second"),
+      (cap("CREG", "VINT", "VSS", 22), "22 um square MIM, 1 pF: integral gain 1.2 to 2.5e6 per second"),
       (cap("CF", "VREG", "VSS", 6), "6 um square: pole near 2 MHz against the 12 MHz ripple"),
       *rz)
 

@@ -13,21 +13,25 @@ k = 1/(R gm2). Three sections in a ring oscillate at sqrt(3) gm1 R B, where B is
 op-amp's gain-bandwidth, once k passes 2. A servo holds R at a fixed multiple of a
 replica pair's 1/gm, so k is a ratio of matched currents (2.2) and the frequency follows
 IB1, which a 6-bit DAC trims. OTA1's output to the next section limits softly at half its
-tail current, which sets the amplitude. At enable, phase A is released from a preset
-offset, so start-up never waits on noise.
+tail current, which stops the growth at start-up. Once the ring has grown, `amp_control`
+adds current to each IB2 until the amplitude sits at a target that follows OTA1's own
+tanh scale (about 140 mV at 27 C). k then falls to where the ring's loop gain at that
+amplitude is one, and the limiter barely compresses. At enable, phase A is released from a
+preset offset, so start-up never waits on noise.
 
 ## Block diagram
 
 ```
  IREF ─► gain_mirror ─┬─ NREF ─► trim_dac ─ IB1A..C ─┐
-                      ├─ IB2A..C ────────────────────┤
+                      ├─ IB2A..C ──────(+ IKA..C)────┤
                       └─ IREP, ITEST ─► resistor_servo ─ VR, VC ─┐
- EN ──► gm_bias ─ IBOA1..3, IPTAT, ICMP, IREL          │         │
+ EN ──► gm_bias ─ IBOA1..3, IPTAT, ICMP, IREL, IAMP    │         │
                                                        ▼         ▼
         release ─ PRESET ─►  core:  section A ─► section C ─► section B ─┐
                                        ▲                                 │
                                        └─────────────────────────────────┘
                                     PHA, PHB, PHC (2 pF ∥ 200 kΩ coil-driver inputs)
+ PHA..C, IAMP, PRESET ─► amp_control ─► IKA..C, added to IB2A..C
  PHA ─► comparator ─► SQA ─┐      CLK, EN, TM ─► clock_gate ─► GCLK ─┐
                             └──────────► freq_counter (rtl/) ◄────────────┘
                                          COUNT, DONE, BELOW, ABOVE against WIN_LO, WIN_HI
