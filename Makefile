@@ -27,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # drawn core: the script is the source, nothing drawn is committed
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_LEAVES := miller_opamp loop_ota gain_ota mos_resistor
+CORE_LEAVES := miller_opamp loop_ota gain_ota mos_resistor amp_control
 BIAS_BLOCKS := gain_mirror gm_bias trim_dac resistor_servo release comparator clock_gate amp_control
 
 layout: build/layout/core.mag

@@ -7,7 +7,7 @@ euphony-phase inphase_loop: loop gain of the ring's in-phase mode
 
 * bias chain of the IP
 Xmirror VDDPIN VSSPIN IREF EN NREF IB2A IB2B IB2C IREP ITEST gain_mirror
-Xbias VDDPIN VSSPIN EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT gm_bias
+Xbias VDDPIN VSSPIN EN IBOA1 IBOA2 IBOA3 ICMP IREL IPTAT IAMP gm_bias
 Xdac VDDPIN VSSPIN NREF IPTAT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN IB1A IB1B IB1C trim_dac
 Xservo VDDPIN VSSPIN VCM VR IREP ITEST EN VC resistor_servo
 

@@ -1,4 +1,7 @@
 euphony-phase model_detector: amp_control alone, fed by a stand-in ring whose amplitude falls with the added IB2
+* amp_control with the drawn core's wiring on its inner nets
+.include regulator.spice
+
 .param code=32 ten=0.2u tm=0 en_dc=0
 .include $ROOT/bench/fixture.spice
 
@@ -37,7 +40,7 @@ Rla PHA VCM 200k
 Rlb PHB VCM 200k
 Rlc PHC VCM 200k
 
-Xamp VDDPIN VSSPIN VCM PHA PHB PHC IAMP EN PRESET KA KB KC amp_control
+Xamp VDDPIN VSSPIN VCM PHA PHB PHC IAMP EN PRESET KA KB KC amp_control_drawn
 
 * outputs added to the fixed IB2 in OTA2's tail diodes, through probes
 Vka KA IB2A 0

@@ -58,7 +58,8 @@ def _section_net(name):
     match = re.fullmatch(r"x([abc])_v2", name)
     if match:
         return match.group(1), "V2"
-    match = re.fullmatch(r"ph([abc])", name)
+    # the regulator's detector inputs, tied to PH outside the core
+    match = re.fullmatch(r"(?:ph|sense)([abc])", name)
     if match:
         return match.group(1), "PH"
     return None
@@ -141,6 +142,35 @@ def leaf_copies(netlist_text, wiring):
                      for index, (a, b, farads) in enumerate(wiring.leaf.get((section, leaf), []))]
             copies.append("\n".join(lines[:-1] + added + [lines[-1]]))
     return "\n\n".join(copies) + "\n"
+
+
+# amp_control's ports as the core wires them (instance Xreg in spice/core.spice)
+REGULATOR_PORTS = {"vdd": "VDD", "vss": "VSS", "vcm": "VCM", "sensea": "PHA", "senseb": "PHB",
+                   "sensec": "PHC", "iamp": "IBIAS", "en": "EN", "preset": "PRESET",
+                   "ib2a": "IKA", "ib2b": "IKB", "ib2c": "IKC"}
+
+
+def regulator_copy(netlist_text, capacitors):
+    """amp_control as amp_control_drawn, with the extracted core's wiring of its inner nets:
+    between two inner nets, from an inner net to its own port, or else to ground."""
+    match = re.search(r"^\.subckt\s+amp_control\b.*?^\.ends[^\n]*", netlist_text, re.I | re.M | re.S)
+    if not match:
+        raise BlockError("the netlist has no amp_control subcircuit")
+    lines = match.group(0).splitlines()
+    lines[0] = re.sub(r"(\.subckt\s+)amp_control\b", r"\g<1>amp_control_drawn", lines[0], flags=re.I)
+    added = []
+    for first, second, farads in capacitors:
+        inner = [name[5:] for name in (first, second) if name.startswith("xreg_")]
+        if not inner:
+            continue
+        if len(inner) == 2:
+            a, b = inner
+        else:
+            a = inner[0]
+            other = second if first.startswith("xreg_") else first
+            b = REGULATOR_PORTS.get(other, "0")
+        added.append(f"Cwire{len(added)} {a} {b} {farads:.6g}")
+    return "\n".join(lines[:-1] + added + [lines[-1]]) + "\n"
 
 
 def node_wiring(wiring):
@@ -237,6 +267,7 @@ def run_blocks(folder, code, temp, vdd, header=None, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "leaves.spice").write_text(leaf_copies(text, wiring))
     (folder / "wiring.spice").write_text(node_wiring(wiring))
+    (folder / "regulator.spice").write_text(regulator_copy(text, core_capacitors(text)))
     _run(folder, "blocks", _deck("model_blocks.spice", header, netlist, temp, vdd, code))
 
     responses = {}

@@ -118,6 +118,61 @@ mos_resistor {
   M1   nlvt 3.5  8    1  A VC B VSS
   M2   nlvt 3.5  8    1  B VC A VSS
 }
+amp_control {
+  MI1  n    0.42 0.15 1  ENB EN VSS VSS
+  MI2  p    0.84 0.15 1  ENB EN VDD VDD
+  MI3  n    0.42 0.15 1  PRB PRESET VSS VSS
+  MI4  p    0.84 0.15 1  PRB PRESET VDD VDD
+  CCA  mim  35 35  XA PHA
+  CCB  mim  35 35  XB PHB
+  CCC  mim  35 35  XC PHC
+  RBA  chain 100 {XA 10 VCM}
+  RBB  chain 100 {XB 10 VCM}
+  RBC  chain 100 {XC 10 VCM}
+  RSA  chain 100 {XA 5 TA 5 N}
+  RSB  chain 100 {XB 5 TB 5 N}
+  RSC  chain 100 {XC 5 TC 5 N}
+  RYA  chain 100 {XB 5 MA 5 XC}
+  RYB  chain 100 {XC 5 MB 5 XA}
+  RYC  chain 100 {XA 5 MC 5 XB}
+  MFTA nlvt 32   1    4  VDD TA S VSS
+  MFTB nlvt 32   1    4  VDD TB S VSS
+  MFTC nlvt 32   1    4  VDD TC S VSS
+  MFMA nlvt 32   1    4  VDD MA S VSS
+  MFMB nlvt 32   1    4  VDD MB S VSS
+  MFMC nlvt 32   1    4  VDD MC S VSS
+  MR   nlvt 192  1    24 VDD N SR VSS
+  MB0  n    40   8    10 IBIAS IBIAS VSS VSS
+  MTM  n    16   8    4  S IBIAS VSS VSS
+  MTR  n    8    8    2  SR IBIAS VSS VSS
+  MB1  n    16   8    4  PB IBIAS VSS VSS
+  MPB  plvt 8    4    2  PB PB VDD VDD
+  MPT  plvt 8    4    2  CSO PB VDD VDD
+  MPP  plvt 40   4    10 PP PB VDD VDD
+  MPS  p    1    0.15 1  VPRE PRB PP VDD
+  MEA  p    32   4    4  DN S CSO CSO
+  MEB  p    32   4    4  VREG SR CSO CSO
+  MLA  n    4    8    1  DN DN VSS VSS
+  MLB  n    4    8    1  VREG DN VSS VSS
+  CREG mim  22 22  VINT VSS
+  CF   mim  6 6  VREG VSS
+  RZ   chain 100 {VREG 9 VINT}
+  MV   nlvt 4    2    1  PG VREG VS VSS
+  RS   chain 5.3 {VS 4 VSS}
+  MPD  plvt 8    4    2  PG PG VDD VDD
+  MKA  plvt 8    4    2  IKA PG VDD VDD
+  MKB  plvt 8    4    2  IKB PG VDD VDD
+  MKC  plvt 8    4    2  IKC PG VDD VDD
+  MVP  nlvt 8    2    2  VPRE VPRE VSP VSS
+  RSP  chain 5.3 {VSP 2 VSS}
+  MSV  n    0.42 0.15 1  VREG PRESET VPRE VSS
+  MSI  n    0.42 0.15 1  VINT PRESET VPRE VSS
+  MQ1  n    0.42 0.15 1  VREG ENB VSS VSS
+  MQ2  n    0.42 0.15 1  VINT ENB VSS VSS
+  MQ3  p    0.42 0.15 1  PG EN VDD VDD
+  MQ4  p    0.42 0.15 1  PB EN VDD VDD
+  MQ5  n    0.42 0.15 1  IBIAS ENB VSS VSS
+}
 preset {
   RTOP  res  46   VCM VP
   RBOT  res  3.1  VP VPB
@@ -174,6 +229,24 @@ loop_ota {
 mos_resistor {
   ~M1 M1 M2 ~M1
 }
+amp_control {
+  CCA CCA CCB CCB CCC CCC
+  RBA1 RBA2 RBA3 RBA4 RBA5 RBA6 RBA7 RBA8 RBA9 RBA10
+  RBB1 RBB2 RBB3 RBB4 RBB5 RBB6 RBB7 RBB8 RBB9 RBB10
+  RBC1 RBC2 RBC3 RBC4 RBC5 RBC6 RBC7 RBC8 RBC9 RBC10
+  RYA1 RYA2 RYA3 RYA4 RYA5 RYA6 RYA7 RYA8 RYA9 RYA10
+  RYB1 RYB2 RYB3 RYB4 RYB5 RYB6 RYB7 RYB8 RYB9 RYB10
+  RYC1 RYC2 RYC3 RYC4 RYC5 RYC6 RYC7 RYC8 RYC9 RYC10
+  RSA1 RSA2 RSA3 RSA4 RSA5 RSA6 RSA7 RSA8 RSA9 RSA10
+  RSB1 RSB2 RSB3 RSB4 RSB5 RSB6 RSB7 RSB8 RSB9 RSB10
+  RSC1 RSC2 RSC3 RSC4 RSC5 RSC6 RSC7 RSC8 RSC9 RSC10
+  ~MR MFTA MR MFTB MR MFTC MR MFMA MR MFMB MR MFMC MR ~MR
+  ~MB0 MB0 MTM MB0 MB1 MB0 MTR MB0 MTM MB0 MB1 MB0 MB1 MB0 MTM MB0 MTR MB0 MB1 MTM MB0 ~MB0
+  MLA MLB MVP MV MVP
+  ~MEA MEA MEB MEB MEA ~MEA
+  ~MPP MPP MPP MPB MPP MPT MPP MPP MPT MPP MPB MPP MPP MPP MPP ~MPP
+  ~MPD MPD MKA MKB MKC MKC MKB MKA MPD ~MPD
+}
 preset {
   RTOP RBOT MCUT MHOLD MHOLDB MHOLDC
 }
@@ -194,6 +267,7 @@ array set ports {
   loop_ota     {VDD VSS INP INN OUTP OUTN OUTX ITAIL EN}
   mos_resistor {A B VC VSS}
   preset       {VCM VR PRESET V1A V1B V1C VSS}
+  amp_control  {VDD VSS VCM PHA PHB PHC IBIAS EN PRESET IKA IKB IKC}
 }
 
 # Section: leaf instances bottom to top, each with its port nets
@@ -208,7 +282,7 @@ set section_leaves {
 
 # Core: the ring A -> C -> B -> A, bottom to top, and the preset below
 set core_ports {VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOAA IBOAB IBOAC
-                EN PRESET PHA PHB PHC}
+                EN PRESET PHA PHB PHC IAMP SENSEA SENSEB SENSEC}
 set core_nets [concat $core_ports V1A V1B V1C]
 set core_sections {
   Xa {VDD VSS VCM VR V1A V1C PHA VC IB1A IB2A IBOAA EN}
@@ -217,7 +291,8 @@ set core_sections {
 }
 # leaves of the core level, bottom to top, each with its port nets
 set core_leaves {
-  preset {VCM VR PRESET V1A V1B V1C VSS}
+  preset      {VCM VR PRESET V1A V1B V1C VSS}
+  amp_control {VDD VSS VCM SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C}
 }
 
 # Drawing rules, um

@@ -1,6 +1,7 @@
-* core: three sections closed as A, C, B, and the preset on all three V1
+* core: three sections closed as A, C, B, the preset on all three V1, and the
+* amplitude regulator, whose detector inputs SENSEA..C are pins of their own
 .subckt core VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOAA IBOAB IBOAC
-+ EN PRESET PHA PHB PHC
++ EN PRESET PHA PHB PHC IAMP SENSEA SENSEB SENSEC
 
 * ring A -> C -> B -> A, so PHB lags PHA by 120 degrees
 Xa VDD VSS VCM VR V1A V1C PHA VC IB1A IB2A IBOAA EN section
@@ -24,4 +25,7 @@ XMholdb V1B PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XMholdc V1C PRESET VR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* amplitude regulation, its outputs added to the fixed IB2 mirror
+Xreg VDD VSS VCM SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C amp_control
 .ends core

@@ -5,7 +5,7 @@ Xblocks VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
 + PHA PHB PHC SQA GCLK PHA PHB PHC euphony_blocks
 .ends euphony
 
-* the blocks, with amp_control's phase inputs SENSEA..C on pins of their own so
+* the blocks, with the core's detector inputs SENSEA..C on pins of their own so
 * that the regulation bench can step the target between PH and the detector
 .subckt euphony_blocks VDD VSS IREF VCM EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM CLK
 + PHA PHB PHC SQA GCLK SENSEA SENSEB SENSEC
@@ -18,11 +18,8 @@ Xservo VDD VSS VCM VR IREP ITEST EN VC resistor_servo
 
 * oscillator and its start
 Xcore VDD VSS VCM VR VC IB1A IB1B IB1C IB2A IB2B IB2C IBOA1 IBOA2 IBOA3 EN PRESET
-+ PHA PHB PHC core
++ PHA PHB PHC IAMP SENSEA SENSEB SENSEC core
 Xrelease VDD VSS EN IREL PRESET release
-
-* amplitude regulation, its outputs added to the fixed IB2 mirror
-Xamp VDD VSS VCM SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C amp_control
 
 * test-mode path
 Xsquare VDD VSS PHA VCM SQA EN ICMP comparator

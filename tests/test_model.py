@@ -207,3 +207,27 @@ def test_detector_without_its_table_fails(tmp_path, monkeypatch):
     run = detector_run(tmp_path, monkeypatch, None)
     with pytest.raises(blocks.BlockError):
         blocks.run_detector(run)
+
+
+def test_regulator_copy_carries_its_inner_wiring():
+    text = (".subckt amp_control VDD VSS VCM PHA PHB PHC IBIAS EN PRESET IKA IKB IKC\n"
+            "XM1 S TA VDD VSS nfet\n.ends amp_control\n")
+    capacitors = [("xreg_ta", "vss", 30e-15),     # inner net to a port: stays on the port
+                  ("xreg_ta", "xreg_n", 2e-15),   # two inner nets: across
+                  ("xreg_xa", "sensea", 5e-15),   # the detector input's pin is PHA inside
+                  ("xreg_s", "v1a", 1e-15),       # to a ring net: to ground
+                  ("v1a", "pha", 9e-15)]          # not the regulator's: left out
+    copy = blocks.regulator_copy(text, capacitors)
+    assert copy.startswith(".subckt amp_control_drawn VDD")
+    lines = copy.splitlines()
+    assert "Cwire0 ta VSS 3e-14" in lines
+    assert "Cwire1 ta n 2e-15" in lines
+    assert "Cwire2 xa PHA 5e-15" in lines
+    assert "Cwire3 s 0 1e-15" in lines
+    assert len([line for line in lines if line.startswith("Cwire")]) == 4
+    assert copy.rstrip().endswith(".ends amp_control")
+
+
+def test_netlist_without_regulator_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.regulator_copy(".subckt other A\n.ends\n", [])
