@@ -21,7 +21,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 # enable and start-up ahead of the settled periods, for a slow ring that needs a longer run
 STARTUP_ALLOWANCE = 6e-6
-# transistor runs at most that the confirmation may step past the searched code
+# transistor runs at most that the confirmation may make past the searched code
 CONFIRM_STEPS = 4
 
 
@@ -131,23 +131,28 @@ def main():
     model = Model(folder / "model")
     searched = search(lambda code: 1e6 * model(code))
 
-    # confirmed on transistors, stepping one code at a time while the error is over half a
-    # step; a step that crosses the target keeps the nearer of the two codes
+    # confirmed on transistors: while the error is over half a step, move by as many codes as
+    # the model's step says the error is worth, and by single codes once a move has crossed
+    # the target; a crossing keeps the nearer of the two codes and ends on a single code
     code = searched
     trimmed = run(f"code{code}", code, TRIM_VDD, TRIM_TEMP)
+    crossed_once = False
     for _ in range(CONFIRM_STEPS):
         error = trimmed["freq_mhz"] - TARGET_MHZ
-        neighbour = code + 1 if error < 0 else code - 1
-        if not 0 <= neighbour <= 63:
+        direction = 1 if error < 0 else -1
+        if not 0 <= code + direction <= 63:
             break
-        step = abs(model(neighbour) - model(code))
+        step = abs(model(code + direction) - model(code))
         if abs(error) <= step / 2:
             break
-        stepped = run(f"code{neighbour}", neighbour, TRIM_VDD, TRIM_TEMP)
+        codes = 1 if crossed_once else max(1, round(abs(error) / step))
+        moved = min(63, max(0, code + direction * codes))
+        stepped = run(f"code{moved}", moved, TRIM_VDD, TRIM_TEMP)
         crossed = (stepped["freq_mhz"] - TARGET_MHZ) * error < 0
+        crossed_once = crossed_once or crossed
         if not crossed or abs(stepped["freq_mhz"] - TARGET_MHZ) < abs(error):
-            code, trimmed = neighbour, stepped
-        if crossed:
+            code, trimmed = moved, stepped
+        if crossed and codes == 1:
             break
 
     # held code at the corner's supply and temperature, and at its temperature alone
