@@ -19,7 +19,7 @@ miller_opamp {
   M6  n    32   2    8  OUT X1 VSS VSS
   S2  p    0.42 0.15 1  IBIAS EN VDD VDD
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
-  RZ  res  3.5  OUT NZ
+  RZ  res  5.5  OUT NZ
   CC  mim  27 27  X1 NZ
   RD  chain 12 {IBIAS 32 IBO}
 }
@@ -55,7 +55,7 @@ gain_ota {
   MS5  p    1    0.15 1  PT EN VDD VDD
   MS7  p    1    0.15 1  PB EN VDD VDD
   MS8  p    1    0.15 1  VPC EN VDD VDD
-  RT   chain 10.2 {INN 13 GB 10 GA 13 INP}
+  RT   chain 7.2 {INN 13 GB 10 GA 13 INP}
 }
 loop_ota {
   ENP  p    1    0.15 1  ENB EN VDD VDD
@@ -144,17 +144,17 @@ miller_opamp {
   M6 RZ CC CC
 }
 gain_ota {
-  ENP MS5 MS7 MS8 MPV MPW
-  MQB MQO1
-  ~MRB MRO1 MRB ~MRB
-  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  MQO1 ~MRB MRO1 MRB ~MRB MQB MS7
+  MCO1 MCO4
+  ~MBB MBO4 MBB ~MBB
+  ~MBA MBO1 MBA ~MBA
+  MCB MCA MS3 MS2
   ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
   @res
-  ENN MS1 MS2 MS3 MS4 MNV MNW
+  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  ENP MS5 MS8 MPV MPW
+  ENN MS1 MS4 MNV MNW
   ~MN0 MN0 MN1 MN1 MN0 ~MN0
-  MCA MCB MCO1 MCO4
-  ~MBA MBO1 MBA ~MBA
-  ~MBB MBO4 MBB ~MBB
 }
 loop_ota {
   @res @mim
@@ -184,7 +184,7 @@ preset {
 # op-amp's Miller node
 array set quiet {
   miller_opamp {X1}
-  gain_ota     {GA GB}
+  gain_ota     {GA GB DA DB PB}
   loop_ota     {GA GB GC GD DA DB DC DD CS CL NX NY}
 }
 

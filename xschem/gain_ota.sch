@@ -31,148 +31,148 @@ C {devices/lab_pin.sym} 280 90 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 280 60 0 1 {name=l8 lab=VSS}
 T {0.5/0.15: EN inverter} 300 -15 0 0 0.16 0.16 {}
 T {attenuator} -40 160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RT1 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RT1 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 310 0 1 {name=l9 lab=T1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l10 lab=INN}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l11 lab=VSS}
-T {L 10.2: unit of 36, taps 13, 23} 40 265 0 0 0.16 0.16 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 340 0 0 {name=RT2 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 7.2: unit of 36, taps 13, 23, about 300 kOhm in all, low enough that the taps' lag keeps the in-phase loop's margin} 40 265 0 0 0.16 0.16 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 340 0 0 {name=RT2 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 310 0 1 {name=l12 lab=T2}
 C {devices/lab_pin.sym} 260 370 0 1 {name=l13 lab=T1}
 C {devices/lab_pin.sym} 240 340 0 0 {name=l14 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 340 0 0 {name=RT3 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 340 0 0 {name=RT3 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l15 lab=T3}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l16 lab=T2}
 C {devices/lab_pin.sym} 500 340 0 0 {name=l17 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 340 0 0 {name=RT4 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 340 0 0 {name=RT4 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 310 0 1 {name=l18 lab=T4}
 C {devices/lab_pin.sym} 780 370 0 1 {name=l19 lab=T3}
 C {devices/lab_pin.sym} 760 340 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 340 0 0 {name=RT5 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 340 0 0 {name=RT5 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 310 0 1 {name=l21 lab=T5}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l22 lab=T4}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 340 0 0 {name=RT6 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 340 0 0 {name=RT6 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 310 0 1 {name=l24 lab=T6}
 C {devices/lab_pin.sym} 1300 370 0 1 {name=l25 lab=T5}
 C {devices/lab_pin.sym} 1280 340 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 340 0 0 {name=RT7 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 340 0 0 {name=RT7 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 310 0 1 {name=l27 lab=T7}
 C {devices/lab_pin.sym} 1560 370 0 1 {name=l28 lab=T6}
 C {devices/lab_pin.sym} 1540 340 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 340 0 0 {name=RT8 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 340 0 0 {name=RT8 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 310 0 1 {name=l30 lab=T8}
 C {devices/lab_pin.sym} 1820 370 0 1 {name=l31 lab=T7}
 C {devices/lab_pin.sym} 1800 340 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=RT9 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 560 0 0 {name=RT9 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 530 0 1 {name=l33 lab=T9}
 C {devices/lab_pin.sym} 0 590 0 1 {name=l34 lab=T8}
 C {devices/lab_pin.sym} -20 560 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 560 0 0 {name=RT10 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 560 0 0 {name=RT10 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 530 0 1 {name=l36 lab=T10}
 C {devices/lab_pin.sym} 260 590 0 1 {name=l37 lab=T9}
 C {devices/lab_pin.sym} 240 560 0 0 {name=l38 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 560 0 0 {name=RT11 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 560 0 0 {name=RT11 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 530 0 1 {name=l39 lab=T11}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l40 lab=T10}
 C {devices/lab_pin.sym} 500 560 0 0 {name=l41 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 560 0 0 {name=RT12 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 560 0 0 {name=RT12 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 530 0 1 {name=l42 lab=T12}
 C {devices/lab_pin.sym} 780 590 0 1 {name=l43 lab=T11}
 C {devices/lab_pin.sym} 760 560 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 560 0 0 {name=RT13 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 560 0 0 {name=RT13 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 530 0 1 {name=l45 lab=GB}
 C {devices/lab_pin.sym} 1040 590 0 1 {name=l46 lab=T12}
 C {devices/lab_pin.sym} 1020 560 0 0 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 560 0 0 {name=RT14 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 560 0 0 {name=RT14 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 530 0 1 {name=l48 lab=T14}
 C {devices/lab_pin.sym} 1300 590 0 1 {name=l49 lab=GB}
 C {devices/lab_pin.sym} 1280 560 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 560 0 0 {name=RT15 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 560 0 0 {name=RT15 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 530 0 1 {name=l51 lab=T15}
 C {devices/lab_pin.sym} 1560 590 0 1 {name=l52 lab=T14}
 C {devices/lab_pin.sym} 1540 560 0 0 {name=l53 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 560 0 0 {name=RT16 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 560 0 0 {name=RT16 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l54 lab=T16}
 C {devices/lab_pin.sym} 1820 590 0 1 {name=l55 lab=T15}
 C {devices/lab_pin.sym} 1800 560 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 780 0 0 {name=RT17 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 780 0 0 {name=RT17 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l57 lab=T17}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l58 lab=T16}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 780 0 0 {name=RT18 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 780 0 0 {name=RT18 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 750 0 1 {name=l60 lab=T18}
 C {devices/lab_pin.sym} 260 810 0 1 {name=l61 lab=T17}
 C {devices/lab_pin.sym} 240 780 0 0 {name=l62 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 780 0 0 {name=RT19 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 780 0 0 {name=RT19 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l63 lab=T19}
 C {devices/lab_pin.sym} 520 810 0 1 {name=l64 lab=T18}
 C {devices/lab_pin.sym} 500 780 0 0 {name=l65 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 780 0 0 {name=RT20 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 780 0 0 {name=RT20 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 750 0 1 {name=l66 lab=T20}
 C {devices/lab_pin.sym} 780 810 0 1 {name=l67 lab=T19}
 C {devices/lab_pin.sym} 760 780 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 780 0 0 {name=RT21 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 780 0 0 {name=RT21 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 750 0 1 {name=l69 lab=T21}
 C {devices/lab_pin.sym} 1040 810 0 1 {name=l70 lab=T20}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 780 0 0 {name=RT22 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 780 0 0 {name=RT22 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 750 0 1 {name=l72 lab=T22}
 C {devices/lab_pin.sym} 1300 810 0 1 {name=l73 lab=T21}
 C {devices/lab_pin.sym} 1280 780 0 0 {name=l74 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 780 0 0 {name=RT23 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 780 0 0 {name=RT23 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 750 0 1 {name=l75 lab=GA}
 C {devices/lab_pin.sym} 1560 810 0 1 {name=l76 lab=T22}
 C {devices/lab_pin.sym} 1540 780 0 0 {name=l77 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 780 0 0 {name=RT24 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 780 0 0 {name=RT24 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l78 lab=T24}
 C {devices/lab_pin.sym} 1820 810 0 1 {name=l79 lab=GA}
 C {devices/lab_pin.sym} 1800 780 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=RT25 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=RT25 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 970 0 1 {name=l81 lab=T25}
 C {devices/lab_pin.sym} 0 1030 0 1 {name=l82 lab=T24}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l83 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 1000 0 0 {name=RT26 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 1000 0 0 {name=RT26 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 970 0 1 {name=l84 lab=T26}
 C {devices/lab_pin.sym} 260 1030 0 1 {name=l85 lab=T25}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 1000 0 0 {name=RT27 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1000 0 0 {name=RT27 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 970 0 1 {name=l87 lab=T27}
 C {devices/lab_pin.sym} 520 1030 0 1 {name=l88 lab=T26}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l89 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 1000 0 0 {name=RT28 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 1000 0 0 {name=RT28 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 970 0 1 {name=l90 lab=T28}
 C {devices/lab_pin.sym} 780 1030 0 1 {name=l91 lab=T27}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1000 0 0 {name=RT29 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1000 0 0 {name=RT29 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 970 0 1 {name=l93 lab=T29}
 C {devices/lab_pin.sym} 1040 1030 0 1 {name=l94 lab=T28}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l95 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1000 0 0 {name=RT30 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1000 0 0 {name=RT30 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 970 0 1 {name=l96 lab=T30}
 C {devices/lab_pin.sym} 1300 1030 0 1 {name=l97 lab=T29}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l98 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1000 0 0 {name=RT31 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1000 0 0 {name=RT31 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1560 970 0 1 {name=l99 lab=T31}
 C {devices/lab_pin.sym} 1560 1030 0 1 {name=l100 lab=T30}
 C {devices/lab_pin.sym} 1540 1000 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1820 1000 0 0 {name=RT32 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 1000 0 0 {name=RT32 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1820 970 0 1 {name=l102 lab=T32}
 C {devices/lab_pin.sym} 1820 1030 0 1 {name=l103 lab=T31}
 C {devices/lab_pin.sym} 1800 1000 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1220 0 0 {name=RT33 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1220 0 0 {name=RT33 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1190 0 1 {name=l105 lab=T33}
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l106 lab=T32}
 C {devices/lab_pin.sym} -20 1220 0 0 {name=l107 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 1220 0 0 {name=RT34 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 1220 0 0 {name=RT34 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 1190 0 1 {name=l108 lab=T34}
 C {devices/lab_pin.sym} 260 1250 0 1 {name=l109 lab=T33}
 C {devices/lab_pin.sym} 240 1220 0 0 {name=l110 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 1220 0 0 {name=RT35 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1220 0 0 {name=RT35 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1190 0 1 {name=l111 lab=T35}
 C {devices/lab_pin.sym} 520 1250 0 1 {name=l112 lab=T34}
 C {devices/lab_pin.sym} 500 1220 0 0 {name=l113 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 780 1220 0 0 {name=RT36 L=10.2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 1220 0 0 {name=RT36 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 1190 0 1 {name=l114 lab=INP}
 C {devices/lab_pin.sym} 780 1250 0 1 {name=l115 lab=T35}
 C {devices/lab_pin.sym} 760 1220 0 0 {name=l116 lab=VSS}

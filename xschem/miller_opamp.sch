@@ -98,11 +98,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -1000 0 0 {name=CC model=cap_mim_m3_1 W=27
 C {devices/lab_pin.sym} 300 -1030 0 1 {name=l49 lab=X1}
 C {devices/lab_pin.sym} 300 -970 0 1 {name=l50 lab=NZ}
 T {27 x 27 MIM, 1.5 pF: code 32 near 1.8 MHz at tt on the drawn core} 240 -1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=3.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1000 0 0 {name=RZ L=5.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -1030 0 1 {name=l51 lab=NZ}
 C {devices/lab_pin.sym} 600 -970 0 1 {name=l52 lab=OUT}
 C {devices/lab_pin.sym} 580 -1000 0 0 {name=l53 lab=VSS}
-T {L 3.5, about 4.5 kOhm: lead kept small for the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
+T {L 5.5, about 6.5 kOhm: a lead at 2 MHz in place of the one that OTA2's slower attenuator gave V1, still small for the in-phase loop} 540 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 900 -1000 0 0 {name=RD[31:0] L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -1030 0 1 {name=l66 lab=RDN[30:0],IBO}
 C {devices/lab_pin.sym} 900 -970 0 1 {name=l67 lab=IBIAS,RDN[30:0]}
