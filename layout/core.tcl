@@ -132,8 +132,8 @@ preset {
 # its units (its fingers are shared out over its mentions), ~NAME for a
 # dummy of that unit tied to the bulk. Devices not named here follow as
 # single cells, at @p, @n, @res or @mim where given, else at the end.
-# Each input pair sits next to its attenuator and its loads to keep the
-# tap, tail and load wires short.
+# Each input pair sits next to its attenuator and its loads, and OTA2's
+# output devices at its left end by OUT's port, to keep the wires short.
 array set order {
 miller_opamp {
   EN2 S2
@@ -180,8 +180,8 @@ preset {
 }
 
 # Nets whose wiring capacitance is kept smallest: the attenuator taps,
-# OTA1's loads, tails and limiter mirror, which run at a few uA, and the
-# op-amp's Miller node
+# OTA1's loads, tails and limiter mirror, which run at a few uA, OTA2's
+# mirror nodes, and the op-amp's Miller node
 array set quiet {
   miller_opamp {X1}
   gain_ota     {GA GB DA DB PB}

@@ -35,7 +35,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RT1 L=7.2 model=res_high_p
 C {devices/lab_pin.sym} 0 310 0 1 {name=l9 lab=T1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l10 lab=INN}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l11 lab=VSS}
-T {L 7.2: unit of 36, taps 13, 23, about 300 kOhm in all, low enough that the taps' lag keeps the in-phase loop's margin} 40 265 0 0 0.16 0.16 {}
+T {L 7.2: unit of 36, taps 13, 23, 290 kOhm in all, short for the taps' lag, which sets the in-phase margin} 40 265 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 340 0 0 {name=RT2 L=7.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 310 0 1 {name=l12 lab=T2}
 C {devices/lab_pin.sym} 260 370 0 1 {name=l13 lab=T1}
