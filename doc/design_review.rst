@@ -279,11 +279,13 @@ core extracted in osc and trim and the block benches on the schematic.
        the ring has no gain margin near 40 to 50 MHz (loop gain -0.4 dB at
        ff_cold). The schematic ring then oscillates at 42 MHz, and the lead,
        which follows Rz Cc, is too strong at ss and too weak at ff.
-     - Rz is L 3.5, close to 1/gm6. Interpolated between the lengths run (10 to
-       12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5), L 3.5 was to keep 7
-       to 9 dB. The ``inphase_loop`` bench, with the drawn core's wiring, gives
-       7.3 to 9.4 dB at four corners but 5.84 dB at ff_hot, set by OTA2's
-       lag at V1 rather than by Rz, and the row inphase_gain_margin is pending.
+     - Rz went back to L 3.5, close to 1/gm6, interpolated between the lengths
+       run (10 to 12 dB of margin at L 2.5, 0.4 to 1.2 dB at L 7.5) to keep 7
+       to 9 dB. The ``inphase_loop`` bench then showed the margin set by OTA2's
+       lag at V1 rather than by Rz. OTA2's attenuator is now L 7.2 and its
+       inner nets are drawn short, and Rz is L 5.5 to give back the lead at
+       2 MHz that OTA2's lag gave V1. The bench gives 7.65 dB at ff_hot and
+       8.0 to 9.3 dB at the other corners with no IB2 added.
      - ``inphase_loop`` at every corner, with no IB2 added and with 8 uA added
        (section leaves with the extracted wiring)
    * - 28

@@ -221,7 +221,6 @@ prints after the sign-off run:
 | Item | Why it is open |
 |---|---|
 | thd | 5.7 to 6.5 % on the extracted core at every corner, from the wiring lag at OTA1's load nodes |
-| phase_spacing, THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (102 mV in the worst of the 20 samples, 77 mV with k lowered, against 50 mV for the phase spacing and about 25 mV for 3 % THD) |
+| THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (97 mV in the worst of the 20 samples, against about 25 mV for 3 % THD) |
 | model_agreement | the model runs 2.3 to 2.4 % low at 27 C and 3.6 % low at ss_hot held, where its PH amplitude is 13 % high; OUTN's output swing into the next V1 is the suspect left |
 | crossing_ff_high_rc_trim | at ff with high passives, 125 C and 1.98 V the trim runs out of range (make crossings, not a CI corner) |
-| inphase_gain_margin | 5.84 dB at ff_hot with no IB2 added, against 6 dB, from OTA2's lag at V1 |

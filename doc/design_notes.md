@@ -544,6 +544,109 @@ one overshoot near 15 MHz and no lasting ringing. The bench leaves out the compa
 input on PHA (about 30 fF) and the preset's hold switches on the three V1 (a few
 femtofarads each).
 
+**OTA2's lag, V1 and the ring's frequency.** OTA2's mirrors at L 2 (see Offset sources)
+took the margin down to 4.50 dB at 15.6 MHz at ff_hot with no IB2 added, and the row then
+missed at tt (5.50 dB) and ff_cold (5.08 dB) as well (inphase_loop, section leaves with the
+extracted wiring). Probing V1 in the bench's deck at ff_hot shows the resonance: V1 over
+PH is 0.52 at 0.1 MHz and 1.39 at 15.9 MHz, where the phase of the loop nears -180
+degrees. The same lag also sets the ring's frequency. OTA2 behaves roughly as
+gm2/(1 + s tau), so V1's impedance leads at 2 MHz and the ring runs faster for it. Every
+change that made OTA2 faster also slowed the ring, by 2 to 3.5 % for each degree that
+OTA2's admittance gained at 2 MHz. A speed-up alone is therefore paid for at ss, where the
+trim already runs near its last code.
+
+We ranked the candidates on scratch copies of the bench's deck at ff_hot with no IB2
+added (the leaves patched, the extracted wiring kept), with the phase of OTA2's admittance
+at 2 MHz from an AC run of OTA2 alone at tt, and with osc at tt on the extracted netlist
+carrying the same patch:
+
+| Change | Margin at ff_hot | OTA2 at 2 MHz | osc at tt |
+|---|---|---|---|
+| none | 4.50 dB | -8.0 deg | 1.793 MHz |
+| no wiring on any inner net of OTA2 | 7.92 dB | -6.1 deg | |
+| no wiring on DA, DB and PB | 7.20 dB | | 1.712 MHz |
+| the same, and 30 % less wiring on V1 | 7.14 dB | | 1.781 MHz |
+| mirrors back at L 1, source mirror lvt | 7.15 dB | -6.4 deg | |
+| sink mirrors at W 3 | 3.60 dB | | |
+| VNC raised (MNW at L 12) | 5.46 dB | | |
+| pair's body on its tail | 2.06 dB | | |
+| taps moved three units toward V1 | 6.77 dB | -3.8 deg | 1.538 MHz |
+| attenuator units at L 7.2 | 7.44 dB | | 1.704 MHz |
+| attenuator units at L 5.1 | 9.52 dB | -4.8 deg | 1.661 MHz |
+| L 5.1, and Cc 8 % smaller | 8.88 dB | | 1.754 MHz |
+| L 5.1, and Rz at L 5 | 9.14 dB | | 1.732 MHz |
+
+The mirrors at L 1 bring back the offset that L 2 removed (13.9 mV over 200 seeds). At W 3
+the sink mirrors leave saturation, because MBA already has only 0.21 V across it against a
+Vdsat of 0.20 V at ff_hot. A higher VNC would take room from OUT's cascode, whose source
+sits at 0.21 V at ff_hot while V1 swings down to about 0.3 V. The pair's body on its
+tail drops its threshold to 0.2 V and puts it in triode at ff_hot. Moving the taps gives
+the attenuator a lead, which costs far too much frequency. The attenuator's taps are the
+largest single lag, each a pair gate and about 30 fF of wiring behind about 90 kOhm, and a
+shorter string cuts it at the best ratio of margin to frequency. A smaller Cc gives the
+frequency back but raises THD (6.22 % against 5.83 % at tt), because the lag is still
+there, while a longer Rz gives it back as a lead and lowers THD (5.03 %).
+
+The fix has three parts:
+- OTA2's row is reordered so that the sink mirrors sit beside the pair, with the source
+  mirror and both output cascodes at the left end by OUT's port, and DA, DB and PB are
+  quiet nets. In section A's extracted wiring DA and DB fall from 83 to 45 fF, PB from 67
+  to 15 fF and V1 from 190 to 163 fF. This alone gives 5.57 dB at ff_hot, and osc gives
+  1.782 MHz at tt and 1.341 MHz at ss_hot (extracted core).
+- The attenuator's 36 units are L 7.2 instead of L 10.2, 290 instead of 400 kOhm in all.
+  Its conductance at V1 rises from 2.5 to 3.4 uS, so k falls 2 % (section_gain,
+  schematic: 2.198 against 2.244 at tt, 2.112 against 2.165 at ff_hot).
+- Rz goes from L 3.5 to L 5.5 (6.4 kOhm), a lead at 2 MHz in place of the one that OTA2's
+  lag gave.
+
+The attenuator and Rz were chosen on the reordered layout (scratch, as above; osc at tt
+and ss_hot on the extracted netlist):
+
+| Attenuator unit, Rz | Margin at ff_hot | osc at tt | osc at ss_hot |
+|---|---|---|---|
+| L 7.2, L 4.5 | 8.15 dB | 1.745 MHz | 1.316 MHz |
+| L 7.2, L 5 | | 1.773 MHz | 1.337 MHz |
+| L 7.6, L 5 | 7.50 dB | 1.785 MHz | 1.346 MHz |
+| L 8, L 5 | 7.07 dB | | 1.355 MHz |
+| L 7.2, L 5.5 | 7.65 dB | 1.802 MHz | 1.360 MHz |
+
+The bench on the drawn core (inphase_loop, section leaves with the extracted wiring),
+before the change and after it:
+
+| Corner | No IB2 added | 8 uA added |
+|---|---|---|
+| tt | 5.50 / 8.15 dB at 20.8 MHz | 6.27 / 9.26 dB at 23.5 MHz |
+| ss_hot | 6.72 / 9.28 dB at 16.8 MHz | 7.99 / 10.49 dB at 18.1 MHz |
+| ss_cold | 6.83 / 9.09 dB at 21.5 MHz | 7.57 / 9.89 dB at 24.0 MHz |
+| ff_cold | 5.08 / 8.02 dB at 24.8 MHz | 6.02 / 9.41 dB at 28.4 MHz |
+| ff_hot | 4.50 / 7.65 dB at 18.3 MHz | 5.82 / 9.24 dB at 20.1 MHz |
+
+The whole circuit with no mismatch (osc, extracted core), before and after:
+
+| Corner | Frequency (MHz) | Amplitude (mV) | THD (%) | Start-up (us) | Rail room (mV) |
+|---|---|---|---|---|---|
+| tt | 1.793 / 1.803 | 305.4 / 279.1 | 5.83 / 4.95 | 2.23 / 2.50 | 566.0 / 584.6 |
+| ss_hot | 1.349 / 1.361 | 334.0 / 299.7 | 4.88 / 4.00 | 2.97 / 2.94 | 455.2 / 494.1 |
+| ss_cold | 1.410 / 1.428 | 250.2 / 228.9 | 5.17 / 4.41 | 3.55 / 3.50 | 459.4 / 461.0 |
+| ff_cold | 2.176 / 2.173 | 274.6 / 255.7 | 6.30 / 5.53 | 1.84 / 1.84 | 432.2 / 411.6 |
+| ff_hot | 1.992 / 1.987 | 440.6 / 406.1 | 7.77 / 6.77 | 2.26 / 2.26 | 463.9 / 507.8 |
+
+The lead lowers the amplitude by 7 to 10 % and THD by 0.8 to 1.0 points at every corner.
+Over the 20 mismatch samples at tt (osc, extracted core) the phase spacing error is at
+most 2.35 degrees (3.09 before), so phase_spacing is met. The smallest amplitude is
+238.5 mV, the slowest start-up 2.77 us, the largest output offset 97 mV and THD 4.2 to
+11.0 %, so THD over mismatch still misses. OTA2's input offset is 6.89 mV
+(offset_gain_ota, 20 samples at tt, schematic; 7.04 mV before), with its pair and mirrors
+as they were. The section's local loop keeps 84.5 to 88.5 degrees
+(section_loop, five corners, schematic). The op-amp's phase at the section's unity
+frequency is now a lead of 0.59 degrees (opamp_loaded at tt, schematic), so the reported
+row opamp_second_pole, a single pole fitted to that phase, reads -131 MHz. The drawn core
+passes `signoff run signoff/core.toml` (DRC, LVS, and core_ring at 0.23, 0.21 and 0.23
+degrees at tt, ss_hot and ff_cold), and its area fell from 1.82e5 to 1.80e5 um2. The trim
+and model benches were not rerun, because at this revision the model's detector deck
+stops on amp_control and a gm_bias output that are not in the netlists yet, and neither
+were the crossings.
+
 **A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
 would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
 the inverted output, its current adds with the wrong sign, and with 200 fF (10 um square)
