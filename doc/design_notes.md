@@ -532,10 +532,10 @@ corner, so amplitude regulation only helps, and the ring starts with the least m
 estimate of 7 to 9 dB above was about right at four corners.
 
 inphase_gain_margin therefore misses at ff_hot with no IB2 added (5.84 against 6 dB) and
-stands on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd and
+went on the pending list. At the four crossings it is met, 6.56 dB at ff_hot_low_vdd and
 6.57 dB at ss_cold_low_rc being the least with no IB2 added (inphase_loop on
-bench/crossings.toml). The fix is in OTA2's drawn nets, where DA, DB, PA and PB carry 75
-to 95 fF each, and is not done. OTA2's spare outputs OUTP and OUTN, which section.spice
+bench/crossings.toml). DA, DB, PA and PB in OTA2's drawn nets carry 75 to 95 fF each (the
+next entry has the fix). OTA2's spare outputs OUTP and OUTN, which section.spice
 returns to VDD, hang four more gates on the same nets: at W 0.42 they give 6.59 dB at
 ff_hot (scratch), a thin pass that would need the core redrawn and its benches rerun. The
 osc run at ff_hot (extracted core) agrees with a stable but lightly damped mode: the
@@ -621,6 +621,9 @@ before the change and after it:
 | ff_cold | 5.08 / 8.02 dB at 24.8 MHz | 6.02 / 9.41 dB at 28.4 MHz |
 | ff_hot | 4.50 / 7.65 dB at 18.3 MHz | 5.82 / 9.24 dB at 20.1 MHz |
 
+At the four crossings of bench/crossings.toml the least is now 7.04 dB at ss_cold_low_rc
+with no IB2 added (inphase_loop, same wiring).
+
 The whole circuit with no mismatch (osc, extracted core), before and after:
 
 | Corner | Frequency (MHz) | Amplitude (mV) | THD (%) | Start-up (us) | Rail room (mV) |
@@ -633,19 +636,21 @@ The whole circuit with no mismatch (osc, extracted core), before and after:
 
 The lead lowers the amplitude by 7 to 10 % and THD by 0.8 to 1.0 points at every corner.
 Over the 20 mismatch samples at tt (osc, extracted core) the phase spacing error is at
-most 2.35 degrees (3.09 before), so phase_spacing is met. The smallest amplitude is
-238.5 mV, the slowest start-up 2.77 us, the largest output offset 97 mV and THD 4.2 to
-11.0 %, so THD over mismatch still misses. OTA2's input offset is 6.89 mV
-(offset_gain_ota, 20 samples at tt, schematic; 7.04 mV before), with its pair and mirrors
-as they were. The section's local loop keeps 84.5 to 88.5 degrees
-(section_loop, five corners, schematic). The op-amp's phase at the section's unity
-frequency is now a lead of 0.59 degrees (opamp_loaded at tt, schematic), so the reported
-row opamp_second_pole, a single pole fitted to that phase, reads -131 MHz. The drawn core
-passes `signoff run signoff/core.toml` (DRC, LVS, and core_ring at 0.23, 0.21 and 0.23
-degrees at tt, ss_hot and ff_cold), and its area fell from 1.82e5 to 1.80e5 um2. The trim
-and model benches were not rerun, because at this revision the model's detector deck
-stops on amp_control and a gm_bias output that are not in the netlists yet, and neither
-were the crossings.
+most 2.35 degrees (3.09 before), so phase_spacing is met. The smallest amplitude is 238.5
+mV, the slowest start-up 2.77 us, the largest output offset 97 mV and THD 4.2 to 11.0 %,
+so THD over mismatch still misses. OTA2's input offset is 6.89 mV (offset_gain_ota, 20
+samples at tt, schematic; 7.04 mV before), with its pair and mirrors as they were. The
+section's local loop keeps 84.5 to 88.5 degrees (section_loop, five corners, schematic),
+and the current with EN low at ff_hot is 1.50 uA (powerdown, extracted core; 1.61 uA
+before). The op-amp's phase at the section's unity frequency is now a lead of 0.59 degrees
+(opamp_loaded at tt, schematic; 0.07 to 1.08 degrees at the other corners), so the
+reported row opamp_second_pole, a single pole fitted to that phase, reads -131 MHz at tt
+and -52 to -1365 MHz at the other corners. The drawn core passes `signoff run
+signoff/core.toml` (DRC, LVS, and core_ring at 0.23, 0.21 and 0.23 degrees at tt, ss_hot
+and ff_cold), and its area fell from 1.82e5 to 1.80e5 um2. The trim and model benches were
+not rerun, because at this revision the model's detector deck stops on amp_control and a
+gm_bias output that are not in the netlists yet. Of the crossing benches only inphase_loop
+was run.
 
 **A feed-forward capacitor across OTA1 lags.** A MIM from PH to OTA1's limited output
 would give a lead that scales with 1/gm of the limiter, as the lag does. Because OUTN is
