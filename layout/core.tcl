@@ -19,7 +19,7 @@ miller_opamp {
   M6  n    32   2    8  OUT X1 VSS VSS
   S2  p    0.42 0.15 1  IBIAS EN VDD VDD
   S3  n    0.42 0.15 1  X1 ENB VSS VSS
-  RZ  res  3.5  OUT NZ
+  RZ  res  5.5  OUT NZ
   CC  mim  27 27  X1 NZ
   RD  chain 12 {IBIAS 32 IBO}
 }
@@ -55,7 +55,7 @@ gain_ota {
   MS5  p    1    0.15 1  PT EN VDD VDD
   MS7  p    1    0.15 1  PB EN VDD VDD
   MS8  p    1    0.15 1  VPC EN VDD VDD
-  RT   chain 10.2 {INN 13 GB 10 GA 13 INP}
+  RT   chain 7.2 {INN 13 GB 10 GA 13 INP}
 }
 loop_ota {
   ENP  p    1    0.15 1  ENB EN VDD VDD
@@ -187,8 +187,8 @@ preset {
 # its units (its fingers are shared out over its mentions), ~NAME for a
 # dummy of that unit tied to the bulk. Devices not named here follow as
 # single cells, at @p, @n, @res or @mim where given, else at the end.
-# Each input pair sits next to its attenuator and its loads to keep the
-# tap, tail and load wires short.
+# Each input pair sits next to its attenuator and its loads, and OTA2's
+# output devices at its left end by OUT's port, to keep the wires short.
 array set order {
 miller_opamp {
   EN2 S2
@@ -199,17 +199,17 @@ miller_opamp {
   M6 RZ CC CC
 }
 gain_ota {
-  ENP MS5 MS7 MS8 MPV MPW
-  MQB MQO1
-  ~MRB MRO1 MRB ~MRB
-  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  MQO1 ~MRB MRO1 MRB ~MRB MQB MS7
+  MCO1 MCO4
+  ~MBB MBO4 MBB ~MBB
+  ~MBA MBO1 MBA ~MBA
+  MCB MCA MS3 MS2
   ~MA MA MB MB MA MA MB MB MA MA MB MB MA MA MB ~MA
   @res
-  ENN MS1 MS2 MS3 MS4 MNV MNW
+  ~MP0 MP0 MP1 MP1 MP0 ~MP0
+  ENP MS5 MS8 MPV MPW
+  ENN MS1 MS4 MNV MNW
   ~MN0 MN0 MN1 MN1 MN0 ~MN0
-  MCA MCB MCO1 MCO4
-  ~MBA MBO1 MBA ~MBA
-  ~MBB MBO4 MBB ~MBB
 }
 loop_ota {
   @res @mim
@@ -253,11 +253,11 @@ preset {
 }
 
 # Nets whose wiring capacitance is kept smallest: the attenuator taps,
-# OTA1's loads, tails and limiter mirror, which run at a few uA, and the
-# op-amp's Miller node
+# OTA1's loads, tails and limiter mirror, which run at a few uA, OTA2's
+# mirror nodes, and the op-amp's Miller node
 array set quiet {
   miller_opamp {X1}
-  gain_ota     {GA GB}
+  gain_ota     {GA GB DA DB PB}
   loop_ota     {GA GB GC GD DA DB DC DD CS CL NX NY}
 }
 
