@@ -219,11 +219,16 @@ def ring_from_run(run, drive=None):
 
 @dataclass
 class Regulation:
-    """The PH amplitude that amp_control settles at, and each block's compression there,
-    both measured once for a condition and shared by the codes run at it."""
+    """The PH amplitude that amp_control settles at, measured once for a condition, and the
+    large-signal drives run at that condition, which codes whose ring runs within
+    DRIVE_TOLERANCE of a drive's frequency share."""
 
     amplitude_v: float
-    drive: blocks.DriveRun
+    drives: list
+    ratio: float = 1.0  # the last solved frequency over its small-signal one
+
+    def drive_near(self, freq_hz):
+        return min(self.drives, key=lambda drive: abs(drive.drive_hz - freq_hz))
 
 
 @dataclass
@@ -237,28 +242,28 @@ class Prediction:
     regulation: Regulation
 
 
-def regulation_at(run, drive_hz):
-    """amp_control's amplitude at the run's condition, and the blocks driven there."""
-    return Regulation(blocks.run_detector(run), blocks.run_drive(run, drive_hz))
-
-
 def predict(folder, code, temp, vdd, header=None, netlist=None, regulation=None):
     """Block runs at one code and condition, then the ring held at the regulated amplitude.
 
-    Without a regulation of the same condition, amp_control and the large-signal drive are
-    run here, the drive at the small-signal frequency and once more at the solved one if
-    the two differ by more than DRIVE_TOLERANCE."""
+    amp_control is run here unless a regulation of the same condition is given. The blocks
+    are taken from the drive nearest the expected frequency, and driven anew at the solved
+    frequency when that lies more than DRIVE_TOLERANCE from it."""
     run = blocks.run_blocks(folder, code, temp, vdd, header, netlist)
     small_signal_hz = ring_from_run(run).frequency()
-    fresh = regulation is None
-    if fresh:
-        regulation = regulation_at(run, small_signal_hz)
-    ring = ring_from_run(run, regulation.drive)
+    if regulation is None:
+        regulation = Regulation(blocks.run_detector(run), [])
+    expected_hz = small_signal_hz * regulation.ratio
+    if not regulation.drives:
+        regulation.drives.append(blocks.run_drive(run, expected_hz))
+    drive = regulation.drive_near(expected_hz)
+    ring = ring_from_run(run, drive)
     freq_hz, scale = ring.regulated(regulation.amplitude_v)
-    if fresh and abs(freq_hz - regulation.drive.drive_hz) > DRIVE_TOLERANCE * freq_hz:
-        regulation = Regulation(regulation.amplitude_v, blocks.run_drive(run, freq_hz))
-        ring = ring_from_run(run, regulation.drive)
+    if abs(freq_hz - drive.drive_hz) > DRIVE_TOLERANCE * freq_hz:
+        drive = blocks.run_drive(run, freq_hz)
+        regulation.drives.append(drive)
+        ring = ring_from_run(run, drive)
         freq_hz, scale = ring.regulated(regulation.amplitude_v)
+    regulation.ratio = freq_hz / small_signal_hz
     return Prediction(run, ring, freq_hz, regulation.amplitude_v, scale, small_signal_hz, regulation)
 
 
