@@ -130,8 +130,10 @@ and ff_cold.
 The extracted core runs about 25 % slower than its schematic at the same code and with
 about three times the THD. OTA1's load nodes run at a few microamps and take 40 to 70 fF
 of wiring each, and each degree of lag in a section costs about 4 % of frequency and
-raises the limiter's THD. The trim takes up the frequency, but THD stays over 3 % until
-OTA1 is reworked; the design notes have the attempts. `doc/crossings.md` records the runs
+raises the limiter's THD. The trim takes up the frequency, and `amp_control` takes up the
+excess gain that the lag leaves: with it the trimmed THD is 1.6 to 2.5 % at every corner
+(trim, extracted core with amp_control as schematic), against 5.7 to 6.5 % before. The rows
+table above is from the sign-off run before amp_control. `doc/crossings.md` records the runs
 at the crossings of the ranges, from the revision before the op-amp's output stage got its
 wake-up delay (RD), so its rail-room figures are those of the earlier op-amp.
 
@@ -223,7 +225,6 @@ prints after the sign-off run:
 
 | Item | Why it is open |
 |---|---|
-| thd | 5.7 to 6.5 % on the extracted core at every corner, from the wiring lag at OTA1's load nodes |
 | phase_spacing, THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (about 170 mV at PH at three sigma against about 25 mV for 3 % THD) |
-| model_agreement | the model runs 2.3 to 2.4 % low at 27 C and 3.6 % low at ss_hot held, where its PH amplitude is 13 % high; OUTN's output swing into the next V1 is the suspect left |
+| model_agreement, freq_trimmed, freq_held | the model does not include amp_control yet, so it runs 12 to 15 % below the regulated ring and the search lands too high; the drift alone reaches 13.1 % at ss_hot |
 | crossing_ff_high_rc_trim | at ff with high passives, 125 C and 1.98 V the trim runs out of range (make crossings, not a CI corner) |

@@ -349,6 +349,148 @@ whose pad fails the metal1 area rule (80 met1.6 errors), so the devices are gene
 without it, and the vias had to move with the diffusion (1234 met1.2 errors in the next
 run). PRESET's lone trunk was under the metal4 area rule. Each is fixed in layout/core.tcl.
 
+## Amplitude regulation
+
+`amp_control` holds the ring at a target amplitude by adding a current to each IB2 on
+top of gain_mirror's fixed 18.2 uA. k then falls from its start-up value of about 2.2 to
+where the ring's loop gain at the target is one, and OTA1's limiter only acts while the
+ring grows. The block sits in `spice/euphony.spice` beside the core, as a schematic, until
+the core's layout takes it in.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | |
+| VCM | in | DC level of the detector's inputs, no current |
+| PHA, PHB, PHC | in | the phase outputs, through 2.5 pF each |
+| IBIAS | in | 2.5 uA from gm_bias (IAMP) |
+| EN | in | low: no current, integrator emptied |
+| PRESET | in | high: integrator held at the preset current |
+| IKA, IKB, IKC | out | added current into IB2A..C, the NMOS diodes of OTA2's tail |
+
+**Detector.** Each phase reaches a node X through a 2.5 pF MIM, and each X takes its DC
+from VCM through its own 1 MOhm, so no DC offset of a phase reads as amplitude. A star of
+res_high_po (500 kOhm a half) gives the mean N of the three X and taps halfway to it
+(+v/2), and three more chains give the midpoint of each pair (-v/2 of the third phase).
+Six source-coupled nfet_01v8_lvt followers (W/L 32/1, deep weak inversion like OTA1's
+pair) on these six levels give S, a soft maximum of |v|/2 with a ripple at 6 f0, and six
+equal followers at N with half the tail give SR. S equals SR where the time average of
+ln of the mean of exp(v_k / n UT) over the six levels equals ln 2, which is at
+x = A / (2 n UT) near 2, so the target follows n UT, the tanh scale of OTA1's own pair.
+Each PH sees about 200 kOhm through 2.5 pF.
+
+**Loop.** A standard-Vt PMOS pair (W/L 32/4, 1 uA) compares S with SR into VREG, which
+carries RZ (0.9 MOhm) in series with CREG (1 pF) and CF (6 um square) against the ripple.
+VREG drives an lvt NMOS with 25 kOhm of degeneration into a PMOS diode with three 1:1
+outputs. While PRESET is high, VREG and CREG are tied to VPRE, the gate of two copies of
+that NMOS on half its resistor fed with 5 uA, so the loop starts from about 2.5 uA of
+added current. EN low pulls VREG and CREG to VSS and the output gates to VDD.
+
+The ring with the regulator (osc at each corner, mid code, extracted core with
+amp_control as schematic, no mismatch; the added current and the block's supply current
+from a copy of the osc deck that also saves them):
+
+| Corner | Added IB2 | Amplitude | THD | Frequency | Start-up | Rail room | amp_control current |
+|---|---|---|---|---|---|---|---|
+| tt | 4.26 uA | 139.4 mV | 1.51 % | 1.970 MHz | 3.05 us | 601 mV | 20.5 uA |
+| ss_hot | 2.73 uA | 177.9 mV | 1.72 % | 1.441 MHz | 3.82 us | 562 mV | 14.5 uA |
+| ss_cold | 3.89 uA | 110.8 mV | 1.24 % | 1.532 MHz | 4.90 us | 477 mV | 18.0 uA |
+| ff_cold | 5.26 uA | 113.5 mV | 1.38 % | 2.406 MHz | 2.49 us | 404 mV | 24.5 uA |
+| ff_hot | 5.41 uA | 182.5 mV | 2.35 % | 2.277 MHz | 1.98 us | 721 mV | 26.9 uA |
+
+The block's current includes its three outputs (three times the added IB2) and leaves out
+the 2.5 uA of IAMP. Power at tt is 1.607 mW, against 1.461 mW before, mostly in OTA2,
+whose currents follow IB2. The osc run at tt before amp_control gave 295.7 mV, 5.51 % THD
+and 1.787 MHz. The ripple of IKA over the last 2 us is 40 nA peak to peak at tt and 73 nA at
+ff_hot, 0.2 to 0.3 % of IB2. Powerdown at ff_hot gives 1.737 uA (1.668 uA before).
+
+From -40 to 125 C the amplitude rises by 1.61 times at both ss and ff, against 1.71 for
+a pure PTAT law, so the target runs slightly under the OTAs' scale. THD at 125 C stays
+under 2.5 % (2.35 % at ff_hot), and at -40 C the amplitude stays over 100 mV (110.8 mV at
+ss_cold). Over the 20 mismatch samples at tt (osc) the rms of the three phases'
+amplitudes is 141.2 mV with a sigma of 6.6 mV (128 to 151 mV), while the smallest phase
+ranges from 106 to 147 mV, since the phase offsets (up to 211 mV in sample 16) leave the
+three phases unequal.
+
+**Target slope and the held frequency.** The trim bench with amp_control (extracted core)
+holds its code with a drift of 13.1 % at ss_hot (code 62, 2.314 MHz at 27 C and 1.8 V,
+2.010 MHz at 125 C and 1.62 V), 6.5 % at ss_cold, 7.6 % at ff_hot and 2.1 % at ff_cold,
+with THD from 1.60 % (tt) to 2.48 % (ss_hot). A PTAT target keeps the OTAs' compression
+constant, but at a fixed temperature the frequency also falls with the amplitude in volts
+(4 to 7 % for each 100 mV), so the larger amplitude at 125 C adds to the ring's own drift.
+To see how much the slope can buy, we changed the replica tail in copies of the osc decks
+at the mid code (scratch): at ss_hot a target lowered from 177.9 to 110.6 mV raised the
+frequency by 2.9 % and brought THD from 1.72 to 0.85 %, and at ss_cold a target raised from
+110.8 to 131.1 mV lowered it by 1.3 % and raised THD from 1.24 to 1.67 %. A target held
+near 140 mV at both ends would therefore gain about 1.6 points at ss_hot and lose about 1.9
+at ss_cold, which is not enough for 9 % by itself. It needs a
+temperature-flat offset in the detector (an IREF current through poly), so the bias would
+come from gain_mirror instead of gm_bias. The PTAT target stays until the DAC's PTAT share
+is reworked for the regulated ring.
+
+`regulator_range` gives the ends of the added current per output (schematic block bench):
+under 0.01 uA with the ring off at every corner, and at most 22.2 uA (tt), 8.8 uA (ss_hot),
+15.1 uA (ss_cold), 32.2 uA (ff_cold) and 26.0 uA (ff_hot). The preset gives 2.59 uA at
+tt, 1.68 uA at ss_cold and 3.77 uA at ff_hot.
+
+**Plant and loop figures.** The plant is the envelope's answer to the added current. Copies
+of the osc deck with a fixed extra IB2 from ideal sources (a diagnosis, not a bench)
+stepped by 0.2 uA at 8 us gave 41 mV per uA at tt and ss_cold and 39 mV per uA at
+ff_hot, with a lag of 0.8, 1.1 and 0.5 us. The loop figures below come from the
+`regulation` bench (a step of the target in the running ring, extracted core): a
+first-order plant with the loop's integrator, zero (0.91 us) and CF pole (2.2 MHz) was
+fitted to each envelope step by least squares, which gives the integral gain and the plant
+lag, and from them the crossover and the phase margin. The fit is our own analysis of the
+bench's records and is not part of the repository.
+
+| Corner | Step | Overshoot | Settling to 2 % | Integral gain | Crossover | Margin |
+|---|---|---|---|---|---|---|
+| tt | 13.2 % | 0.46 % | 0.86 us | 1.9e6 /s | 277 kHz | 81 deg |
+| ss_hot | 10.9 % | 0.74 % | 1.13 us | 1.3e6 /s | 193 kHz | 82 deg |
+| ss_cold | 11.4 % | 0.47 % | 1.42 us | 1.2e6 /s | 152 kHz | 75 deg |
+| ff_cold | 15.1 % | 0.08 % | 0.65 us | 2.5e6 /s | 363 kHz | 79 deg |
+| ff_hot | 13.8 % | 0.18 % | 0.58 us | 2.5e6 /s | 435 kHz | 82 deg |
+
+The planted fault `regulator_zero_shorted` puts CREG straight on VREG, which leaves RZ out
+of the loop. On a patched copy the regulation bench gives 24.7 % overshoot at tt and
+21.8 % at ff_hot, over the 20 % row, and 4.9 % at ss_cold.
+
+**Ratios from finger counts.** The replica tail was first drawn as W 4 in four fingers
+against a main tail of W 9 in nine fingers. The kit bins its models by total width, so the
+two used different models and the replica carried 0.227 uA instead of 0.444 uA (scratch
+block run at tt). Every ratio in the block now comes from repeated equal instances.
+
+**A broken model bin.** pfet_01v8 at W 4 L 4 in two fingers stops ngspice with a negative
+Vsat at every temperature (scratch block run). The PMOS mirrors are pfet_01v8_lvt units of
+W/L 4/4, which also leave the outputs more room into IB2.
+
+**A slow pole near the zero.** The first loop had CREG 2.7 pF, RZ 0.8 MOhm and the
+error amplifier at 1 uA, an integral gain near 1e6 per second. After start-up the envelope
+took 9 us to fall from 167 mV to 139 mV at tt (osc, extracted core), because the closed
+loop kept a pole near the zero at 2.2 us. CREG went to 1 pF and RZ to 0.9 MOhm.
+
+**Offsets read as amplitude.** With the star straight on the phase outputs, the 20
+mismatch samples at tt (osc) gave 77 to 161 mV, and sample 16 stopped: its outputs sat
++207, -71 and -14 mV from VCM, the detector read that as amplitude over the target and
+raised the added current until the ring died. The inputs are now coupled through 2.5 pF.
+
+**Common-mode current through the star.** The first coupled version biased only N from
+VCM, through 500 kOhm. The coupling capacitors' common-mode charge then flowed through the
+star's halves and moved the taps against N with a time constant of about 5 us, and the
+amplitude was still falling (121 to 115 mV from 7 to 11.5 us) at ss_cold (osc). Each X now
+has its own 1 MOhm to VCM and N carries no current, and the same run settles within 0.1 %
+by 8 us.
+
+**Detector mismatch.** With lvt followers of W/L 8/1, an lvt pair of W/L 8/2 and bias
+units of W/L 2/4, a scratch block bench with ideal three-phase sources and a fixed plant
+of 40 mV per uA gave a sigma of 12.1 mV in the regulated amplitude over 12 seeds at tt.
+The lvt pair was most of it. A standard-Vt pair of W/L 32/4, followers of W/L 32/1 and
+units of W/L 4/8 bring it to 3.1 mV.
+
+**Ringing at ff_hot.** With the larger pair the error amplifier at 2 uA reached an
+integral gain of 5.9e6 per second and a crossover near 800 kHz at ff_hot, and the
+envelope rang at about 1 MHz after the target step, with 16 % overshoot (regulation,
+ff_hot). At 1 uA the crossover is 435 kHz and the overshoot 0.18 %.
+
 ## Departures from the plan
 
 **gm_bias core devices.** The op-amp's input pair is pfet_01v8_lvt, but gm_bias's
