@@ -401,7 +401,7 @@ The block's current includes its three outputs (three times the added IB2) and l
 the 2.5 uA of IAMP. Power at tt is 1.607 mW, against 1.461 mW before, mostly in OTA2,
 whose currents follow IB2. The osc run at tt before amp_control gave 295.7 mV, 5.51 % THD
 and 1.787 MHz. The ripple of IKA over the last 2 us is 40 nA peak to peak at tt and 73 nA at
-ff_hot, 0.2 to 0.3 % of IB2. Powerdown at ff_hot gives 1.737 uA (1.668 uA before).
+ff_hot, 0.2 to 0.3 % of IB2. Powerdown at ff_hot gives 1.738 uA (1.668 uA before).
 
 From -40 to 125 C the amplitude rises by 1.61 times at both ss and ff, against 1.71 for
 a pure PTAT law, so the target runs slightly under the OTAs' scale. THD at 125 C stays
