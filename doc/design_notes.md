@@ -819,6 +819,33 @@ integral gain of 5.9e6 per second and a crossover near 800 kHz at ff_hot, and th
 envelope rang at about 1 MHz after the target step, with 16 % overshoot (regulation,
 ff_hot). At 1 uA the crossover is 435 kHz and the overshoot 0.18 %.
 
+**The drawn detector read low.** With amp_control drawn in one row in the order of its
+table, the followers sat at one end and the 100 um resistor chains at the other, so each tap
+(TA..TC, MA..MC) and the star point N carried a metal3 track of several hundred microns:
+150 to 200 fF on nodes of about 250 kOhm, a pole near 4 MHz. The detector then read the
+phases low and late, and the ring settled at 182 mV with 2.55 % THD at tt (osc, extracted
+core, against 150 mV with the regulator as schematic). The row now places the coupling
+MIMs, then the chains with the star and midpoint chains last, then the followers beside
+them. The taps fell to 30 to 48 fF and N to 79 fF, and the ring settles at 150 mV with
+1.75 % THD at tt (osc, extracted core). The model's run of amp_control carries the drawn
+regulator's wiring (euphony.blocks.regulator_copy), which puts its amplitude at 154 mV.
+
+**The regulator's row is 991 um long.** The leaf drawer puts every device of a cell in one
+row, and amp_control's 105 resistor units of L 100, six MIM units and 120 bias fingers of
+L 4 to 8 make it 991 um by 133 um, three times as wide as a section. The core's bounding
+box grew from 0.18 to about 0.64 mm2, most of it empty beside the sections. Folding the
+regulator into two rows (the coupling network and followers, then the loop) would bring
+the core back near its old width; it is not done in this revision.
+
+**The held frequency at ss_hot with the regulated ring.** The target rises with absolute
+temperature, as the OTAs' scale does, so at 125 C and 1.62 V PH sits near 197 mV against
+152 mV at 27 C and 1.8 V, and the frequency falls about 3 % more than before. In trim runs
+of this revision before OTA2's redraw (code 48 at ss_hot) the held frequency fell from
+1.995 to 1.743 MHz, 12.6 % against the 10 % row, where the limiter alone gave 9.40 %. A
+flatter target trades this point for ss_cold (about 1.6 points gained at ss_hot and 1.9
+lost at ss_cold, scratch runs), because both ss corners sit at 1.62 V and fall with the
+supply. The DAC's temperature share is the lever left; it was not run.
+
 ## Departures from the plan
 
 **gm_bias core devices.** The op-amp's input pair is pfet_01v8_lvt, but gm_bias's
@@ -897,6 +924,25 @@ IBIAS) at tt, code 43, the model moves only from 1.9819 to 1.9884 MHz (0.33 %), 
 small- and large-signal figures are not what moved its error; the transistors run at
 2.0252 MHz there. The extracted couplings between the three sections are the same before
 and after RD (144 fF in all). model_agreement stays on the pending list.
+
+**The model at the regulated amplitude.** The model no longer searches for a limit cycle.
+amp_control is run alone against a stand-in ring whose amplitude falls 37 mV for each uA
+added to IB2 (bench/model_detector.spice); where it settles is where the detector meets
+its target, whatever that slope. The ring is then solved at that amplitude for its
+frequency and the rise of gm2 that brings the loop gain to one. At tt the model gives
+154 mV and gm2 up 22 %, against 150 mV and 4.3 uA added (26 % of IB2) on transistors
+(model and osc benches, extracted core). Its frequency runs about 3 % low (1.923 against
+1.988 MHz at code 33, trim at tt), so the confirmation on transistors moved three codes.
+The model's small-signal ring runs at 2.03 MHz, about 5 % under the transistors'
+frequency extrapolated to zero amplitude, so the error sits in the small-signal block
+runs rather than in the compression.
+
+**One drive for every code.** The first version of the regulated model shared the
+large-signal drive of the first code it ran among all codes of a condition. At ss the
+search runs codes whose rings lie 1.5 to 2.1 MHz apart, and a drive taken 20 % away from
+the ring's frequency moves the model by several percent. A condition now keeps a drive for
+each frequency that its codes need, and a code whose solved frequency lies more than 3 %
+from the nearest drive gets a drive of its own.
 
 ## Test-mode counter
 
