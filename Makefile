@@ -63,8 +63,9 @@ corners: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) osc --samples 0
 
 # the mismatch samples at one corner: tt in CI, any other outside it (make mc CORNER=ss_cold)
+MC_JOBS ?= 3
 mc: netlist layout build/core/core.spice build/core/blocks.spice
-	signoff sim $(CONFIG) osc --corner $(CORNER) --samples $(SAMPLES) --out build/mc/$(CORNER)
+	signoff sim $(CONFIG) osc --corner $(CORNER) --samples $(SAMPLES) -j $(MC_JOBS) --out build/mc/$(CORNER)
 
 trim: netlist layout build/core/core.spice
 	signoff sim $(CONFIG) trim --corner $(CORNER)

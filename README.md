@@ -128,15 +128,16 @@ signoff/core.toml` also checks by itself: zero DRC errors in KLayout and Magic, 
 match, and its own row, the phase spacing of the extracted ring (core_ring), at tt, ss_hot
 and ff_cold.
 
-The extracted core runs about 25 % slower than its schematic at the same code and with
-about three times the THD. OTA1's load nodes run at a few microamps and take 40 to 70 fF
-of wiring each, and each degree of lag in a section costs about 4 % of frequency and
-raises the limiter's THD. The trim takes up the frequency, and `amp_control` takes up the
-excess gain that the lag leaves: with it the trimmed THD is 1.6 to 2.5 % at every corner
-(trim, extracted core with amp_control as schematic), against 5.7 to 6.5 % before. The rows
-table above is from the sign-off run before amp_control. `doc/crossings.md` records the runs
-at the crossings of the ranges, from the revision before the op-amp's output stage got its
-wake-up delay (RD), so its rail-room figures are those of the earlier op-amp.
+The extracted core runs about 25 % slower than its schematic at the same code, because
+OTA1's load nodes run at a few microamps and take 40 to 70 fF of wiring each. The lag of
+the wiring leaves the ring more excess gain than k = 2.2 was sized for, and `amp_control`
+takes it up: it settles the ring at 119 to 199 mV over the corners (150 mV at tt) with
+1.4 to 2.3 % THD at the mid code (osc, extracted core with amp_control drawn, runs of this
+revision), where the limiter alone gave 5.5 to 7.0 %. The regulated ring runs at 1.96 MHz
+at the mid code at tt. `doc/crossings.md` records the runs at the crossings of the ranges
+for this revision (make crossings). Two crossings miss: at ff, 125 C and 1.62 V the
+regulator loses the amplitude (305 mV, 7.4 % THD at the mid code), and at ff, 125 C and
+1.98 V with high passives the trim needs its last code.
 
 ## The model
 
@@ -226,6 +227,7 @@ prints after the sign-off run:
 
 | Item | Why it is open |
 |---|---|
-| phase_spacing, THD over mismatch | the offsets of OTA2, OTA1 and the op-amp put the outputs off VCM and the limiter off centre (about 170 mV at PH at three sigma against about 25 mV for 3 % THD) |
-| model_agreement, freq_trimmed, freq_held | the model does not include amp_control yet, so it runs 12 to 15 % below the regulated ring and the search lands too high; the drift alone reaches 13.1 % at ss_hot |
-| crossing_ff_high_rc_trim | at ff with high passives, 125 C and 1.98 V the trim runs out of range (make crossings, not a CI corner) |
+| freq_held | the target rises with temperature, so at ss_hot (125 C, 1.62 V) PH grows to about 197 mV and the held frequency falls 12.6 % in trim runs of this revision, against 9.40 % with the limiter alone |
+| thd_mismatch | output offsets of 20 to 50 mV still put OTA1 off centre: 2.3 to 8.0 % THD over the 20 samples at tt (about 25 mV of offset is needed for 3 %) |
+| model_agreement | the model runs about 3 % low at the regulated amplitude (3.26 % at tt); its small-signal ring is about 5 % under the transistors' |
+| crossings:spec:* | at ff, 125 C and 1.62 V the regulator loses the amplitude (freq_held 22.4 %, THD 6.7 %, rail room 205 mV); at ff, 125 C and 1.98 V with high passives the trim needs code 63 |
