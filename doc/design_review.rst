@@ -338,3 +338,188 @@ and schematic for the op-amp alone), and found the faults of rows 30 and 31; the
 cases showed none. The figures of rows 29 to 31 come from the clean-clone CI run of this
 revision and from the review's runs.
 
+
+Amplitude regulation
+--------------------
+
+The regulator and the offset work were planned against the plan's review of amplitude
+regulation (rows R1 to R7 below, failing cases worked by hand before the change) and then
+reviewed once more, after they were built and drawn, by a reviewer who had no part in them
+(rows 32 to 37). Rows A1 to A7 are repairs of this revision found by a review of the
+previous one. Unless a row says otherwise, its figures come from runs of this revision
+named in the last column, on the extracted core with the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - OTA1's output into R is the same weak-inversion pair as its limited copy, so
+       its gain falls 5 to 12 % at 150 to 250 mV of PH and a small-signal model reads
+       4 to 10 % high, with the trim 3 to 8 codes off.
+     - The model takes the regulated amplitude from a run of amp_control alone
+       against a stand-in ring (``bench/model_detector.spice``, with the drawn
+       regulator's wiring), drives the blocks at that amplitude and solves the ring
+       for its frequency and the rise of gm2 that brings the loop gain to one. The
+       confirmation on transistors moves codes until the error is within half a step.
+     - ``trim`` at every corner: codes 35 (tt), 49 (ss_hot, ss_cold) and 20 (ff_cold, ff_hot), trim error 0.10 to 0.43 %, the search one code above the kept code at every corner. model_agreement 0.93 to 1.73 % (met at every corner).
+   * - R2
+     - serious
+     - A target fixed in volts moves the OTAs' x from 0.76 at -40 C to 0.45 at 125 C,
+       about -4 % and +3 % of frequency, so freq_held reaches 11 to 13 % at ss.
+     - The target is the soft maximum of six followers against a replica of six
+       with half the tail, so it rises with absolute temperature as the OTAs' tanh
+       scale does.
+     - ``osc`` amplitude_mv: 117.5 mV at ss_cold, 149.3 mV at tt, 188.9 mV at ss_hot and 197.1 mV at ff_hot at the mid code. ``trim`` freq_held: 0.31 % at tt, 1.69 % at ff_cold, 5.86 % at ss_cold, 8.75 % at ff_hot and 13.37 % at ss_hot, where the row is missed and pending: the rise of the target with temperature costs about 3 points there (doc/design_notes.md).
+   * - R3
+     - serious
+     - The THD budget left out the OTAs' own tanh: 1.6 % at 200 mV and 2.4 % at
+       250 mV at PH, over 3 % at the top of a 150 to 250 mV target.
+     - Target near 140 mV at 27 C, PTAT, at least 100 mV at -40 C.
+     - ``trim`` thd: 1.66 to 2.16 % at every corner (ss_hot worst), 1.71 % at tt. ``osc`` thd_mismatch over 20 samples: 2.27 to 8.03 %, missed and pending.
+   * - R4
+     - serious
+     - Resetting the integrator each burst with k_start at 2.4 to 2.6 leaves the loop
+       0.5 to 0.9 of k to remove and a slow pole of 2 to 4.5 us: start-up 8 to 12 us
+       at ss_cold.
+     - k_start stays at 2.2 from the fixed mirror; PRESET preloads VREG and CREG to
+       about 2.5 uA of added current; the loop was designed on the envelope measured
+       by the regulation bench at each corner.
+     - ``trim`` startup_us: 3.00 to 5.19 us (ss_cold worst). ``regulation``: overshoot 0.19 to 1.38 % and settling 0.79 to 1.79 us for steps of 10 to 15 % at every corner. Row 32 shows
+       that the preload still arrives late.
+   * - R5
+     - serious
+     - Offsets put OTA1 off centre at DC, so over mismatch THD reached 6 to 8 % and
+       phase spacing 5.2 degrees with about 110 mV of output offset.
+     - OTA2's mirrors at L 2 (sinks 6/2, source standard-Vt 8/2) and without its
+       spare outputs, the op-amp's pair at W/L 7/2.1; the detector is AC-coupled and
+       full-wave about the star point, so no offset reads as amplitude.
+     - ``osc`` over 20 samples at tt: phase spacing 0.18 to 2.61 degrees (met), output offset 18 to 71 mV, THD 2.27 to 8.03 % (thd_mismatch missed), amplitude at least 129.9 mV, start-up at most 4.23 us. ``offset_gain_ota`` sigma 6.89 mV
+       (was 10.4), ``opamp_loaded`` offset sigma 3.82 mV (was 4.04).
+   * - R6
+     - minor
+     - IB2 now moves 30 to 50 %, which moves the in-phase mode's margin, estimated at
+       7 to 9 dB and never run.
+     - A bench of the in-phase loop, with every PH broken and the drawn wiring, at no
+       added IB2 and at 8 uA (the settled added current is 2.7 to 5.4 uA). It found
+       4.5 dB at ff_hot; OTA2 was redrawn with short inner nets, its attenuator units
+       went to L 7.2 and the op-amp's Rz to L 5.5.
+     - ``inphase_loop`` at every corner: 7.79 dB (ff_hot, no IB2 added) to 10.74 dB.
+   * - R7
+     - minor
+     - A count started at EN includes the start-up at a frequency 10 to 20 % low.
+     - TM rises at 5.2 us, after start-up.
+     - ``testmode``: {testmode}.
+   * - A1
+     - serious
+     - The trim range sat at its end: tt needed code 43, ss 62 of 63, and the ff
+       crossing with high passives ran out of range.
+     - The regulated ring runs near 2.0 MHz at code 32 (the lower amplitude raises
+       the frequency about 7 % per 100 mV).
+     - ``osc`` at tt 1.926 MHz, 3.7 % under 2.0 MHz (the aim was 3 %); ``trim`` codes 20 to 49, at least 14 codes from either end at every corner; ``make crossings``
+       (doc/crossings.md): codes 12 to 49 at three crossings; at ff, 125 C and 1.98 V with high passives the trim needs code 63 (1.98 MHz), so that crossing has no code to spare and stays pending.
+   * - A2
+     - moderate
+     - The comparator's hysteresis was 0.99 mV at ff_hot, under the 1.3 mV rms noise
+       estimate at PH, so SQA could chatter.
+     - The hysteresis comes from a small current that the output steers to one side
+       of the input pair; the old cross-coupled load stopped latching at ff_hot.
+       comparator_hysteresis is an own row of at least 5 mV.
+     - ``comparator`` at every corner: 9.64 mV (ff_cold) to 12.45 mV (ss_hot).
+   * - A3
+     - moderate
+     - The in-phase margin (review row 27) was interpolated and never run.
+     - As R6.
+     - ``inphase_loop``
+   * - A4
+     - minor
+     - The package euphony/ opened as "measurements" while it holds the block runs and
+       the ring model.
+     - Its opening line says what it holds.
+     - euphony/__init__.py
+   * - A5
+     - moderate
+     - The mismatch rows run at tt in CI, and rows 21 and 25 saw misses over mismatch
+       at ss_cold.
+     - ``make mc CORNER=ss_cold`` runs the 20 samples at any corner.
+     - ``make mc CORNER=ss_cold`` (outside CI): phase spacing 0.23 to 3.46 degrees (2 of 20 samples over 3), amplitude at least 98.1 mV (sample 19 under 100), start-up at most 7.20 us, THD 2.31 to 10.15 %; the misses are on the pending list.
+   * - A6
+     - minor
+     - signoff/euphony.toml's library reason said that the IP has no logic.
+     - It names the test-mode counter and the benches that judge it.
+     - signoff/euphony.toml
+   * - A7
+     - minor
+     - The missed crossing stood under a key without a colon, which stands for items
+       not built.
+     - The crossings' missed rows are listed as crossings:spec:ROW with the crossing named in the reason; crossing_ff_high_rc_trim is gone.
+     - signoff/pending
+   * - 32
+     - moderate
+     - amp_control's bias wakes after the release. PB carries 14 PMOS units of 4/4
+       (about 1.9 pF) that MB1 pulls down at 1 uA, and the error amplifier's tail
+       node CSO charges the pair's body at 1 uA, so at ss_cold CSO is 0.39 V at the
+       release and reaches its level only at 3.8 us. VINT is still rising at the
+       release at every corner (0.56 to 0.61 V), the loop is open while the ring
+       grows, and at ss_cold the envelope overshoots to 181 mV, 53 % over its final
+       119 mV, before the loop takes it back.
+     - Not fixed in this revision. startup stays met at every corner
+       (3.00 to 5.19 us in trim, 2.29 to 4.60 us in osc). The fix is a light PB (smaller units for MPP and MPT, or a
+       pull-down on PB during PRESET), CSO precharged during PRESET, or PRESET held
+       until amp_control's bias is up.
+     - review copies of ``osc`` at ss_cold, ss_hot and ff_hot with amp_control's
+       nodes saved
+   * - 33
+     - minor
+     - regulator_current_max is read while VINT still ramps (8.15 to 9.56 uA inside
+       the window at ss_hot), so it is not the end of the range, and the in-phase
+       bench's 8 uA rests on the settled currents rather than on a measured end.
+     - Not fixed. The row is reported only; the settled added current is 2.7 to
+       5.4 uA at the corners, inside the 0 to 8 uA that inphase_loop runs.
+     - ``regulator_range``; review copy with VINT saved
+   * - 34
+     - moderate
+     - The regulated model shared the large-signal drive of the first code among
+       every code of a condition, though at ss the searched codes run 1.5 to
+       2.1 MHz apart.
+     - A condition keeps a drive for each frequency that its codes need; a code
+       whose solved frequency lies over 3 % from the nearest drive gets its own.
+     - ``trim`` at every corner (model_error_pct)
+   * - 35
+     - minor
+     - The stand-in ring of the model's detector run sits at 2 MHz whatever the
+       code: 141, 144 and 147 mV at 1.4, 2.0 and 2.4 MHz at tt, about 2 % of
+       amplitude and 0.15 % of frequency at the ss and ff mid codes.
+     - Kept at 2 MHz, where the trim compares the model with the transistors.
+     - review copy of ``model_detector.spice`` at tt
+   * - 36
+     - minor
+     - The planted fault regulator_zero_shorted is caught at ff_cold alone (41.3 %
+       overshoot against 0.25 %), 11.1 % at tt and 0.86 % at ss_cold, and it runs
+       on a whole-circuit bench.
+     - Kept: the zero matters where the loop is fastest, and the fault is planted
+       in the drawing as in the schematic, so the regulation bench sees it. A short
+       loop bench of amp_control is not built.
+     - ``regulation`` on the patched copy, tt and ff_cold
+   * - 37
+     - minor
+     - The regulation post script took the level before the step while the envelope
+       could still be moving (the faulted ring at ss_cold read a 38 % step).
+     - It now fails when the envelope moves over 2 % in the microsecond before the
+       step.
+     - tests/test_regulation.py
+
+Rows 32 to 37 come from a review of the regulator, the offset work and the model change by
+a reviewer who had no part in them. The reviewer worked headroom at ss_cold and ff_hot,
+the range of the added current against each corner's need, the step response at ss_cold,
+start-up at ss_cold, ss_hot and ff_hot, a sleep and wake, detector mismatch over 10 seeds
+(141 to 154 mV about 144 mV), the mismatch of the three outputs (at most 3 % of the added
+current), the detector's ripple and its answer to phase offsets and harmonics, and the
+target's temperature law, and found the faults above; trim, the model bench, powerdown,
+the ring over mismatch and the crossings were not run in the review.

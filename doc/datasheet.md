@@ -10,7 +10,9 @@ weak-inversion OTA that closes a local loop through a two-MOSFET electronic resi
 and a second OTA that sets the section's DC gain k = 1/(R gm2). A servo holds R at a fixed
 multiple of a replica pair's 1/gm, so k is a ratio of matched currents and the frequency
 follows the bias current IB1 of the first OTA, which a 6-bit DAC sets. The first OTA's
-output to the next section limits softly, and that limit sets the amplitude. A comparator
+output to the next section limits softly, which stops the growth at start-up. Then the
+amplitude regulator (amp_control) raises the second OTA's current until the outputs sit at
+a target that follows the OTAs' own scale, about 150 mV at 27 C. A comparator
 squares PHA into SQA, and in test mode a counter measures SQA against the 10 MHz clock, so
 a tester can trim the frequency without an analog probe.
 
@@ -134,8 +136,8 @@ osc bench at tt (nominal, no mismatch sample, extracted core) from EN at the mid
 ![three outputs from EN](osc_tt.png)
 
 The outputs are filtered by the ring itself, with no capacitor outside each op-amp's
-Miller capacitor. Most of the distortion is the third harmonic of the soft limit in the
-first OTA, which the next section attenuates. The spectrum is PHA of the same run, over the
+Miller capacitor. With the amplitude regulated the limiter barely compresses, and most of
+the distortion is the OTAs' own tanh at the regulated swing. The spectrum is PHA of the same run, over the
 last eight periods of the record, which is the window in which the osc bench takes THD.
 
 ![spectrum of PHA](spectrum_tt.png)
@@ -164,9 +166,10 @@ power-down the outputs sit at VCM, where the coil driver's 200 kOhm holds them (
 
 The DAC gives IB1 = Iu (32 + TRIM), so to first order the frequency is proportional to
 32 + TRIM. The codes span 0.5 to 1.48 times the mid-code frequency, and one step is 1.6 %
-of the frequency at the mid code and 2 % near code 18. At ss the slower op-amps need a code
-near the top of the range (code 62 of 63 in this revision, so one code of range is left),
-and at ff a code below the mid code (25).
+of the frequency at the mid code and 2 % near code 18. In the sign-off run of this
+revision the trim keeps code 35 at tt, 49 at ss and 20 at ff, at least 14 codes from
+either end. The crossing of ff transistors with high passives at 125 C and 1.98 V needs
+code 63 (make crossings, doc/crossings.md).
 
 The figure gives the frequency at 27 C and 1.8 V against the code for each process. The
 lines are the Python model's curves (`doc/model_codes.csv`, from `make model-curves`,
@@ -219,18 +222,18 @@ real rising edge of SQA, whether SQA is high or low as TM rises.
 ## Model
 
 The frequency comes from a Python model of the ring (`euphony/model.py`) built from block
-runs of the three sections at the corner, with the extracted core's wiring. Its large-
-signal part matters: on the extracted core OTA1 compresses at the 300 mV of PH, and the
-limit cycle runs about 14 % below the small-signal ring (model bench at tt in the sign-off
-run, 1.76 against 2.04 MHz at the mid code). The trim bench runs the tester's
-search on the model and confirms the chosen code on transistors, and model_agreement
-holds the model to 3 % of the transistors at the confirmed code, trimmed and held. In
-this revision the model reads 2.1 to 2.8 % low at four corners and 3.6 % low at ss_hot,
-held, so model_agreement is missed there and stays on the pending list. Because the model
-reads low, its search lands one code above the transistors' best, and the confirmation
-moves one code down at every corner. The model's noise figure (model_noise_estimate,
-1.30 mV rms at PH from 0.1 to 10 MHz at tt) is an estimate from `.noise` of one section,
-because ngspice has no periodic noise analysis.
+runs of the three sections at the corner, with the extracted core's wiring. amp_control
+is run alone against a stand-in ring at the same condition, with the drawn regulator's
+wiring, and where it settles gives the regulated amplitude (154 mV at tt). The ring is
+then solved at that amplitude for its frequency and for the rise of gm2 that brings its
+loop gain to one, with each block's compression taken from a large-signal drive near the
+ring's frequency. The trim bench runs the tester's search on the model and confirms the
+chosen code on transistors, and model_agreement holds the model to 3 % of the transistors
+at the confirmed code, trimmed and held. In the sign-off run of this revision the model
+agrees within 0.93 to 1.73 % at every corner, and its search lands one code above the
+code that the transistors keep. The model's noise figure (model_noise_estimate, at PH
+from 0.1 to 10 MHz) is an estimate from `.noise` of one section, because ngspice has no
+periodic noise analysis.
 
 ## Output load
 
@@ -252,10 +255,10 @@ points. The rows table does not hold for such a load.
 
 ## Layout
 
-The core (three sections and the preset switch) is drawn by a Magic Tcl script and takes
-191,240 um2 (core.area_um2, from `signoff run signoff/core.toml`). Its own sign-off configuration requires zero DRC errors in
+The core (three sections, the preset switch and amp_control) is drawn by a Magic Tcl script
+and takes 621,750 um2 (core.area_um2, from `signoff run signoff/core.toml` in the sign-off
+run of this revision). Most of it is empty: amp_control is drawn in one row 991 um long,
+three times as wide as a section. Its own sign-off configuration requires zero DRC errors in
 KLayout and Magic and an LVS match in netgen. The blocks around it (mirrors, bias, DAC, servo,
 release, comparator, clock gate) and the counter are not drawn, and their area is not
 included.
-
-![core layout](core_layout.png)

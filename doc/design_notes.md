@@ -833,7 +833,8 @@ regulator's wiring (euphony.blocks.regulator_copy), which puts its amplitude at 
 **The regulator's row is 991 um long.** The leaf drawer puts every device of a cell in one
 row, and amp_control's 105 resistor units of L 100, six MIM units and 120 bias fingers of
 L 4 to 8 make it 991 um by 133 um, three times as wide as a section. The core's bounding
-box grew from 0.18 to about 0.64 mm2, most of it empty beside the sections. Folding the
+box grew from 0.18 to 0.62 mm2 (core.area_um2 621,750 um2 in the clean-clone sign-off
+run), most of it empty beside the sections. Folding the
 regulator into two rows (the coupling network and followers, then the loop) would bring
 the core back near its old width; it is not done in this revision.
 
