@@ -415,7 +415,7 @@ named in the last column, on the extracted core with the other blocks as schemat
      - minor
      - A count started at EN includes the start-up at a frequency 10 to 20 % low.
      - TM rises at 5.2 us, after start-up.
-     - ``testmode``: {testmode}.
+     - ``testmode`` at tt: TM at 5.2 us, the count reads 333 against 332.59 (0.41 counts).
    * - A1
      - serious
      - The trim range sat at its end: tt needed code 43, ss 62 of 63, and the ff
