@@ -847,6 +847,19 @@ flatter target trades this point for ss_cold (about 1.6 points gained at ss_hot 
 lost at ss_cold, scratch runs), because both ss corners sit at 1.62 V and fall with the
 supply. The DAC's temperature share is the lever left; it was not run.
 
+**The regulator loses the amplitude at ff, 125 C and 1.62 V.** At the crossing of ff
+devices with the low supply when hot (make crossings, extracted core) the ring at the mid
+code settles at 305 mV with 7.4 % THD and 47 mV of offset, against 199 mV and 2.26 % at
+ff_hot (1.98 V), and the trim's held run there falls 22.4 %. The regulator is not
+holding its target at that crossing; its headroom at 1.62 V with ff devices at 125 C is
+the first suspect. Not diagnosed in this revision; the row stands on the pending list
+under the crossings' keys.
+
+**The mid code at tt after OTA2's redraw.** The regulated ring ran at 1.960 MHz at the mid
+code at tt before OTA2's attenuator went to L 7.2 and at 1.926 MHz after it (osc, extracted
+core), 3.7 % under 2.0 MHz, a little outside the 3 % that centring the trim range aimed at.
+frequency_typ (1.7 to 2.3 MHz) holds, and the trim keeps codes 20 to 49 at the corners.
+
 ## Departures from the plan
 
 **gm_bias core devices.** The op-amp's input pair is pfet_01v8_lvt, but gm_bias's
