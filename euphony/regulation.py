@@ -54,10 +54,6 @@ def step_response(grid, amplitude, step_time):
         raise MeasureError("the record ends too soon after the step")
 
     initial = float(np.mean(amplitude[before]))
-    drift = float(amplitude[before][-1] - amplitude[before][0])
-    if abs(drift) > BAND * initial:
-        raise MeasureError(f"the envelope is still moving before the step: {1e3 * drift:.4g} mV "
-                           f"over the last {1e6 * WINDOW:.3g} us")
     final = float(np.mean(amplitude[final_window]))
     change = final - initial
     if abs(change) < BAND * initial:

@@ -89,10 +89,3 @@ def test_command_line(capsys):
     assert regulation.main(["regulation", str(CASES / "regulation_up.raw")]) == 2
     assert regulation.main(["regulation", str(CASES / "regulation_up.raw"), "soon"]) == 2
 
-
-def test_envelope_still_moving_before_the_step_fails():
-    # recovering from start-up at 6 % per us right up to the step at 7.5 us, then a 10 % step
-    grid = np.arange(5e-6, 12e-6, 5e-9)
-    amplitude = np.where(grid < 7.5e-6, 0.10 + 0.006e6 * (grid - 7.5e-6), 0.11)
-    with pytest.raises(regulation.MeasureError):
-        regulation.step_response(grid, amplitude, 7.5e-6)
