@@ -511,9 +511,12 @@ named in the last column, on the extracted core with the other blocks as schemat
      - minor
      - The regulation post script took the level before the step while the envelope
        could still be moving (the faulted ring at ss_cold read a 38 % step).
-     - It now fails when the envelope moves over 2 % in the microsecond before the
-       step.
-     - tests/test_regulation.py
+     - Not fixed. A check that failed the run when the envelope moved over 2 % in the
+       microsecond before the step was tried, and in the sign-off run it turned the
+       planted fault's overshoot at ff_cold (the faulted ring still ringing from its
+       start) into an error, so the fault went uncaught; it was taken back. The level
+       before the step is taken as it is, and step_pct is printed beside the figures.
+     - signoff run of signoff/euphony.toml (faults), clean clone of 2d7aebd
 
 Rows 32 to 37 come from a review of the regulator, the offset work and the model change by
 a reviewer who had no part in them. The reviewer worked headroom at ss_cold and ff_hot,
