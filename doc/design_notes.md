@@ -842,7 +842,8 @@ the core back near its old width; it is not done in this revision.
 temperature, as the OTAs' scale does, so at 125 C and 1.62 V PH sits near 197 mV against
 152 mV at 27 C and 1.8 V, and the frequency falls about 3 % more than before. In trim runs
 of this revision before OTA2's redraw (code 48 at ss_hot) the held frequency fell from
-1.995 to 1.743 MHz, 12.6 % against the 10 % row, where the limiter alone gave 9.40 %. A
+1.995 to 1.743 MHz, 12.6 % against the 10 % row, where the limiter alone gave 9.40 %; in
+the clean-clone sign-off run (code 49) it falls 13.37 %. A
 flatter target trades this point for ss_cold (about 1.6 points gained at ss_hot and 1.9
 lost at ss_cold, scratch runs), because both ss corners sit at 1.62 V and fall with the
 supply. The DAC's temperature share is the lever left; it was not run.
