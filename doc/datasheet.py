@@ -257,11 +257,18 @@ def netlist_kind(row, benches):
     if bench_name == "inphase_loop":
         return "section leaves with the extracted wiring"
     text = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
-    whole = "core" in bench.get("cell", []) or "bench/whole_ip.spice" in text
+    whole = "core" in bench.get("cell", []) or "bench/whole_ip.spice" in text or holds_core(text)
     kind = "extracted core" if whole else "schematic"
     if figure_name.startswith("model_"):
         return f"model against the {kind}"
     return kind
+
+
+def holds_core(deck):
+    """Whether a deck instantiates the core, alone or inside the IP's levels above it."""
+    joined = re.sub(r"\n\+", " ", deck)
+    return any(re.match(r"x\S*\s.*\s(core|euphony|euphony_blocks)\s*$", line, re.I)
+               for line in joined.splitlines())
 
 
 def short_about(row):
@@ -370,9 +377,13 @@ def rows_table(runs, rows, benches):
             worst = f"{entries[0][1]:.4g}{suffix} at {entries[0][0]}"
         else:
             worst = ""
+        netlist = netlist_kind(row, benches)
+        verdict = status.get(row.get('about', ''), '' if entries else 'not run')
+        if netlist != "schematic":
+            # signoff's status names the schematic for every bench of a models configuration
+            verdict = verdict.replace(" on the schematic", "")
         lines.append(f"| {short_about(row)} (`{row['name']}`) | {limit_text(row, unit)} "
-                     f"| {typical} | {worst} | {netlist_kind(row, benches)} | {row['figure'].split('.')[0]} "
-                     f"| {status.get(row.get('about', ''), '' if entries else 'not run')} |")
+                     f"| {typical} | {worst} | {netlist} | {row['figure'].split('.')[0]} | {verdict} |")
     return lines
 
 

@@ -29,7 +29,9 @@ BENCHES = [{"name": "osc", "deck": "bench/osc.spice"},
            {"name": "powerdown", "deck": "bench/powerdown.spice"},
            {"name": "section_loop", "deck": "bench/section_loop.spice"},
            {"name": "offset_gain_ota", "deck": "bench/offset_gain_ota.spice"},
-           {"name": "inphase_loop", "command": "python3 bench/inphase_loop.py", "cell": ["core"]}]
+           {"name": "inphase_loop", "command": "python3 bench/inphase_loop.py", "cell": ["core"]},
+           {"name": "regulation", "deck": "bench/regulation.spice"},
+           {"name": "regulator_range", "deck": "bench/regulator_range.spice"}]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -46,7 +48,7 @@ def test_rows_table():
     lines = datasheet.rows_table([RUN], ROWS, BENCHES)
     cells = {line.split("`")[1]: [c.strip() for c in line.strip("|").split("|")] for line in lines[2:]}
     assert cells["freq_trimmed"][1:] == ["at most 3 %", "0.38 %", "0.51 % at ff_cold", "extracted core",
-                                         "trim", "met on the schematic"]
+                                         "trim", "met"]
     assert cells["amplitude"][3] == "248 mV at ss_cold"
     assert cells["frequency_typ"][1:4] == ["1.7 to 2.3 MHz", "1.799 MHz", "1.799 MHz at tt"]
     assert cells["freq_untrimmed"][3] == "1.366 at ss_cold to 2.181 MHz at ff_hot"
@@ -62,6 +64,20 @@ def test_netlist_of_a_block_bench():
     assert datasheet.netlist_kind(row, BENCHES) == "schematic"
     row = {"name": "powerdown", "figure": "powerdown.idd_ua"}
     assert datasheet.netlist_kind(row, BENCHES) == "extracted core"
+
+
+def test_netlist_of_a_bench_that_holds_the_core_without_the_pin_fixture():
+    # regulation builds the IP from euphony_blocks itself, so it runs the drawn core
+    row = {"name": "regulation_overshoot", "figure": "regulation.overshoot_pct"}
+    assert datasheet.netlist_kind(row, BENCHES) == "extracted core"
+    row = {"name": "regulator_current_max", "figure": "regulator_range.ik_max_ua"}
+    assert datasheet.netlist_kind(row, BENCHES) == "schematic"
+
+
+def test_holds_core_reads_continuation_lines():
+    deck = "Xip A B C\n+ D E euphony_blocks\nXres V2 VR VC VSS mos_resistor\n"
+    assert datasheet.holds_core(deck)
+    assert not datasheet.holds_core("Xres V2 VR VC VSS mos_resistor\n.include core.spice\n")
 
 
 def test_table_between_markers(tmp_path):
