@@ -4,7 +4,7 @@ euphony-phase regulator range: amp_control's added current at both ends and at t
 Vdd VDD 0 {vdd}
 Ven ENSRC 0 PULSE(0 {vdd} 0.1u 1n 1n 1 2)
 Ren ENSRC EN 1k
-Vpr PRSRC 0 PWL(0 0 8u 0 8.001u {vdd})
+Vpr PRSRC 0 PWL(0 0 16u 0 16.001u {vdd})
 Rpr PRSRC PRESET 1k
 
 * VCM as at the pin
@@ -14,14 +14,15 @@ Ccm VCM 0 10p
 
 * Phases through the op-amps' output resistance: at VCM until 4 us, so the
 * detector reads no amplitude, then a 300 mV three-phase set at 2 MHz, far over
-* any target, until a second set in antiphase cancels it at 8 us, then at VCM
-* again with PRESET high.
+* any target, until a second set in antiphase cancels it at 16 us, then at VCM
+* again with PRESET high. The high end is read 12 us into the set, because the
+* integrator still ramps 4 us in at ss_hot.
 Vpa1 PA1 VCMSRC SIN(0 300m 2Meg 4u 0 0)
-Vpa2 PASRC PA1 SIN(0 300m 2Meg 8u 0 180)
+Vpa2 PASRC PA1 SIN(0 300m 2Meg 16u 0 180)
 Vpb1 PB1 VCMSRC SIN(0 300m 2Meg 4u 0 -120)
-Vpb2 PBSRC PB1 SIN(0 300m 2Meg 8u 0 60)
+Vpb2 PBSRC PB1 SIN(0 300m 2Meg 16u 0 60)
 Vpc1 PC1 VCMSRC SIN(0 300m 2Meg 4u 0 120)
-Vpc2 PCSRC PC1 SIN(0 300m 2Meg 8u 0 -60)
+Vpc2 PCSRC PC1 SIN(0 300m 2Meg 16u 0 -60)
 Rpa PASRC PHA 2k
 Rpb PBSRC PHB 2k
 Rpc PCSRC PHC 2k
@@ -46,17 +47,17 @@ XLc TC 0 tail_diode
 
 .control
 set num_threads=1
-tran 2n 12u 0 2n
+tran 2n 20u 0 2n
 
 * the worst of the three outputs at each end
 meas tran ka_low avg i(vka) from=3.5u to=4u
 meas tran kb_low avg i(vkb) from=3.5u to=4u
 meas tran kc_low avg i(vkc) from=3.5u to=4u
-meas tran ka_high avg i(vka) from=7.5u to=8u
-meas tran kb_high avg i(vkb) from=7.5u to=8u
-meas tran kc_high avg i(vkc) from=7.5u to=8u
-meas tran ka_preset avg i(vka) from=11.5u to=12u
-meas tran supply_high avg i(vsupply) from=7.5u to=8u
+meas tran ka_high avg i(vka) from=15.5u to=16u
+meas tran kb_high avg i(vkb) from=15.5u to=16u
+meas tran kc_high avg i(vkc) from=15.5u to=16u
+meas tran ka_preset avg i(vka) from=19.5u to=20u
+meas tran supply_high avg i(vsupply) from=15.5u to=16u
 let low = 1e6 * ka_low
 if kb_low * 1e6 > low
   let low = 1e6 * kb_low
@@ -71,11 +72,14 @@ end
 if kc_high * 1e6 < high
   let high = 1e6 * kc_high
 end
+meas tran ka_before avg i(vka) from=13.5u to=14u
+let drift = 100 * abs(ka_high - ka_before) / abs(ka_high)
 let preset = 1e6 * ka_preset
 let supply = 1e6 * supply_high
 echo "ik_min_ua = $&low"
 echo "ik_max_ua = $&high"
 echo "ik_preset_ua = $&preset"
 echo "idd_max_ua = $&supply"
+echo "ik_max_drift_pct = $&drift"
 .endc
 .end

@@ -55,7 +55,8 @@ testmode simulate: its netlist is extracted with capacitance from the layout, an
 blocks around it (mirrors, gm_bias, DAC, servo, release, comparator, clock gate) stay
 schematic with estimated wire loads on their long nets. The block benches (section_loop,
 servo_loop, bias_startup, opamp_loaded, section_gain, the offset and comparator benches)
-run on the schematic, while powerdown holds the whole IP and so the extracted core.
+run on the schematic, while powerdown and regulation hold the whole IP and so the extracted
+core.
 inphase_loop runs the three sections' leaves with their share of the drawn core's wiring,
 as the model's block runs do. The table is the same as the datasheet's (`doc/datasheet.md`). `make datasheet` writes both
 from the run folders named above the table, which for a release are those of the last

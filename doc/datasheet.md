@@ -62,11 +62,12 @@ row gives its typical value (tt) and its worst value with the corner or mismatch
 where it occurs. The Netlist column says
 what was simulated. The drawn core (three sections and the preset) is extracted from the
 layout with its capacitance in every bench that holds the whole IP (osc, trim, testmode,
-powerdown), while the blocks around it (mirrors, bias, DAC, servo, release, comparator,
+powerdown, regulation), while the blocks around it (mirrors, bias, DAC, servo, release, comparator,
 clock gate) stay schematic with estimated wire loads. The benches of single blocks and
 sections run on the schematic. signoff
 prints "on the schematic" for every row of this configuration, because some blocks of each
-bench are schematic.
+bench are schematic. The Status column leaves those words out where the Netlist column names
+the drawn core.
 
 In this revision the table comes from the sign-off run of CI on a clean clone of the
 repository at commit 2d7aebd (its build/signoff/euphony, every corner and the 20
