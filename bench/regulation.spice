@@ -7,8 +7,9 @@ euphony-phase regulation: a step of the amplitude target in the running ring
 * and amp_control's detector: a resistor in series with each detector input
 * goes from 1 Ohm to 30 kOhm at tstep. Against the detector's input (2.5 pF
 * into 200 kOhm) the loop then raises PH by 10 to 14 %.
-* The post script takes tstep in us from its own command line.
-.param code=32 ten=0.2u tstep=7.5u stop=12.5u tm=0 en_dc=0 rstep=30k
+* The step comes late enough for the slowest corner's envelope to have settled
+* from start-up. The post script takes tstep in us from its own command line.
+.param code=32 ten=0.2u tstep=9.5u stop=14.5u tm=0 en_dc=0 rstep=30k
 .csparam stop={stop}
 .csparam tstep={tstep}
 .csparam rstep={rstep}

@@ -43,8 +43,12 @@ def envelope(time, phases, period):
     return grid[2 * half:2 * half + len(smooth)], np.sqrt(smooth)
 
 
-def step_response(grid, amplitude, step_time):
-    """Figures of the envelope after a step at step_time, in percent and us."""
+def step_response(grid, amplitude, step_time, period=0.0):
+    """Figures of the envelope after a step at step_time, in percent and us.
+
+    The envelope averages over a period either side, so its drift before the
+    step is read in a window that ends a period before it.
+    """
     before = (grid >= step_time - WINDOW) & (grid < step_time)
     final_window = grid >= grid[-1] - WINDOW
     after = grid >= step_time
@@ -55,13 +59,19 @@ def step_response(grid, amplitude, step_time):
 
     initial = float(np.mean(amplitude[before]))
     final = float(np.mean(amplitude[final_window]))
+
+    # A ring still moving before the step gives no sound figures, so its
+    # movement is printed as a figure of its own and fails that row.
+    quiet = (grid >= step_time - WINDOW - period) & (grid < step_time - period)
+    drift = float(np.ptp(amplitude[quiet])) / initial
     change = final - initial
-    if abs(change) < BAND * initial:
+    if abs(change) < BAND * initial and drift <= BAND:
         raise MeasureError(f"no step in the envelope: {1e3 * initial:.4g} mV before, "
                            f"{1e3 * final:.4g} mV at the end")
 
-    excursion = np.sign(change) * (amplitude[after] - final)
-    overshoot = max(0.0, float(np.max(excursion))) / abs(change)
+    direction = np.sign(change) if change != 0 else 1.0
+    excursion = direction * (amplitude[after] - final)
+    overshoot = max(0.0, float(np.max(excursion))) / max(abs(change), BAND * initial)
 
     outside = np.nonzero(np.abs(amplitude[after] - final) > BAND * final)[0]
     settle = 0.0 if len(outside) == 0 else float(grid[after][outside[-1]] - step_time)
@@ -71,6 +81,7 @@ def step_response(grid, amplitude, step_time):
         "amplitude_before_mv": 1e3 * initial,
         "amplitude_after_mv": 1e3 * final,
         "step_pct": 100 * change / initial,
+        "drift_pct": 100 * drift,
     }
 
 
@@ -85,7 +96,7 @@ def figures(path, step_time):
     phases = [plot[name] for name in PHASES]
     period = coarse_period(time, phases[0], step_time, time[-1])
     grid, amplitude = envelope(time, phases, period)
-    return step_response(grid, amplitude, step_time)
+    return step_response(grid, amplitude, step_time, period)
 
 
 def main(argv):

@@ -52,6 +52,26 @@ def test_envelope_ignores_offsets_and_unequal_phases():
     assert np.mean(amplitude[settled]) == pytest.approx(0.140, rel=1e-3)
 
 
+def test_settled_ring_shows_no_drift():
+    assert figures("regulation_up.raw")["drift_pct"] < 0.1
+    assert figures("regulation_down.raw")["drift_pct"] < 0.1
+
+
+def test_ring_moving_at_the_step_is_a_figure_not_an_error():
+    rising, falling = figures("regulation_rising.raw"), figures("regulation_falling.raw")
+    assert rising["drift_pct"] == pytest.approx(5.0, rel=0.1)
+    assert falling["drift_pct"] == pytest.approx(rising["drift_pct"], rel=0.05)
+    assert rising["drift_pct"] > 100 * regulation.BAND
+
+
+def test_moving_ring_without_a_step_still_prints():
+    record = cases.record(cases.BEFORE * (1 - cases.RAMP * 1e-6), cases.RAMP)
+    grid, amplitude = regulation.envelope(record["time"], [record[n] for n in regulation.PHASES],
+                                          1 / cases.FREQUENCY)
+    result = regulation.step_response(grid, amplitude, cases.STEP_TIME, 1 / cases.FREQUENCY)
+    assert result["drift_pct"] > 100 * regulation.BAND
+
+
 def test_no_step_fails():
     with pytest.raises(MeasureError, match="no step"):
         figures("regulation_flat.raw")
