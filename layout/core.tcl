@@ -145,11 +145,17 @@ amp_control {
   MB0  n    40   8    10 IBIAS IBIAS VSS VSS
   MTM  n    16   8    4  S IBIAS VSS VSS
   MTR  n    8    8    2  SR IBIAS VSS VSS
-  MB1  n    16   8    4  PB IBIAS VSS VSS
-  MPB  plvt 8    4    2  PB PB VDD VDD
+  MB1  n    48   8    12 PB IBIAS VSS VSS
+  MPB  plvt 24   4    6  PB PB VDD VDD
   MPT  plvt 8    4    2  CSO PB VDD VDD
   MPP  plvt 40   4    10 PP PB VDD VDD
   MPS  p    1    0.15 1  VPRE PRB PP VDD
+  MPW  plvt 16   2    8  PW PB VDD VDD
+  MSW  p    1    0.15 1  CSO PRB PW VDD
+  MBS  n    8    1    2  BS IBIAS VSS VSS
+  MBR  n    8    1    2  BR IBIAS VSS VSS
+  MSS  n    0.42 0.15 1  S PRESET BS VSS
+  MSR  n    0.42 0.15 1  SR PRESET BR VSS
   MEA  p    32   4    4  DN S CSO CSO
   MEB  p    32   4    4  VREG SR CSO CSO
   MLA  n    4    8    1  DN DN VSS VSS
@@ -185,10 +191,14 @@ preset {
 
 # Placement of matched groups, left to right. A name stands for one of
 # its units (its fingers are shared out over its mentions), ~NAME for a
-# dummy of that unit tied to the bulk. Devices not named here follow as
-# single cells, at @p, @n, @res or @mim where given, else at the end.
+# dummy of that unit tied to the bulk, and | starts a new row above the
+# last. Devices not named here follow as single cells, at @p, @n, @res or
+# @mim where given, else at the end.
 # Each input pair sits next to its attenuator and its loads, and OTA2's
 # output devices at its left end by OUT's port, to keep the wires short.
+# amp_control is folded into four rows, bottom to top: the PMOS bias and
+# switches, the NMOS bias, the detector's chains with their followers
+# beside them (the taps and N stay inside one channel), and the MIMs.
 array set order {
 miller_opamp {
   EN2 S2
@@ -230,7 +240,17 @@ mos_resistor {
   ~M1 M1 M2 ~M1
 }
 amp_control {
-  CCA CCA CCB CCB CCC CCC
+  ~MPP MPP MPP MPB MPP MPT MPP MPP MPT MPP MPB MPP MPP MPP MPP ~MPP
+  ~MPD MPD MKA MKB MKC MKC MKB MKA MPD ~MPD
+  MI2 MI4 MPS MQ3 MQ4 MPW MPW MPW MPW MSW
+  ~MEA MEA MEB MEB MEA ~MEA
+  MI1 MI3 MSV MSI MQ1 MQ2 MQ5
+  |
+  ~MB0 MB0 MTM MB0 MB1 MB0 MTR MB0 MTM MB0 MB1 MB0 MB1 MB0 MTM MB0 MTR MB0 MB1 MTM MB0 ~MB0
+  MLA MLB MVP MV MVP MBS MBR MBR MBS MSS MSR
+  RS1 RS2 RS3 RS4 RSP1 RSP2
+  |
+  RZ1 RZ2 RZ3 RZ4 RZ5 RZ6 RZ7 RZ8 RZ9
   RBA1 RBA2 RBA3 RBA4 RBA5 RBA6 RBA7 RBA8 RBA9 RBA10
   RBB1 RBB2 RBB3 RBB4 RBB5 RBB6 RBB7 RBB8 RBB9 RBB10
   RBC1 RBC2 RBC3 RBC4 RBC5 RBC6 RBC7 RBC8 RBC9 RBC10
@@ -241,11 +261,8 @@ amp_control {
   RSB1 RSB2 RSB3 RSB4 RSB5 RSB6 RSB7 RSB8 RSB9 RSB10
   RSC1 RSC2 RSC3 RSC4 RSC5 RSC6 RSC7 RSC8 RSC9 RSC10
   ~MR MFTA MR MFTB MR MFTC MR MFMA MR MFMB MR MFMC MR ~MR
-  ~MB0 MB0 MTM MB0 MB1 MB0 MTR MB0 MTM MB0 MB1 MB0 MB1 MB0 MTM MB0 MTR MB0 MB1 MTM MB0 ~MB0
-  MLA MLB MVP MV MVP
-  ~MEA MEA MEB MEB MEA ~MEA
-  ~MPP MPP MPP MPB MPP MPT MPP MPP MPT MPP MPB MPP MPP MPP MPP ~MPP
-  ~MPD MPD MKA MKB MKC MKC MKB MKA MPD ~MPD
+  |
+  CREG CF CCA CCA CCB CCB CCC CCC
 }
 preset {
   RTOP RBOT MCUT MHOLD MHOLDB MHOLDC
@@ -289,10 +306,11 @@ set core_sections {
   Xc {VDD VSS VCM VR V1C V1B PHC VC IB1C IB2C IBOAC EN}
   Xb {VDD VSS VCM VR V1B V1A PHB VC IB1B IB2B IBOAB EN}
 }
-# leaves of the core level, bottom to top, each with its port nets
+# leaves of the core level, bottom to top, each with its port nets. The
+# preset sits right below the sections, so that the V1 trunks stay short.
 set core_leaves {
-  preset      {VCM VR PRESET V1A V1B V1C VSS}
   amp_control {VDD VSS VCM SENSEA SENSEB SENSEC IAMP EN PRESET IB2A IB2B IB2C}
+  preset      {VCM VR PRESET V1A V1B V1C VSS}
 }
 
 # Drawing rules, um
@@ -396,10 +414,11 @@ proc place {instance kind x y params} {
 
 # Leaf cells
 #
-# Every device sits in one row above a channel of horizontal metal3 tracks,
-# one per net. Each terminal drops a vertical metal2 (metal4 for a MIM)
-# stub to the track of its net, so stubs never cross each other. Resistor
-# ends that only meet their neighbour are joined by a metal1 strap instead.
+# Devices sit in rows, each above its own channel of horizontal metal3
+# tracks, one per net. Each terminal drops a vertical metal2 (metal4 for a
+# MIM) stub to the track of its net, so stubs never cross each other.
+# Resistor ends that only meet their neighbour are joined by a metal1 strap
+# instead. A net used in several rows joins their channels on a metal4 riser.
 
 proc expand_table {cell} {
     global table
@@ -448,7 +467,7 @@ proc draw_leaf {cell} {
     global order quiet ports track_pitch track_width device_gap group_gap leaf_tracks leaf_size
     set devices [expand_table $cell]
 
-    # units in placement order
+    # units in placement order, a | starting a new row above the last
     set sequence [string map {\n " "} $order($cell)]
     set named {}
     foreach token $sequence { lappend named [string trimleft $token ~] }
@@ -467,139 +486,188 @@ proc draw_leaf {cell} {
     }
     set sequence [lsearch -all -inline -not -glob $sequence @*]
     set mentions [dict create]
+    set rows {{}}
     foreach token $sequence {
+        if {$token eq "|"} { lappend rows {}; continue }
+        lset rows end [concat [lindex $rows end] [list $token]]
         if {[string index $token 0] ne "~"} { dict incr mentions $token }
     }
 
     load $cell
     set terminals {}
-    set x 2.0
-    set y [expr {1e6}]
-    set previous ""
     set nwell [dict create]
     set well 0
-    set well_bulk ""
     set resistor_ends {}
-    set chain_last {}
+    set mim_boxes {}
     set unit 0
-    set first_resistor 1
-    set last_length 0
+    set width 0.0
+    set row_base {}
+    set row_top 0.0
 
-    # pass 1: the row, with y = 0 at the bottom of the devices
-    foreach token $sequence {
-        set dummy [expr {[string index $token 0] eq "~"}]
-        set name [string trimleft $token ~]
-        set device [dict get $devices $name]
-        set kind [dict get $device kind]
-        set group [expr {$kind in {p plvt} ? "p" : $kind in {n nlvt} ? "n" : $kind}]
-        if {$previous ne "" && $previous ne $group} {
-            set x [expr {$x + $group_gap}]
-        }
-        # a p device whose body is not the last one's starts its own n-well
-        if {$group eq "p"} {
-            set bulk [lindex [dict get $device nets] 3]
-            if {$previous ne "p"} {
-                incr well
-            } elseif {$bulk ne $well_bulk} {
-                set x [expr {$x + 1.4}]
-                incr well
-            }
-            set well_bulk $bulk
-        }
-        set previous $group
-        incr unit
-        set instance "u$unit"
-
-        switch $kind {
-            res {
-                # a unit of another length gets its own guard ring
-                set length [dict get $device l]
-                if {!$first_resistor && $length != $last_length} {
-                    set x [expr {$x + 1.0}]
-                    set first_resistor 1
-                    set chain_last {}
-                }
-                set last_length $length
-                set params [list l $length]
-                if {$first_resistor} { lappend params viagb 100 }
-                lassign [place $instance res $x 0 $params] fixed real
-                lassign $fixed fx1 fy1 fx2 fy2
-                set cx [expr {$x - $fx1}]
-                set cy [expr {0 - $fy1}]
-                set end [expr {$fy2 - 1.645}]
-                lassign [dict get $device nets] a b
-                if {$dummy} { set a VSS; set b VSS }
-                # keep the net shared with the last unit at the same end
-                if {[llength $chain_last] > 0} {
-                    lassign $chain_last lasttop lastbottom
-                    if {$a eq $lasttop || $b eq $lastbottom} {
-                        set top $a; set bottom $b
-                    } else {
-                        set top $b; set bottom $a
-                    }
-                } else {
-                    set top $a; set bottom $b
-                }
-                lappend resistor_ends [list $cx $top $bottom [expr {$cy + $end}] [expr {$cy - $end}]]
-                set chain_last [list $top $bottom]
-                if {$first_resistor} {
-                    lappend terminals [list VSS [expr {$x}] 0.0 m1]
-                    set first_resistor 0
-                }
-                set x [expr {$x + ($fx2 - $fx1)}]
-            }
-            mim {
-                # a cap above the generator's 30 um is split into units of the
-                # same total area, as few and as long as allowed, because the
-                # extraction adds fringe capacitance along every unit's edge
-                set count [dict get $mentions $name]
-                set w [expr {min(30.0, double([dict get $device w]))}]
-                set l [expr {[dict get $device w] * [dict get $device l] / $count / $w}]
-                lassign [place $instance mim $x 0 [list w $w l $l]] fixed real
-                lassign $fixed fx1 fy1 fx2 fy2
-                set cx [expr {$x - $fx1}]
-                set cy [expr {0 - $fy1}]
-                lassign [dict get $device nets] top bottom
-                lappend terminals [list $top [expr {($x + $x + $fx2 - $fx1) / 2.0}] $cy m4]
-                lappend terminals [list $bottom [expr {$cx + $w / 2.0 + 0.67}] $cy m4]
-                set x [expr {[lindex $real 2] + 1.5}]
-            }
-            default {
-                set count [dict get $mentions $name]
-                set nf [expr {[dict get $device nf] / $count}]
-                set w [expr {double([dict get $device w]) / [dict get $device nf]}]
-                set l [dict get $device l]
-                lassign [place $instance $kind $x 0 [list w $w l $l nf $nf topc 0 viagb 100]] fixed real
-                lassign $fixed fx1 fy1 fx2 fy2
-                set cx [expr {$x - $fx1}]
-                # with no top contact the diffusion sits above the cell's centre,
-                # at a fixed distance from the guard ring below it
-                set gate_gap [expr {$kind in {p plvt} ? 0.32 : 0.275}]
-                set cy [expr {0.51 + $gate_gap + $w / 2.0}]
-                lassign [dict get $device nets] d g s b
-                if {$dummy} { set d $b; set g $b; set s $b }
-                set pitch [expr {$l + 0.29}]
-                set first [expr {$cx - $nf * $pitch / 2.0}]
-                set last [expr {$first + $nf * $pitch}]
-                # source and drain vias at the channel end of their stripes, so
-                # that the stubs beside each other stay short
-                set stripe_y [expr {0.51 + $gate_gap + 0.16}]
-                for {set k 0} {$k <= $nf} {incr k} {
-                    lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $stripe_y m1]
-                }
-                # gate pads on the channel side, strapped to a via beside the last stripe
-                set gate_y 0.51
-                hwire metal1 $gate_y [expr {$first + $pitch / 2.0}] [expr {$last + 0.45}] 0.23
-                lappend terminals [list $g [expr {$last + 0.45}] $gate_y m1]
-                lappend terminals [list $b [expr {$first - 0.42}] 0.0 m1]
-                if {$kind in {p plvt}} {
-                    dict lappend nwell $well {*}[lrange $real 0 3]
-                }
-                set x [expr {$x + ($fx2 - $fx1) + $device_gap}]
-            }
+    set uses [dict create]
+    dict for {name device} $devices {
+        foreach net [dict get $device nets] {
+            dict lappend uses $net [dict get $device kind]
         }
     }
-    set width [expr {$x + 2.0}]
+    set strapped [dict create]
+    dict for {net kinds} $uses {
+        if {$kinds eq "res res" && $net ni $ports($cell)} { dict set strapped $net 1 }
+    }
+
+    # pass 1: the rows, the lowest with y = 0 at the bottom of its devices
+    set row 0
+    foreach tokens $rows {
+        # a row above the first leaves room for a channel as deep as one
+        # level per net, since its tracks are laid out only after all rows
+        if {$row == 0} {
+            set yb 0.0
+        } else {
+            set row_nets {VSS}
+            foreach token $tokens {
+                set device [dict get $devices [string trimleft $token ~]]
+                if {[string index $token 0] eq "~"} {
+                    lappend row_nets [lindex [dict get $device nets] end]
+                } else {
+                    lappend row_nets {*}[dict get $device nets]
+                }
+            }
+            # a net between two resistor units only gets a strap in the row
+            set levels 1
+            foreach net [lsort -unique $row_nets] {
+                if {[dict exists $strapped $net]} continue
+                incr levels
+            }
+            if {[info exists quiet($cell)]} {
+                foreach net $quiet($cell) { if {$net in $row_nets} { incr levels 2 } }
+            }
+            set yb [expr {$row_top + 3.1 + ($levels - 1) * $track_pitch}]
+        }
+        lappend row_base $yb
+        set x 2.0
+        set previous ""
+        set well_bulk ""
+        set chain_last {}
+        set first_resistor 1
+        set last_length 0
+        foreach token $tokens {
+            set dummy [expr {[string index $token 0] eq "~"}]
+            set name [string trimleft $token ~]
+            set device [dict get $devices $name]
+            set kind [dict get $device kind]
+            set group [expr {$kind in {p plvt} ? "p" : $kind in {n nlvt} ? "n" : $kind}]
+            if {$previous ne "" && $previous ne $group} {
+                set x [expr {$x + $group_gap}]
+            }
+            # a p device whose body is not the last one's starts its own n-well
+            if {$group eq "p"} {
+                set bulk [lindex [dict get $device nets] 3]
+                if {$previous ne "p"} {
+                    incr well
+                } elseif {$bulk ne $well_bulk} {
+                    set x [expr {$x + 1.4}]
+                    incr well
+                }
+                set well_bulk $bulk
+            }
+            set previous $group
+            incr unit
+            set instance "u$unit"
+
+            switch $kind {
+                res {
+                    # a unit of another length gets its own guard ring
+                    set length [dict get $device l]
+                    if {!$first_resistor && $length != $last_length} {
+                        set x [expr {$x + 1.0}]
+                        set first_resistor 1
+                        set chain_last {}
+                    }
+                    set last_length $length
+                    set params [list l $length]
+                    if {$first_resistor} { lappend params viagb 100 }
+                    lassign [place $instance res $x $yb $params] fixed real
+                    lassign $fixed fx1 fy1 fx2 fy2
+                    set cx [expr {$x - $fx1}]
+                    set cy [expr {$yb - $fy1}]
+                    set end [expr {$fy2 - 1.645}]
+                    lassign [dict get $device nets] a b
+                    if {$dummy} { set a VSS; set b VSS }
+                    # keep the net shared with the last unit at the same end
+                    if {[llength $chain_last] > 0} {
+                        lassign $chain_last lasttop lastbottom
+                        if {$a eq $lasttop || $b eq $lastbottom} {
+                            set top $a; set bottom $b
+                        } else {
+                            set top $b; set bottom $a
+                        }
+                    } else {
+                        set top $a; set bottom $b
+                    }
+                    lappend resistor_ends [list $cx $top $bottom [expr {$cy + $end}] [expr {$cy - $end}] $row]
+                    set chain_last [list $top $bottom]
+                    if {$first_resistor} {
+                        lappend terminals [list VSS [expr {$x}] $yb m1 $row]
+                        set first_resistor 0
+                    }
+                    set x [expr {$x + ($fx2 - $fx1)}]
+                }
+                mim {
+                    # a cap above the generator's 30 um is split into units of the
+                    # same total area, as few and as long as allowed, because the
+                    # extraction adds fringe capacitance along every unit's edge
+                    set count [dict get $mentions $name]
+                    set w [expr {min(30.0, double([dict get $device w]))}]
+                    set l [expr {[dict get $device w] * [dict get $device l] / $count / $w}]
+                    lassign [place $instance mim $x $yb [list w $w l $l]] fixed real
+                    lassign $fixed fx1 fy1 fx2 fy2
+                    set cx [expr {$x - $fx1}]
+                    set cy [expr {$yb - $fy1}]
+                    lassign [dict get $device nets] top bottom
+                    lappend terminals [list $top [expr {($x + $x + $fx2 - $fx1) / 2.0}] $cy m4 $row]
+                    lappend terminals [list $bottom [expr {$cx + $w / 2.0 + 0.67}] $cy m4 $row]
+                    lappend mim_boxes [list $row {*}[lrange $real 0 3]]
+                    set x [expr {[lindex $real 2] + 1.5}]
+                }
+                default {
+                    set count [dict get $mentions $name]
+                    set nf [expr {[dict get $device nf] / $count}]
+                    set w [expr {double([dict get $device w]) / [dict get $device nf]}]
+                    set l [dict get $device l]
+                    lassign [place $instance $kind $x $yb [list w $w l $l nf $nf topc 0 viagb 100]] fixed real
+                    lassign $fixed fx1 fy1 fx2 fy2
+                    set cx [expr {$x - $fx1}]
+                    # with no top contact the diffusion sits above the cell's centre,
+                    # at a fixed distance from the guard ring below it
+                    set gate_gap [expr {$kind in {p plvt} ? 0.32 : 0.275}]
+                    lassign [dict get $device nets] d g s b
+                    if {$dummy} { set d $b; set g $b; set s $b }
+                    set pitch [expr {$l + 0.29}]
+                    set first [expr {$cx - $nf * $pitch / 2.0}]
+                    set last [expr {$first + $nf * $pitch}]
+                    # source and drain vias at the channel end of their stripes, so
+                    # that the stubs beside each other stay short
+                    set stripe_y [expr {$yb + 0.51 + $gate_gap + 0.16}]
+                    for {set k 0} {$k <= $nf} {incr k} {
+                        lappend terminals [list [expr {$k % 2 ? $d : $s}] [expr {$first + $k * $pitch}] $stripe_y m1 $row]
+                    }
+                    # gate pads on the channel side, strapped to a via beside the last stripe
+                    set gate_y [expr {$yb + 0.51}]
+                    hwire metal1 $gate_y [expr {$first + $pitch / 2.0}] [expr {$last + 0.45}] 0.23
+                    lappend terminals [list $g [expr {$last + 0.45}] $gate_y m1 $row]
+                    lappend terminals [list $b [expr {$first - 0.42}] $yb m1 $row]
+                    if {$kind in {p plvt}} {
+                        dict lappend nwell $well {*}[lrange $real 0 3]
+                    }
+                    set x [expr {$x + ($fx2 - $fx1) + $device_gap}]
+                }
+            }
+            set row_top [expr {max($row_top, [lindex $real 3])}]
+        }
+        set width [expr {max($width, $x + 2.0)}]
+        incr row
+    }
+    set row_count $row
 
     # one n-well over each run of p devices on the same body
     dict for {index boxes} $nwell {
@@ -623,61 +691,127 @@ proc draw_leaf {cell} {
         lassign $list e1 e2
         if {[lindex $e1 0] ne [lindex $e2 0]} continue
         if {abs([lindex $e1 1] - [lindex $e2 1]) > 1.6} continue
+        if {abs([lindex $e1 2] - [lindex $e2 2]) > 0.01} continue
         hwire metal1 [lindex $e1 2] [lindex $e1 1] [lindex $e2 1] 0.3
         lappend local $net
     }
     foreach r $resistor_ends {
-        lassign $r cx top bottom ytop ybottom
-        if {$bottom ni $local} { lappend terminals [list $bottom $cx $ybottom m1] }
+        lassign $r cx top bottom ytop ybottom row
+        if {$bottom ni $local} { lappend terminals [list $bottom $cx $ybottom m1 $row] }
         if {$top ni $local} {
             # the top end steps aside into the gap so that its stub passes the body
             hwire metal1 $ytop $cx [expr {$cx + 0.74}] 0.26
-            lappend terminals [list $top [expr {$cx + 0.74}] $ytop m1]
+            lappend terminals [list $top [expr {$cx + 0.74}] $ytop m1 $row]
         }
     }
 
-    # channel tracks below the row, each as long as its stubs need. Nets
+    # rows of each net; a port is labelled in the lowest of them
+    set net_rows [dict create]
+    foreach t $terminals {
+        lassign $t net tx ty type row
+        if {![dict exists $net_rows $net] || $row ni [dict get $net_rows $net]} {
+            dict lappend net_rows $net $row
+        }
+    }
+    foreach net $ports($cell) {
+        if {![dict exists $net_rows $net]} { dict set net_rows $net 0 }
+    }
+
+    # A net in more than one row climbs between their channels on a metal4
+    # riser, placed by its leftmost terminal in its highest row and moved
+    # aside from other risers and from the MIMs and their metal4 stubs.
+    set risers [dict create]
+    set placed {}
+    set mim_stubs {}
+    foreach t $terminals {
+        if {[lindex $t 3] eq "m4"} { lappend mim_stubs [list [lindex $t 4] [lindex $t 1]] }
+    }
+    dict for {net list} $net_rows {
+        if {[llength $list] < 2} continue
+        set low [tcl::mathfunc::min {*}$list]
+        set high [tcl::mathfunc::max {*}$list]
+        set want 1e9
+        foreach t $terminals {
+            if {[lindex $t 0] eq $net && [lindex $t 4] == $high} { set want [expr {min($want, [lindex $t 1])}] }
+        }
+        for {set k 0} {$k < 4000} {incr k} {
+            set rx [expr {$want + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 1.0}]
+            if {$rx < 2.0 || $rx > $width - 1.0} continue
+            set clear 1
+            foreach p $placed {
+                lassign $p px plow phigh
+                if {abs($px - $rx) < 1.0 && $plow <= $high && $low <= $phigh} { set clear 0; break }
+            }
+            foreach m $mim_stubs {
+                lassign $m mrow mx
+                if {$clear && abs($mx - $rx) < 1.0 && $mrow >= $low && $mrow <= $high} { set clear 0 }
+            }
+            foreach b $mim_boxes {
+                lassign $b mrow x1 y1 x2 y2
+                if {$clear && $mrow >= $low && $mrow < $high && $rx > $x1 - 1.0 && $rx < $x2 + 1.0} { set clear 0 }
+            }
+            if {$clear} break
+        }
+        if {!$clear} { error "no room for the riser of $net in $cell" }
+        lappend placed [list $rx $low $high]
+        dict set risers $net $rx
+    }
+
+    # channel tracks below each row, each as long as its stubs need. Nets
     # are taken from the left and share a level where they do not overlap,
     # which keeps the channel and the coupling between tracks small.
-    set span [dict create]
-    foreach net $ports($cell) { dict set span $net [list 0.2 0.6] }
-    foreach t $terminals {
-        lassign $t net tx
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] x1 x2
-            dict set span $net [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}]]
-        } else {
-            dict set span $net [list $tx $tx]
-        }
-    }
-    # Quiet nets come first, nearest the row, with an empty level between
-    # them, because their capacitance to ground sets a divider ratio.
-    set nets [lsort -real -index 1 [lmap {net range} $span {list $net [lindex $range 0]}]]
     set quiet_nets [expr {[info exists quiet($cell)] ? $quiet($cell) : {}}]
-    set ends {}
-    set step 2
-    foreach pass {quiet normal} {
-        foreach item $nets {
-            set net [lindex $item 0]
-            if {($net in $quiet_nets) != ($pass eq "quiet")} continue
-            lassign [dict get $span $net] x1 x2
-            set level [expr {$pass eq "quiet" ? 0 : $first_normal}]
-            while {$level < [llength $ends] && [lindex $ends $level] > $x1 - 1.0} { incr level $step }
-            while {$level >= [llength $ends]} { lappend ends -1e6 }
-            lset ends $level $x2
-            set ty [expr {-1.9 - $level * $track_pitch}]
-            dict set trackY $net $ty
-            hwire metal3 $ty $x1 $x2 $track_width
+    set bottom_y 0.0
+    for {set row 0} {$row < $row_count} {incr row} {
+        set yb [lindex $row_base $row]
+        set span [dict create]
+        foreach net $ports($cell) {
+            if {[lindex [lsort -integer [dict get $net_rows $net]] 0] == $row} { dict set span $net [list 0.2 0.6] }
         }
-        set first_normal [expr {[llength $ends] + ([llength $ends] > 0 ? 1 : 0)}]
-        set step 1
+        foreach t $terminals {
+            lassign $t net tx ty type trow
+            if {$trow != $row} continue
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] x1 x2
+                dict set span $net [list [expr {min($x1, $tx)}] [expr {max($x2, $tx)}]]
+            } else {
+                dict set span $net [list $tx $tx]
+            }
+        }
+        dict for {net rx} $risers {
+            if {![dict exists $span $net]} continue
+            lassign [dict get $span $net] x1 x2
+            dict set span $net [list [expr {min($x1, $rx)}] [expr {max($x2, $rx)}]]
+        }
+        # Quiet nets come first, nearest the row, with an empty level between
+        # them, because their capacitance to ground sets a divider ratio.
+        set nets [lsort -real -index 1 [lmap {net range} $span {list $net [lindex $range 0]}]]
+        set ends {}
+        set step 2
+        set first_normal 0
+        foreach pass {quiet normal} {
+            foreach item $nets {
+                set net [lindex $item 0]
+                if {($net in $quiet_nets) != ($pass eq "quiet")} continue
+                lassign [dict get $span $net] x1 x2
+                set level [expr {$pass eq "quiet" ? 0 : $first_normal}]
+                while {$level < [llength $ends] && [lindex $ends $level] > $x1 - 1.0} { incr level $step }
+                while {$level >= [llength $ends]} { lappend ends -1e6 }
+                lset ends $level $x2
+                set ty [expr {$yb - 1.9 - $level * $track_pitch}]
+                dict set trackY $net,$row $ty
+                hwire metal3 $ty $x1 $x2 $track_width
+            }
+            set first_normal [expr {[llength $ends] + ([llength $ends] > 0 ? 1 : 0)}]
+            set step 1
+        }
+        if {$row == 0} { set bottom_y [expr {$yb - 1.9 - ([llength $ends] - 1) * $track_pitch - 1.0}] }
     }
-    set bottom_y [expr {-1.9 - ([llength $ends] - 1) * $track_pitch - 1.0}]
 
     # stubs
     foreach t $terminals {
-        lassign $t net tx ty type
-        set track [dict get $trackY $net]
+        lassign $t net tx ty type row
+        set track [dict get $trackY $net,$row]
         if {$type eq "m1"} {
             via1 $tx $ty
             vwire metal2 $tx $ty $track 0.2
@@ -688,20 +822,32 @@ proc draw_leaf {cell} {
         }
     }
 
+    # risers
+    dict for {net rx} $risers {
+        set ys {}
+        foreach row [dict get $net_rows $net] {
+            set ty [dict get $trackY $net,$row]
+            via3 $rx $ty
+            lappend ys $ty
+        }
+        vwire metal4 $rx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    }
+
     # port labels at the left end of their tracks
     set index 1
     foreach net $ports($cell) {
-        set ty [dict get $trackY $net]
+        set home [lindex [lsort -integer [dict get $net_rows $net]] 0]
+        set ty [dict get $trackY $net,$home]
         port_label $net metal3 0.2 [expr {$ty - 0.2}] 0.6 [expr {$ty + 0.2}] $index
+        set leaf_tracks($cell,$net) [expr {$ty - $bottom_y}]
         incr index
     }
 
-    # record tracks relative to the lower left of the cell
+    # record the size relative to the lower left of the cell
     select top cell
     set bbox [select bbox]
     select clear
     set height [expr {[lindex $bbox 3] / 200.0 - $bottom_y}]
-    dict for {net ty} $trackY { set leaf_tracks($cell,$net) [expr {$ty - $bottom_y}] }
     set leaf_size($cell) [list $width $height $bottom_y]
 }
 
