@@ -783,6 +783,11 @@ proc draw_leaf {cell} {
             lassign [dict get $span $net] x1 x2
             dict set span $net [list [expr {min($x1, $rx)}] [expr {max($x2, $rx)}]]
         }
+        # a net with one stub in this row still gets the metal3 minimum area
+        dict for {net range} $span {
+            lassign $range x1 x2
+            if {$x2 - $x1 < 0.6} { dict set span $net [list $x1 [expr {$x1 + 0.6}]] }
+        }
         # Quiet nets come first, nearest the row, with an empty level between
         # them, because their capacitance to ground sets a divider ratio.
         set nets [lsort -real -index 1 [lmap {net range} $span {list $net [lindex $range 0]}]]
