@@ -511,12 +511,13 @@ named in the last column, on the extracted core with the other blocks as schemat
      - minor
      - The regulation post script took the level before the step while the envelope
        could still be moving (the faulted ring at ss_cold read a 38 % step).
-     - Not fixed. A check that failed the run when the envelope moved over 2 % in the
-       microsecond before the step was tried, and in the sign-off run it turned the
-       planted fault's overshoot at ff_cold (the faulted ring still ringing from its
-       start) into an error, so the fault went uncaught; it was taken back. The level
-       before the step is taken as it is, and step_pct is printed beside the figures.
-     - signoff run of signoff/euphony.toml (faults), clean clone of 2d7aebd
+     - The step comes at 9.5 us instead of 7.5 us, and the envelope's change over the
+       microsecond before it is printed as drift_pct, a figure with its own row
+       (regulation_drift, at most 2 %), never an error. The planted fault still fails
+       regulation_overshoot at ff_cold on a settled ring (21.3 % with 1.83 % of drift);
+       at ss_cold the faulted ring is still moving at the step (2.33 %) and fails the
+       drift row.
+     - ``regulation`` at tt, ss_cold and ff_cold on the design and on the patched copy
 
 Rows 32 to 37 come from a review of the regulator, the offset work and the model change by
 a reviewer who had no part in them. The reviewer worked headroom at ss_cold and ff_hot,

@@ -782,6 +782,24 @@ The planted fault `regulator_zero_shorted` puts CREG straight on VREG, which lea
 of the loop. On a patched copy the regulation bench gives 24.7 % overshoot at tt and
 21.8 % at ff_hot, over the 20 % row, and 4.9 % at ss_cold.
 
+**The level before the step.** The regulation bench took the envelope's level in the
+microsecond before the target step at 7.5 us, while a slow corner or a faulted ring could
+still be moving there (the faulted ring at ss_cold read a 38 % step). The step now comes at
+9.5 us, and the post script prints the envelope's change over the microsecond that ends a
+period before the step (drift_pct, the envelope being a two-period average). A ring still
+moving at the step is then a failed figure on its own row (regulation_drift, at most 2 %,
+the settling band), not an error that would leave a planted fault uncaught. From the
+regulation bench (extracted core, this revision):
+
+| Corner | Design: overshoot, settling, drift | regulator_zero_shorted: overshoot, settling, drift |
+|---|---|---|
+| tt | 0.93 %, 1.15 us, 0.02 % | 6.21 %, 1.97 us, 1.61 % |
+| ss_cold | 1.54 %, 1.89 us, 0.63 % | 0.64 %, 2.68 us, 2.33 % |
+| ff_cold | 0.28 %, 0.92 us, 0.02 % | 21.3 %, 2.81 us, 1.83 % |
+
+The fault is caught at ff_cold on a settled ring (21.3 % against the 20 % row, drift
+under 2 %); at ss_cold the faulted ring is still moving at 9.5 us and fails the drift row.
+
 **Ratios from finger counts.** The replica tail was first drawn as W 4 in four fingers
 against a main tail of W 9 in nine fingers. The kit bins its models by total width, so the
 two used different models and the replica carried 0.227 uA instead of 0.444 uA (scratch
@@ -830,13 +848,18 @@ them. The taps fell to 30 to 48 fF and N to 79 fF, and the ring settles at 150 m
 1.75 % THD at tt (osc, extracted core). The model's run of amp_control carries the drawn
 regulator's wiring (euphony.blocks.regulator_copy), which puts its amplitude at 154 mV.
 
-**The regulator's row is 991 um long.** The leaf drawer puts every device of a cell in one
+**The regulator's row was 991 um long.** The leaf drawer put every device of a cell in one
 row, and amp_control's 105 resistor units of L 100, six MIM units and 120 bias fingers of
-L 4 to 8 make it 991 um by 133 um, three times as wide as a section. The core's bounding
+L 4 to 8 made it 991 um by 123 um, three times as wide as a section. The core's bounding
 box grew from 0.18 to 0.62 mm2 (core.area_um2 621,750 um2 in the clean-clone sign-off
-run), most of it empty beside the sections. Folding the
-regulator into two rows (the coupling network and followers, then the loop) would bring
-the core back near its old width; it is not done in this revision.
+run), most of it empty beside the sections. The drawer now takes row breaks (a `|` in a
+cell's placement list) and lays every row over its own channel of tracks, with a metal4
+riser for each net that is used in more than one row. amp_control is drawn in four rows:
+the PMOS bias, switches and the error amplifier's pair, then the NMOS bias, then the
+detector's chains with the followers beside them, and the MIMs on top. The taps and N
+stay inside one channel as before (TA..TC 30 to 31 fF, MA..MC 42 to 46 fF, N 69 fF,
+extracted). The block is 330 um by 207 um and the core 385 um by 684 um, 0.263 mm2. The
+other leaves are drawn exactly as before (their GDS XOR to nothing).
 
 **The held frequency at ss_hot with the regulated ring.** The target rises with absolute
 temperature, as the OTAs' scale does, so at 125 C and 1.62 V PH sits near 197 mV against
@@ -852,9 +875,30 @@ supply. The DAC's temperature share is the lever left; it was not run.
 devices with the low supply when hot (make crossings, extracted core) the ring at the mid
 code settles at 305 mV with 7.4 % THD and 47 mV of offset, against 199 mV and 2.26 % at
 ff_hot (1.98 V), and the trim's held run there falls 22.4 %. The regulator is not
-holding its target at that crossing; its headroom at 1.62 V with ff devices at 125 C is
-the first suspect. Not diagnosed in this revision; the row stands on the pending list
-under the crossings' keys.
+holding its target at that crossing. The same osc run on the schematic holds 190 mV with
+2.8 % THD and 12.8 mV of offset (signoff sim with --schematic), and regulator_range still
+gives 19.9 uA there, so the headroom that we first suspected is not the cause.
+
+**What the drawing adds at ff, 125 C and 1.62 V.** We split the crossing on scratch copies
+of the osc deck at the mid code, with groups of the extracted wiring capacitors taken out
+(extracted core before the fold; these copies ran without the bench's ngspice settings,
+and there the drawn core gives 302 mV and the schematic 196 mV). The devices are not the
+cause: the extracted transistors, resistors and MIMs equal the schematic's finger by
+finger, the extra junction area sits on dummies tied to their own nets, and the extracted
+core without any wiring capacitance gives 196 mV and 3.5 % THD. amp_control's own wiring
+is not it either (302 mV without it). The lag is spread over two groups, each worth about
+half: OTA1's inner nodes (246 mV without them, mostly the pair drains, mirrors and
+cascodes) and the three V1 nets (246 mV without their 190 to 210 fF each, of which 42 fF
+goes to VSS, 26 fF to VDD, 21 fF to the V2 of the section that drives it and 24 fF to the
+next V1). The ring then runs at 1.81 MHz against 2.66 MHz on the schematic and stays
+clipped at VCM + 250 mV, with VREG at its top (1.35 V under CSO at 1.40 V). More current
+does not take it out: 4 uA added to each IB2 by ideal sources (a diagnosis copy with the
+bench's settings) gave 318 mV instead of 305 mV, and a copy with MPD and MKA..C doubled
+gave 307 mV, so amp_control's range is not what is missing. Moving the preset next to the
+sections shortened the V1 nets only to 177 to 197 fF, and the crossing still gives
+301 mV and 7.3 % THD (osc, ff_hot_low_vdd, extracted core, this revision). Not mended.
+The case is kept as the row thd_hot_low_supply (osc at ff_hot with VDD at 1.62 V), and
+the lag has to come back out of OTA1's inner wiring and the V1 nets.
 
 **The mid code at tt after OTA2's redraw.** The regulated ring ran at 1.960 MHz at the mid
 code at tt before OTA2's attenuator went to L 7.2 and at 1.926 MHz after it (osc, extracted
