@@ -469,12 +469,17 @@ named in the last column, on the extracted core with the other blocks as schemat
        release at every corner (0.56 to 0.61 V), the loop is open while the ring
        grows, and at ss_cold the envelope overshoots to 181 mV, 53 % over its final
        119 mV, before the loop takes it back.
-     - Not fixed in this revision. startup stays met at every corner
-       (3.00 to 5.19 us in trim, 2.29 to 4.60 us in osc). The fix is a light PB (smaller units for MPP and MPT, or a
-       pull-down on PB during PRESET), CSO precharged during PRESET, or PRESET held
-       until amp_control's bias is up.
-     - review copies of ``osc`` at ss_cold, ss_hot and ff_hot with amp_control's
-       nodes saved
+     - PB's diode is six units pulled by 3 uA, and while PRESET is high light units
+       add about 4 uA into CSO and pull about 4 uA from each of S and SR, so CSO is
+       within 60 mV of its level and the detector has settled at the release. The
+       loop is then awake while the ring grows, and the start-up overshoot becomes
+       its own: 31.2 % at ss_cold (38.4 % before), 28.0 % at ss_hot (8.2 %) and
+       40.4 % at ff_hot (17.4 %), because the error amplifier's whole tail current
+       through RZ pulls VREG 0.2 to 0.3 V under VINT during the growth. startup stays
+       met (5.22, 4.21 and 2.96 us). The proportional path is left to the loop's
+       redesign.
+     - copies of ``osc`` at ss_cold, ss_hot and ff_hot with amp_control's nodes
+       saved
    * - 33
      - minor
      - regulator_current_max is read while VINT still ramps (8.15 to 9.56 uA inside

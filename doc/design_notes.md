@@ -861,6 +861,35 @@ stay inside one channel as before (TA..TC 30 to 31 fF, MA..MC 42 to 46 fF, N 69 
 extracted). The block is 330 um by 207 um and the core 385 um by 684 um, 0.263 mm2. The
 other leaves are drawn exactly as before (their GDS XOR to nothing).
 
+**The bias woke after the release.** PB carried 14 PMOS units of W/L 4/4 (about 1.9 pF)
+pulled down by 1 uA, the error amplifier's tail CSO then charged the pair at 1 uA, and
+the followers' sources S and SR, which float high while the block is off, came down on
+their own tails of 1 and 0.5 uA. At ss_cold IAMP itself is up only about 2 us after EN
+and PRESET falls near 2.7 us, so the loop was still open while the ring grew. PB now
+has a diode of six units pulled by 3 uA (the same 0.5 uA a unit, so every copy keeps its
+current), and while PRESET is high eight light W/L 2/2 units add about 4 uA into CSO and
+two W/L 4/1 units pull about 4 uA each from S and SR, equal so that they fall together.
+At the release CSO is within 60 mV of its level and S and SR have come down from their
+off-state levels at ss_cold, ss_hot and ff_hot. The envelope's peak
+over its final value and the start-up time (copies of the osc deck at the mid code with
+amp_control's nodes saved, extracted core):
+
+| Corner | Before: peak, start-up | After: peak, start-up |
+|---|---|---|
+| ss_cold | 165.3 mV, 38.4 % over 119.4 mV, 4.60 us | 158.1 mV, 31.2 % over 120.5 mV, 5.22 us |
+| ss_hot | 192.6 mV, 8.2 % over 178.1 mV, 3.89 us | 230.5 mV, 28.0 % over 180.1 mV, 4.21 us |
+| ff_hot | 229.8 mV, 17.4 % over 195.8 mV, 2.29 us | 278.1 mV, 40.4 % over 198.1 mV, 2.96 us |
+
+With the loop awake the overshoot is no longer the preset's but the loop's own. During
+the growth the amplitude is far under the target, the error amplifier's whole tail
+current flows through RZ, and VREG drops 0.2 to 0.3 V under VINT (ss_hot: 0.56 V on
+VINT, 0.32 V on VREG 0.3 us after the release), which takes away most of the added
+current until the ring has overshot. Before, the sleeping amplifier left VREG on the
+preset, which at ss_hot and ff_hot happened to sit near the final level. A start-up
+overshoot under about 20 % therefore needs the loop's proportional path sized for this
+large error (the error amplifier's current against RZ), which belongs to the loop's
+redesign with the soft limiter.
+
 **The held frequency at ss_hot with the regulated ring.** The target rises with absolute
 temperature, as the OTAs' scale does, so at 125 C and 1.62 V PH sits near 197 mV against
 152 mV at 27 C and 1.8 V, and the frequency falls about 3 % more than before. In trim runs
