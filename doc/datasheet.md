@@ -261,9 +261,9 @@ amplitude and THD. The rows table does not hold for such a load.
 ## Layout
 
 The core (three sections, the preset switch and amp_control) is drawn by a Magic Tcl script
-and takes 621,750 um2 (core.area_um2, from `signoff run signoff/core.toml` in the sign-off
-run of this revision). Most of it is empty: amp_control is drawn in one row 991 um long,
-three times as wide as a section. Its own sign-off configuration requires zero DRC errors in
+and takes 266,845 um2, 385 by 684 um (core.area_um2, from `signoff run signoff/core.toml` on
+this revision). amp_control is drawn in four rows, 330 by 207 um, below the preset and the
+three sections. Its own sign-off configuration requires zero DRC errors in
 KLayout and Magic and an LVS match in netgen. The blocks around it (mirrors, bias, DAC, servo,
 release, comparator, clock gate) and the counter are not drawn, and their area is not
 included.
