@@ -882,8 +882,8 @@ amp_control's nodes saved, extracted core):
 
 With the loop awake the overshoot is no longer the preset's but the loop's own. During
 the growth the amplitude is far under the target, the error amplifier's whole tail
-current flows through RZ, and VREG drops 0.2 to 0.3 V under VINT (ss_hot: 0.56 V on
-VINT, 0.32 V on VREG 0.3 us after the release), which takes away most of the added
+current flows through RZ, and VREG drops 0.2 to 0.3 V under VINT (ss_hot: 0.54 V on
+VINT, 0.34 V on VREG 0.3 us after the release), which takes away most of the added
 current until the ring has overshot. Before, the sleeping amplifier left VREG on the
 preset, which at ss_hot and ff_hot happened to sit near the final level. A start-up
 overshoot under about 20 % therefore needs the loop's proportional path sized for this
