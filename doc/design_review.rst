@@ -474,8 +474,8 @@ named in the last column, on the extracted core with the other blocks as schemat
        within 60 mV of its level and the detector has settled at the release. The
        loop is then awake while the ring grows, and the start-up overshoot becomes
        its own: 31.2 % at ss_cold (38.4 % before), 28.0 % at ss_hot (8.2 %) and
-       40.4 % at ff_hot (17.4 %), because the error amplifier's whole tail current
-       through RZ pulls VREG 0.2 to 0.3 V under VINT during the growth. startup stays
+       40.4 % at ff_hot (17.4 %), because the error amplifier's output current through
+       RZ pulls VREG 0.2 to 0.3 V under VINT during the growth. startup stays
        met (5.22, 4.21 and 2.96 us). The proportional path is left to the loop's
        redesign.
      - copies of ``osc`` at ss_cold, ss_hot and ff_hot with amp_control's nodes

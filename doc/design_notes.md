@@ -881,8 +881,8 @@ amp_control's nodes saved, extracted core):
 | ff_hot | 229.8 mV, 17.4 % over 195.8 mV, 2.29 us | 278.1 mV, 40.4 % over 198.1 mV, 2.96 us |
 
 With the loop awake the overshoot is no longer the preset's but the loop's own. During
-the growth the amplitude is far under the target, the error amplifier's whole tail
-current flows through RZ, and VREG drops 0.2 to 0.3 V under VINT (ss_hot: 0.54 V on
+the growth the amplitude is far under the target, the error amplifier's output current
+flows through RZ, and VREG drops 0.2 to 0.3 V under VINT (ss_hot: 0.54 V on
 VINT, 0.34 V on VREG 0.3 us after the release), which takes away most of the added
 current until the ring has overshot. Before, the sleeping amplifier left VREG on the
 preset, which at ss_hot and ff_hot happened to sit near the final level. A start-up
