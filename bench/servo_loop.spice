@@ -8,7 +8,7 @@ cvcm vcm 0 10p
 ven en_src 0 {vdd}
 ren en_src en 1k
 irep vdd irep 10u
-itest vdd itest 11u
+itest vdd itest 6.2u
 
 xdut vdd 0 vcm vr irep itest en vc resistor_servo
 
@@ -35,6 +35,14 @@ let vc_v = v(vc)
 let vc_room_v = v(vdd) - v(vc)
 echo "vc_v = $&vc_v"
 echo "vc_room_v = $&vc_room_v"
+
+* replica tail: its drain against its saturation voltage
+let tail_vds_v = v(xdut.cs)
+let tail_room_v = v(xdut.cs) - @m.xdut.xmrt1.msky130_fd_pr__nfet_01v8[vdsat]
+let rep_split_mv = 1e3 * (v(xdut.ga) - v(xdut.gb))
+echo "tail_vds_v = $&tail_vds_v"
+echo "tail_room_v = $&tail_room_v"
+echo "rep_split_mv = $&rep_split_mv"
 
 ac dec 40 100 1e9
 let zclosed = v(vc)

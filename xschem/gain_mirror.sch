@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1700 -470 0 1 {name=l38 lab=IREP}
 C {devices/lab_pin.sym} 1660 -500 0 0 {name=l39 lab=PG}
 C {devices/lab_pin.sym} 1700 -500 0 1 {name=l40 lab=VDD}
 T {50 fingers: 10 uA} 1620 -580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -500 0 0 {name=MPT L=8 W=23.1 nf=55 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -500 0 0 {name=MPT L=8 W=13.02 nf=31 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 2120 -530 0 1 {name=l41 lab=VSG}
 C {devices/lab_pin.sym} 2120 -470 0 1 {name=l42 lab=ITEST}
 C {devices/lab_pin.sym} 2080 -500 0 0 {name=l43 lab=PG}
 C {devices/lab_pin.sym} 2120 -500 0 1 {name=l44 lab=VDD}
-T {55 fingers: 11 uA} 2040 -580 0 0 0.2 0.2 {}
+T {31 fingers: 6.2 uA, the replica swing at a 2:1 null} 2040 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -800 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
