@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 440 -170 0 1 {name=l6 lab=D2}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l7 lab=VP}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l8 lab=S2}
 T {16 gm units, K = 16: a larger I Rb dilutes the Vt mismatch} 360 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -200 0 0 {name=MC2 L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -200 0 0 {name=MC2 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 860 -230 0 1 {name=l9 lab=D2}
 C {devices/lab_pin.sym} 860 -170 0 1 {name=l10 lab=VN}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l11 lab=VP}
 C {devices/lab_pin.sym} 860 -200 0 1 {name=l12 lab=D2}
-T {lvt cascode: holds M2 at 0.4 V Vsd for supply rejection} 780 -280 0 0 0.2 0.2 {}
+T {lvt W/L 20/4 nf 4 cascode: holds M2 at 0.3 V Vsd, L 4 so that its own Vsd does not reach M2} 780 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1260 -200 0 0 {name=RB L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 -230 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1260 -170 0 1 {name=l14 lab=S2}
@@ -207,7 +207,7 @@ C {devices/lab_pin.sym} 20 -1970 0 1 {name=l97 lab=VSO}
 C {devices/lab_pin.sym} -20 -2000 0 0 {name=l98 lab=ENB}
 C {devices/lab_pin.sym} 20 -2000 0 1 {name=l99 lab=VDD}
 T {common source switch, standard Vt, L 0.5, 25 mV drop: lvt outputs leak 0.1 uA at ff, 125 C} -60 -2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -2300 0 0 {name=MC3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -2300 0 0 {name=MC3 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -215,8 +215,8 @@ C {devices/lab_pin.sym} 20 -2330 0 1 {name=l201 lab=VN}
 C {devices/lab_pin.sym} -20 -2300 0 0 {name=l202 lab=VN}
 C {devices/lab_pin.sym} 20 -2270 0 1 {name=l203 lab=K3}
 C {devices/lab_pin.sym} 20 -2300 0 1 {name=l204 lab=VSS}
-T {lvt W/L 10/0.5 nf 2, gate on VN: sets every copy's drain at the same 0.1 to 0.15 V, so the copies do not follow VDD} -60 -2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -2300 0 0 {name=MC4 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {lvt W/L 40/2 nf 8, gate on VN: L 2 for output resistance, sets every copy's drain at the same 0.1 to 0.15 V, so the copies do not follow VDD} -60 -2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -2300 0 0 {name=MC4 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 400 -2300 0 0 {name=l206 lab=VN}
 C {devices/lab_pin.sym} 440 -2270 0 1 {name=l207 lab=K4}
 C {devices/lab_pin.sym} 440 -2300 0 1 {name=l208 lab=VSS}
 T {cascode of M4, as MC3} 360 -2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -2300 0 0 {name=MC5 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -2300 0 0 {name=MC5 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1240 -2300 0 0 {name=l214 lab=VN}
 C {devices/lab_pin.sym} 1280 -2270 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 1280 -2300 0 1 {name=l216 lab=VSS}
 T {W/L 20/8: sinks 5 uA from op-amp A's PMOS diode} 1200 -2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -2600 0 0 {name=MKC1 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -2600 0 0 {name=MKC1 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1660 -2300 0 0 {name=l222 lab=VN}
 C {devices/lab_pin.sym} 1700 -2270 0 1 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 1700 -2300 0 1 {name=l224 lab=VSS}
 T {as MK1} 1620 -2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -2600 0 0 {name=MKC2 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 -2600 0 0 {name=MKC2 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 2080 -2300 0 0 {name=l230 lab=VN}
 C {devices/lab_pin.sym} 2120 -2270 0 1 {name=l231 lab=VSS}
 C {devices/lab_pin.sym} 2120 -2300 0 1 {name=l232 lab=VSS}
 T {as MK1} 2040 -2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -2600 0 0 {name=MKC3 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -2600 0 0 {name=MKC3 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
