@@ -59,7 +59,9 @@ ac lin 1 100k 100k
 let gm1r = mag((v(v2) - v(vr))/v(phloop))
 let r_kohm = 1e-3 * mag((v(v2) - v(vr))/i(vprobe_r))
 let gm1_us = 1e6 * mag(i(vprobe_r)/v(phloop))
+let gm1r_irep = gm1r / op1.ratio
 echo "gm1r = $&gm1r"
+echo "gm1r_irep = $&gm1r_irep"
 echo "r_kohm = $&r_kohm"
 echo "gm1_us = $&gm1_us"
 

@@ -33,8 +33,10 @@ set num_threads=1
 op
 let vc_v = v(vc)
 let vc_room_v = v(vdd) - v(vc)
+let vc_vr_v = v(vc) - v(vr)
 echo "vc_v = $&vc_v"
 echo "vc_room_v = $&vc_room_v"
+echo "vc_vr_v = $&vc_vr_v"
 
 * replica tail: its drain against its saturation voltage
 let tail_vds_v = v(xdut.cs)

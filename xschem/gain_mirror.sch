@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=NREF}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
 T {W/L 2/0.15: opens IREF when EN is low} -60 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=MN1 L=4 W=60 nf=120 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=MN1 L=4 W=73.5 nf=147 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 440 -230 0 1 {name=l5 lab=NREF}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l6 lab=NREF}
 C {devices/lab_pin.sym} 440 -170 0 1 {name=l7 lab=SN1}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l8 lab=VSS}
-T {NREF diode: 120 units of 0.5/4, 83 nA each, which leaves the DAC unit its PTAT share} 360 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -200 0 0 {name=MN1S L=0.15 W=60 nf=120 mult=1 model=nfet_01v8 spiceprefix=X
+T {NREF diode: 147 units of 0.5/4, 68 nA each, which leaves the DAC unit its PTAT share} 360 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -200 0 0 {name=MN1S L=0.15 W=73.5 nf=147 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 820 -200 0 0 {name=l10 lab=EN}
 C {devices/lab_pin.sym} 860 -170 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 860 -200 0 1 {name=l12 lab=VSS}
 T {per-unit switch, as in the DAC units} 780 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MN2 L=4 W=116.5 nf=233 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 0 0 {name=MN2 L=4 W=142.5 nf=285 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 1280 -230 0 1 {name=l13 lab=PG}
 C {devices/lab_pin.sym} 1240 -200 0 0 {name=l14 lab=NREF}
 C {devices/lab_pin.sym} 1280 -170 0 1 {name=l15 lab=SN2}
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l16 lab=VSS}
-T {233 units: 19.4 uA, the ratio 1.94 to MN1 as before} 1200 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN2S L=0.15 W=116.5 nf=233 mult=1 model=nfet_01v8 spiceprefix=X
+T {285 units: 19.4 uA at 68 nA a unit} 1200 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN2S L=0.15 W=142.5 nf=285 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

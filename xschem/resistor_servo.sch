@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 2360 370 0 1 {name=l47 lab=VR}
 C {devices/lab_pin.sym} 2360 340 0 1 {name=l48 lab=VDD}
 T {VR buffer output stage} 2380 265 0 0 0.16 0.16 {}
 T {test current} -40 440 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MT0[1:0] L=5 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MT0[1:0] L=2.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,8 +131,8 @@ C {devices/lab_pin.sym} 20 590 0 1 {name=l49 lab=ITEST}
 C {devices/lab_pin.sym} -20 620 0 0 {name=l50 lab=ITEST}
 C {devices/lab_pin.sym} 20 650 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 620 0 1 {name=l52 lab=VSS}
-T {W/L 20/5: ITEST diode, two units} 40 545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 620 0 0 {name=MT1[1:0] L=5 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W/L 10/2.5: ITEST diode, two units, small gates so that ITEST arrives with IREP at enable} 40 545 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 620 0 0 {name=MT1[1:0] L=2.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 240 620 0 0 {name=l54 lab=ITEST}
 C {devices/lab_pin.sym} 280 650 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 280 620 0 1 {name=l56 lab=VSS}
 T {sinks ITEST from Y} 300 545 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 620 0 0 {name=MT2[1:0] L=5 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 620 0 0 {name=MT2[1:0] L=2.5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -264,7 +264,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1480 0 0 {name=MQ2[7:0] L=1 W=2 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 1450 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 1060 1450 0 1 {name=l123 lab=VO}
 C {devices/lab_pin.sym} 1020 1480 0 0 {name=l124 lab=E}
 C {devices/lab_pin.sym} 1060 1510 0 1 {name=l125 lab=VC}
 C {devices/lab_pin.sym} 1060 1480 0 1 {name=l126 lab=VDD}
@@ -411,14 +411,14 @@ C {devices/lab_pin.sym} 500 2500 0 0 {name=l200 lab=EN}
 C {devices/lab_pin.sym} 540 2530 0 1 {name=l201 lab=D}
 C {devices/lab_pin.sym} 540 2500 0 1 {name=l202 lab=VDD}
 T {1/0.15: park switch} 560 2425 0 0 0.16 0.16 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 2500 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 780 2500 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 2470 0 1 {name=l203 lab=VDD}
-C {devices/lab_pin.sym} 760 2500 0 0 {name=l204 lab=EN}
-C {devices/lab_pin.sym} 800 2530 0 1 {name=l205 lab=E}
-C {devices/lab_pin.sym} 800 2500 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 800 2470 0 1 {name=l203 lab=E}
+C {devices/lab_pin.sym} 760 2500 0 0 {name=l204 lab=ENB}
+C {devices/lab_pin.sym} 800 2530 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 800 2500 0 1 {name=l206 lab=VSS}
 T {1/0.15: park switch} 820 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2500 0 0 {name=MS5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -474,3 +474,13 @@ C {devices/lab_pin.sym} 500 2720 0 0 {name=l228 lab=ENB}
 C {devices/lab_pin.sym} 540 2750 0 1 {name=l229 lab=VSS}
 C {devices/lab_pin.sym} 540 2720 0 1 {name=l230 lab=VSS}
 T {VR parks low instead of floating} 560 2645 0 0 0.16 0.16 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2720 0 0 {name=MS11 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1060 2690 0 1 {name=l231 lab=VDD}
+C {devices/lab_pin.sym} 1020 2720 0 0 {name=l232 lab=ENB}
+C {devices/lab_pin.sym} 1060 2750 0 1 {name=l233 lab=VO}
+C {devices/lab_pin.sym} 1060 2720 0 1 {name=l234 lab=VDD}
+T {W/L 8/0.15: supply of the output stage, 20 mV drop} 1080 2645 0 0 0.16 0.16 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MQD L=4 W=18.5 nf=37 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MQD L=4 W=15.0 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -12,8 +12,8 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=IPTAT}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=IPTAT}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=SQD}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=VSS}
-T {IPTAT diode: 37 units, 68 nA each: 45 % of the DAC unit, cancels the fall of B and gm1 R with temperature} -60 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=MQDS L=0.15 W=18.5 nf=37 mult=1 model=nfet_01v8 spiceprefix=X
+T {IPTAT diode: 30 units, 83 nA each: 55 % of the DAC unit, cancels the fall of B with temperature} -60 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=MQDS L=0.15 W=15.0 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
