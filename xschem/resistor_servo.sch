@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 780 1210 0 1 {name=l87 lab=GA}
 C {devices/lab_pin.sym} 760 1180 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1180 0 0 {name=RDA5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 1150 0 1 {name=l89 lab=GA}
-C {devices/lab_pin.sym} 1040 1210 0 1 {name=l90 lab=VCM}
+C {devices/lab_pin.sym} 1040 1210 0 1 {name=l90 lab=VCMA}
 C {devices/lab_pin.sym} 1020 1180 0 0 {name=l91 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1180 0 0 {name=RDB1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 1150 0 1 {name=l92 lab=Y}
@@ -221,266 +221,302 @@ C {devices/lab_pin.sym} 2080 1210 0 1 {name=l102 lab=GB}
 C {devices/lab_pin.sym} 2060 1180 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2340 1180 0 0 {name=RDB5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2340 1150 0 1 {name=l104 lab=GB}
-C {devices/lab_pin.sym} 2340 1210 0 1 {name=l105 lab=VCM}
+C {devices/lab_pin.sym} 2340 1210 0 1 {name=l105 lab=VCMB}
 C {devices/lab_pin.sym} 2320 1180 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 1180 0 0 {name=MDA L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2620 1150 0 1 {name=l107 lab=VCM}
+C {devices/lab_pin.sym} 2580 1180 0 0 {name=l108 lab=EN}
+C {devices/lab_pin.sym} 2620 1210 0 1 {name=l109 lab=VCMA}
+C {devices/lab_pin.sym} 2620 1180 0 1 {name=l110 lab=VSS}
+T {lvt W/L 10/0.15: opens the divider when off, under 1 % of its unit} 2640 1105 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 1180 0 0 {name=MDB L=0.15 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2880 1150 0 1 {name=l111 lab=VCM}
+C {devices/lab_pin.sym} 2840 1180 0 0 {name=l112 lab=EN}
+C {devices/lab_pin.sym} 2880 1210 0 1 {name=l113 lab=VCMB}
+C {devices/lab_pin.sym} 2880 1180 0 1 {name=l114 lab=VSS}
+T {as MDA} 2900 1105 0 0 0.16 0.16 {}
 T {replica pair and error amplifier} -40 1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1480 0 0 {name=MA[1:0] L=0.5 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1450 0 1 {name=l107 lab=E}
-C {devices/lab_pin.sym} -20 1480 0 0 {name=l108 lab=GA}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l109 lab=CS}
-C {devices/lab_pin.sym} 20 1480 0 1 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 20 1450 0 1 {name=l115 lab=E}
+C {devices/lab_pin.sym} -20 1480 0 0 {name=l116 lab=GA}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l117 lab=CS}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l118 lab=VSS}
 T {W/L 50/0.5 nf 5: OTA1 pair unit and density, two units, X side} 40 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1480 0 0 {name=MB[1:0] L=0.5 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 1450 0 1 {name=l111 lab=D}
-C {devices/lab_pin.sym} 240 1480 0 0 {name=l112 lab=GB}
-C {devices/lab_pin.sym} 280 1510 0 1 {name=l113 lab=CS}
-C {devices/lab_pin.sym} 280 1480 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 280 1450 0 1 {name=l119 lab=D}
+C {devices/lab_pin.sym} 240 1480 0 0 {name=l120 lab=GB}
+C {devices/lab_pin.sym} 280 1510 0 1 {name=l121 lab=CS}
+C {devices/lab_pin.sym} 280 1480 0 1 {name=l122 lab=VSS}
 T {replica pair, Y side} 300 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1480 0 0 {name=MQ0[1:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 1450 0 1 {name=l115 lab=VDD}
-C {devices/lab_pin.sym} 500 1480 0 0 {name=l116 lab=D}
-C {devices/lab_pin.sym} 540 1510 0 1 {name=l117 lab=D}
-C {devices/lab_pin.sym} 540 1480 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 540 1450 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 500 1480 0 0 {name=l124 lab=D}
+C {devices/lab_pin.sym} 540 1510 0 1 {name=l125 lab=D}
+C {devices/lab_pin.sym} 540 1480 0 1 {name=l126 lab=VDD}
 T {W/L 8/4: load diode on MB, two units} 560 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1480 0 0 {name=MQ1[3:0] L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 1450 0 1 {name=l119 lab=VDD}
-C {devices/lab_pin.sym} 760 1480 0 0 {name=l120 lab=D}
-C {devices/lab_pin.sym} 800 1510 0 1 {name=l121 lab=E}
-C {devices/lab_pin.sym} 800 1480 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 800 1450 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 760 1480 0 0 {name=l128 lab=D}
+C {devices/lab_pin.sym} 800 1510 0 1 {name=l129 lab=E}
+C {devices/lab_pin.sym} 800 1480 0 1 {name=l130 lab=VDD}
 T {4 units against MA, null at MA = 2 MB} 820 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1480 0 0 {name=MQ2[7:0] L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 1450 0 1 {name=l123 lab=VO}
-C {devices/lab_pin.sym} 1020 1480 0 0 {name=l124 lab=E}
-C {devices/lab_pin.sym} 1060 1510 0 1 {name=l125 lab=VC}
-C {devices/lab_pin.sym} 1060 1480 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 1060 1450 0 1 {name=l131 lab=VO}
+C {devices/lab_pin.sym} 1020 1480 0 0 {name=l132 lab=E}
+C {devices/lab_pin.sym} 1060 1510 0 1 {name=l133 lab=VC}
+C {devices/lab_pin.sym} 1060 1480 0 1 {name=l134 lab=VDD}
 T {output stage, load unit W/L at a sixteenth of the area} 1080 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1480 0 0 {name=RZ L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 1450 0 1 {name=l127 lab=E}
-C {devices/lab_pin.sym} 1300 1510 0 1 {name=l128 lab=EZ}
-C {devices/lab_pin.sym} 1280 1480 0 0 {name=l129 lab=VSS}
+C {devices/lab_pin.sym} 1300 1450 0 1 {name=l135 lab=E}
+C {devices/lab_pin.sym} 1300 1510 0 1 {name=l136 lab=EZ}
+C {devices/lab_pin.sym} 1280 1480 0 0 {name=l137 lab=VSS}
 T {L 12: zero under the unity crossing} 1340 1405 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1480 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1450 0 1 {name=l130 lab=EZ}
-C {devices/lab_pin.sym} 1560 1510 0 1 {name=l131 lab=VC}
+C {devices/lab_pin.sym} 1560 1450 0 1 {name=l138 lab=EZ}
+C {devices/lab_pin.sym} 1560 1510 0 1 {name=l139 lab=VC}
 T {50x50: dominant pole} 1600 1405 0 0 0.16 0.16 {}
 T {VR buffer} -40 1600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1780 0 0 {name=RV1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1750 0 1 {name=l132 lab=V1}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l133 lab=VB}
-C {devices/lab_pin.sym} -20 1780 0 0 {name=l134 lab=VSS}
+C {devices/lab_pin.sym} 0 1750 0 1 {name=l140 lab=V1}
+C {devices/lab_pin.sym} 0 1810 0 1 {name=l141 lab=VB}
+C {devices/lab_pin.sym} -20 1780 0 0 {name=l142 lab=VSS}
 T {L 100: unit of 10, taps 5} 40 1705 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 1780 0 0 {name=RV2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 1750 0 1 {name=l135 lab=V2}
-C {devices/lab_pin.sym} 260 1810 0 1 {name=l136 lab=V1}
-C {devices/lab_pin.sym} 240 1780 0 0 {name=l137 lab=VSS}
+C {devices/lab_pin.sym} 260 1750 0 1 {name=l143 lab=V2}
+C {devices/lab_pin.sym} 260 1810 0 1 {name=l144 lab=V1}
+C {devices/lab_pin.sym} 240 1780 0 0 {name=l145 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 1780 0 0 {name=RV3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 1750 0 1 {name=l138 lab=V3}
-C {devices/lab_pin.sym} 520 1810 0 1 {name=l139 lab=V2}
-C {devices/lab_pin.sym} 500 1780 0 0 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 520 1750 0 1 {name=l146 lab=V3}
+C {devices/lab_pin.sym} 520 1810 0 1 {name=l147 lab=V2}
+C {devices/lab_pin.sym} 500 1780 0 0 {name=l148 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 780 1780 0 0 {name=RV4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 780 1750 0 1 {name=l141 lab=V4}
-C {devices/lab_pin.sym} 780 1810 0 1 {name=l142 lab=V3}
-C {devices/lab_pin.sym} 760 1780 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 780 1750 0 1 {name=l149 lab=V4}
+C {devices/lab_pin.sym} 780 1810 0 1 {name=l150 lab=V3}
+C {devices/lab_pin.sym} 760 1780 0 0 {name=l151 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1780 0 0 {name=RV5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 1750 0 1 {name=l144 lab=VREF}
-C {devices/lab_pin.sym} 1040 1810 0 1 {name=l145 lab=V4}
-C {devices/lab_pin.sym} 1020 1780 0 0 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 1040 1750 0 1 {name=l152 lab=VREF}
+C {devices/lab_pin.sym} 1040 1810 0 1 {name=l153 lab=V4}
+C {devices/lab_pin.sym} 1020 1780 0 0 {name=l154 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1780 0 0 {name=RV6 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1300 1750 0 1 {name=l147 lab=V6}
-C {devices/lab_pin.sym} 1300 1810 0 1 {name=l148 lab=VREF}
-C {devices/lab_pin.sym} 1280 1780 0 0 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 1300 1750 0 1 {name=l155 lab=V6}
+C {devices/lab_pin.sym} 1300 1810 0 1 {name=l156 lab=VREF}
+C {devices/lab_pin.sym} 1280 1780 0 0 {name=l157 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1780 0 0 {name=RV7 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1560 1750 0 1 {name=l150 lab=V7}
-C {devices/lab_pin.sym} 1560 1810 0 1 {name=l151 lab=V6}
-C {devices/lab_pin.sym} 1540 1780 0 0 {name=l152 lab=VSS}
+C {devices/lab_pin.sym} 1560 1750 0 1 {name=l158 lab=V7}
+C {devices/lab_pin.sym} 1560 1810 0 1 {name=l159 lab=V6}
+C {devices/lab_pin.sym} 1540 1780 0 0 {name=l160 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1820 1780 0 0 {name=RV8 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1820 1750 0 1 {name=l153 lab=V8}
-C {devices/lab_pin.sym} 1820 1810 0 1 {name=l154 lab=V7}
-C {devices/lab_pin.sym} 1800 1780 0 0 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1820 1750 0 1 {name=l161 lab=V8}
+C {devices/lab_pin.sym} 1820 1810 0 1 {name=l162 lab=V7}
+C {devices/lab_pin.sym} 1800 1780 0 0 {name=l163 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2000 0 0 {name=RV9 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1970 0 1 {name=l156 lab=V9}
-C {devices/lab_pin.sym} 0 2030 0 1 {name=l157 lab=V8}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 0 1970 0 1 {name=l164 lab=V9}
+C {devices/lab_pin.sym} 0 2030 0 1 {name=l165 lab=V8}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=l166 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 260 2000 0 0 {name=RV10 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 260 1970 0 1 {name=l159 lab=VCM}
-C {devices/lab_pin.sym} 260 2030 0 1 {name=l160 lab=V9}
-C {devices/lab_pin.sym} 240 2000 0 0 {name=l161 lab=VSS}
+C {devices/lab_pin.sym} 260 1970 0 1 {name=l167 lab=VCM}
+C {devices/lab_pin.sym} 260 2030 0 1 {name=l168 lab=V9}
+C {devices/lab_pin.sym} 240 2000 0 0 {name=l169 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2000 0 0 {name=MV0 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 1970 0 1 {name=l162 lab=VB}
-C {devices/lab_pin.sym} 500 2000 0 0 {name=l163 lab=EN}
-C {devices/lab_pin.sym} 540 2030 0 1 {name=l164 lab=VSS}
-C {devices/lab_pin.sym} 540 2000 0 1 {name=l165 lab=VSS}
+C {devices/lab_pin.sym} 540 1970 0 1 {name=l170 lab=VB}
+C {devices/lab_pin.sym} 500 2000 0 0 {name=l171 lab=EN}
+C {devices/lab_pin.sym} 540 2030 0 1 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 540 2000 0 1 {name=l173 lab=VSS}
 T {2/0.5: opens the divider when off} 560 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 2000 0 0 {name=MVA L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 2030 0 1 {name=l166 lab=F}
-C {devices/lab_pin.sym} 760 2000 0 0 {name=l167 lab=VREF}
-C {devices/lab_pin.sym} 800 1970 0 1 {name=l168 lab=CV}
-C {devices/lab_pin.sym} 800 2000 0 1 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 800 2030 0 1 {name=l174 lab=F}
+C {devices/lab_pin.sym} 760 2000 0 0 {name=l175 lab=VREF}
+C {devices/lab_pin.sym} 800 1970 0 1 {name=l176 lab=CV}
+C {devices/lab_pin.sym} 800 2000 0 1 {name=l177 lab=VDD}
 T {W/L 10/1: buffer pair} 820 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2000 0 0 {name=MVB L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 2030 0 1 {name=l170 lab=FB}
-C {devices/lab_pin.sym} 1020 2000 0 0 {name=l171 lab=VR}
-C {devices/lab_pin.sym} 1060 1970 0 1 {name=l172 lab=CV}
-C {devices/lab_pin.sym} 1060 2000 0 1 {name=l173 lab=VDD}
+C {devices/lab_pin.sym} 1060 2030 0 1 {name=l178 lab=FB}
+C {devices/lab_pin.sym} 1020 2000 0 0 {name=l179 lab=VR}
+C {devices/lab_pin.sym} 1060 1970 0 1 {name=l180 lab=CV}
+C {devices/lab_pin.sym} 1060 2000 0 1 {name=l181 lab=VDD}
 T {buffer pair, feedback side} 1080 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2000 0 0 {name=MV1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 1970 0 1 {name=l174 lab=FB}
-C {devices/lab_pin.sym} 1280 2000 0 0 {name=l175 lab=FB}
-C {devices/lab_pin.sym} 1320 2030 0 1 {name=l176 lab=VSS}
-C {devices/lab_pin.sym} 1320 2000 0 1 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 1320 1970 0 1 {name=l182 lab=FB}
+C {devices/lab_pin.sym} 1280 2000 0 0 {name=l183 lab=FB}
+C {devices/lab_pin.sym} 1320 2030 0 1 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 1320 2000 0 1 {name=l185 lab=VSS}
 T {W/L 2/2: load diode} 1340 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 2000 0 0 {name=MV2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 1970 0 1 {name=l178 lab=F}
-C {devices/lab_pin.sym} 1540 2000 0 0 {name=l179 lab=FB}
-C {devices/lab_pin.sym} 1580 2030 0 1 {name=l180 lab=VSS}
-C {devices/lab_pin.sym} 1580 2000 0 1 {name=l181 lab=VSS}
+C {devices/lab_pin.sym} 1580 1970 0 1 {name=l186 lab=F}
+C {devices/lab_pin.sym} 1540 2000 0 0 {name=l187 lab=FB}
+C {devices/lab_pin.sym} 1580 2030 0 1 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 1580 2000 0 1 {name=l189 lab=VSS}
 T {load mirror} 1600 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 2000 0 0 {name=MV3 L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 1970 0 1 {name=l182 lab=VR}
-C {devices/lab_pin.sym} 1800 2000 0 0 {name=l183 lab=F}
-C {devices/lab_pin.sym} 1840 2030 0 1 {name=l184 lab=VSS}
-C {devices/lab_pin.sym} 1840 2000 0 1 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 1840 1970 0 1 {name=l190 lab=VR}
+C {devices/lab_pin.sym} 1800 2000 0 0 {name=l191 lab=F}
+C {devices/lab_pin.sym} 1840 2030 0 1 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 1840 2000 0 1 {name=l193 lab=VSS}
 T {W/L 8/1: output stage} 1860 1925 0 0 0.16 0.16 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2220 0 0 {name=RV L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2190 0 1 {name=l186 lab=F}
-C {devices/lab_pin.sym} 0 2250 0 1 {name=l187 lab=FZ}
-C {devices/lab_pin.sym} -20 2220 0 0 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 0 2190 0 1 {name=l194 lab=F}
+C {devices/lab_pin.sym} 0 2250 0 1 {name=l195 lab=FZ}
+C {devices/lab_pin.sym} -20 2220 0 0 {name=l196 lab=VSS}
 T {L 10: nulling resistor} 40 2145 0 0 0.16 0.16 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2220 0 0 {name=CV1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 260 2190 0 1 {name=l189 lab=FZ}
-C {devices/lab_pin.sym} 260 2250 0 1 {name=l190 lab=VR}
+C {devices/lab_pin.sym} 260 2190 0 1 {name=l197 lab=FZ}
+C {devices/lab_pin.sym} 260 2250 0 1 {name=l198 lab=VR}
 T {25x25: Miller} 300 2145 0 0 0.16 0.16 {}
 T {power-down} -40 2320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2470 0 1 {name=l191 lab=IREP}
-C {devices/lab_pin.sym} -20 2500 0 0 {name=l192 lab=ENB}
-C {devices/lab_pin.sym} 20 2530 0 1 {name=l193 lab=VSS}
-C {devices/lab_pin.sym} 20 2500 0 1 {name=l194 lab=VSS}
+C {devices/lab_pin.sym} 20 2470 0 1 {name=l199 lab=IREP}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l200 lab=ENB}
+C {devices/lab_pin.sym} 20 2530 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 20 2500 0 1 {name=l202 lab=VSS}
 T {1/0.15: park switch} 40 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 2500 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 280 2470 0 1 {name=l195 lab=ITEST}
-C {devices/lab_pin.sym} 240 2500 0 0 {name=l196 lab=ENB}
-C {devices/lab_pin.sym} 280 2530 0 1 {name=l197 lab=VSS}
-C {devices/lab_pin.sym} 280 2500 0 1 {name=l198 lab=VSS}
+C {devices/lab_pin.sym} 280 2470 0 1 {name=l203 lab=ITEST}
+C {devices/lab_pin.sym} 240 2500 0 0 {name=l204 lab=ENB}
+C {devices/lab_pin.sym} 280 2530 0 1 {name=l205 lab=VSS}
+C {devices/lab_pin.sym} 280 2500 0 1 {name=l206 lab=VSS}
 T {1/0.15: park switch} 300 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 2500 0 0 {name=MS3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 2470 0 1 {name=l199 lab=VDD}
-C {devices/lab_pin.sym} 500 2500 0 0 {name=l200 lab=EN}
-C {devices/lab_pin.sym} 540 2530 0 1 {name=l201 lab=D}
-C {devices/lab_pin.sym} 540 2500 0 1 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 540 2470 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 500 2500 0 0 {name=l208 lab=EN}
+C {devices/lab_pin.sym} 540 2530 0 1 {name=l209 lab=D}
+C {devices/lab_pin.sym} 540 2500 0 1 {name=l210 lab=VDD}
 T {1/0.15: park switch} 560 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 2500 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 800 2470 0 1 {name=l203 lab=E}
-C {devices/lab_pin.sym} 760 2500 0 0 {name=l204 lab=ENB}
-C {devices/lab_pin.sym} 800 2530 0 1 {name=l205 lab=VSS}
-C {devices/lab_pin.sym} 800 2500 0 1 {name=l206 lab=VSS}
+C {devices/lab_pin.sym} 800 2470 0 1 {name=l211 lab=E}
+C {devices/lab_pin.sym} 760 2500 0 0 {name=l212 lab=ENB}
+C {devices/lab_pin.sym} 800 2530 0 1 {name=l213 lab=VSS}
+C {devices/lab_pin.sym} 800 2500 0 1 {name=l214 lab=VSS}
 T {1/0.15: park switch} 820 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 2500 0 0 {name=MS5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 2470 0 1 {name=l207 lab=FB}
-C {devices/lab_pin.sym} 1020 2500 0 0 {name=l208 lab=ENB}
-C {devices/lab_pin.sym} 1060 2530 0 1 {name=l209 lab=VSS}
-C {devices/lab_pin.sym} 1060 2500 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 1060 2470 0 1 {name=l215 lab=FB}
+C {devices/lab_pin.sym} 1020 2500 0 0 {name=l216 lab=ENB}
+C {devices/lab_pin.sym} 1060 2530 0 1 {name=l217 lab=VSS}
+C {devices/lab_pin.sym} 1060 2500 0 1 {name=l218 lab=VSS}
 T {1/0.15: park switch} 1080 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2500 0 0 {name=MS6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 2470 0 1 {name=l211 lab=F}
-C {devices/lab_pin.sym} 1280 2500 0 0 {name=l212 lab=ENB}
-C {devices/lab_pin.sym} 1320 2530 0 1 {name=l213 lab=VSS}
-C {devices/lab_pin.sym} 1320 2500 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1320 2470 0 1 {name=l219 lab=F}
+C {devices/lab_pin.sym} 1280 2500 0 0 {name=l220 lab=ENB}
+C {devices/lab_pin.sym} 1320 2530 0 1 {name=l221 lab=VSS}
+C {devices/lab_pin.sym} 1320 2500 0 1 {name=l222 lab=VSS}
 T {1/0.15: park switch} 1340 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 2500 0 0 {name=MS7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 2530 0 1 {name=l215 lab=PR}
-C {devices/lab_pin.sym} 1540 2500 0 0 {name=l216 lab=EN}
-C {devices/lab_pin.sym} 1580 2470 0 1 {name=l217 lab=VDD}
-C {devices/lab_pin.sym} 1580 2500 0 1 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 1580 2530 0 1 {name=l223 lab=PR}
+C {devices/lab_pin.sym} 1540 2500 0 0 {name=l224 lab=EN}
+C {devices/lab_pin.sym} 1580 2470 0 1 {name=l225 lab=VDD}
+C {devices/lab_pin.sym} 1580 2500 0 1 {name=l226 lab=VDD}
 T {1/0.15: park switch} 1600 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 2500 0 0 {name=MS8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 2530 0 1 {name=l219 lab=PX}
-C {devices/lab_pin.sym} 1800 2500 0 0 {name=l220 lab=EN}
-C {devices/lab_pin.sym} 1840 2470 0 1 {name=l221 lab=VDD}
-C {devices/lab_pin.sym} 1840 2500 0 1 {name=l222 lab=VDD}
+C {devices/lab_pin.sym} 1840 2530 0 1 {name=l227 lab=PX}
+C {devices/lab_pin.sym} 1800 2500 0 0 {name=l228 lab=EN}
+C {devices/lab_pin.sym} 1840 2470 0 1 {name=l229 lab=VDD}
+C {devices/lab_pin.sym} 1840 2500 0 1 {name=l230 lab=VDD}
 T {1/0.15: park switch} 1860 2425 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2720 0 0 {name=MS9 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2690 0 1 {name=l223 lab=VC}
-C {devices/lab_pin.sym} -20 2720 0 0 {name=l224 lab=ENB}
-C {devices/lab_pin.sym} 20 2750 0 1 {name=l225 lab=VSS}
-C {devices/lab_pin.sym} 20 2720 0 1 {name=l226 lab=VSS}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l231 lab=VC}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l232 lab=ENB}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l234 lab=VSS}
 T {VC parks low, so R starts large and k approaches 2.2 from below} 40 2645 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2720 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 540 2690 0 1 {name=l227 lab=VR}
-C {devices/lab_pin.sym} 500 2720 0 0 {name=l228 lab=ENB}
-C {devices/lab_pin.sym} 540 2750 0 1 {name=l229 lab=VSS}
-C {devices/lab_pin.sym} 540 2720 0 1 {name=l230 lab=VSS}
+C {devices/lab_pin.sym} 540 2690 0 1 {name=l235 lab=VR}
+C {devices/lab_pin.sym} 500 2720 0 0 {name=l236 lab=ENB}
+C {devices/lab_pin.sym} 540 2750 0 1 {name=l237 lab=VSS}
+C {devices/lab_pin.sym} 540 2720 0 1 {name=l238 lab=VSS}
 T {VR parks low instead of floating} 560 2645 0 0 0.16 0.16 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2720 0 0 {name=MS11 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 2690 0 1 {name=l231 lab=VDD}
-C {devices/lab_pin.sym} 1020 2720 0 0 {name=l232 lab=ENB}
-C {devices/lab_pin.sym} 1060 2750 0 1 {name=l233 lab=VO}
-C {devices/lab_pin.sym} 1060 2720 0 1 {name=l234 lab=VDD}
+C {devices/lab_pin.sym} 1060 2690 0 1 {name=l239 lab=VDD}
+C {devices/lab_pin.sym} 1020 2720 0 0 {name=l240 lab=ENB}
+C {devices/lab_pin.sym} 1060 2750 0 1 {name=l241 lab=VO}
+C {devices/lab_pin.sym} 1060 2720 0 1 {name=l242 lab=VDD}
 T {W/L 8/0.15: supply of the output stage, 20 mV drop} 1080 2645 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2720 0 0 {name=MS12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 2690 0 1 {name=l243 lab=GA}
+C {devices/lab_pin.sym} 1280 2720 0 0 {name=l244 lab=ENB}
+C {devices/lab_pin.sym} 1320 2750 0 1 {name=l245 lab=VSS}
+C {devices/lab_pin.sym} 1320 2720 0 1 {name=l246 lab=VSS}
+T {pair gates park low, or D parked high reaches E through the pair} 1340 2645 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2720 0 0 {name=MS13 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 2690 0 1 {name=l247 lab=GB}
+C {devices/lab_pin.sym} 1540 2720 0 0 {name=l248 lab=ENB}
+C {devices/lab_pin.sym} 1580 2750 0 1 {name=l249 lab=VSS}
+C {devices/lab_pin.sym} 1580 2720 0 1 {name=l250 lab=VSS}
+T {1/0.15: park switch} 1600 2645 0 0 0.16 0.16 {}

@@ -218,6 +218,16 @@ about 2.7 % of R at three sigma. The larger gates slowed the attenuator's pole a
 margin fell to 56 degrees, so the compensation capacitor went from 21 to 26 um square
 (75.6 degrees at tt, 67.0 at ff_cold).
 
+**The replica pair is now OTA1's own device.** The PMOS pair above followed a different
+slope factor over temperature than OTA1's nfet_01v8_lvt pair (see Held frequency), so it
+was replaced by two units of OTA1's pair (W 50 L 0.5 nf 5 a side) on a tail of two IREP,
+which is OTA1's density at the mid code. Its gates come from two dividers of five L 100
+units, from X and from Y to VCM, each tapped one unit from VCM. That keeps OTA1's share of
+1/5 and lifts the pair from VR to VCM - (VCM - VR)/5, about 90 mV under OTA1's common
+mode, where its tail keeps 108 mV above saturation at ss_cold (servo_loop, tail_room_v).
+The pair nulls at MA = 2 MB through a 1:2 PMOS mirror, and the smaller units raise the
+offset that counts five times through the dividers. PENDING_SAMPLES
+
 ## Mismatch of the ring
 
 **Output offset from OTA2.** Over 20 mismatch samples of osc at tt the phase outputs sat
@@ -439,6 +449,47 @@ curvature, since the frequency at ss peaks near 27 C, mostly from gm1 R against
 IB1/I_rep (2.6 % low at -40 C and 5.7 % low at 125 C, section_gain), because OTA1's NMOS
 pair and the servo's PMOS replica pair work at different inversion levels. A replica pair
 of OTA1's own device type and current density is the next step.
+
+**The replica of OTA1's pair.** With the PMOS replica, gm1 R over IB1/I_rep fell against
+27 C by 2.25 % at -40 C and 4.36 % at 125 C at ss, and by 2.80 % and 3.65 % at ff
+(section_gain). With OTA1's own pair in the servo (see Servo offset) and a null at
+MA = 4 MB it rose instead, -3.9 % and +3.1 % at ss. The pair works in moderate inversion
+(27 mV between its gates for a 2:1 split at tt, so n UT near 39 mV), and a smaller null
+brings its large-signal split nearer to OTA1's small-signal gm. At MA = 2 MB the ratio is
+SG_FINAL, nearly a straight line in temperature where the old one peaked at 27 C, so the
+DAC's PTAT share can take it. It is still outside the 1.5 % that the plan asks. ITEST went
+from 11 to 6.2 uA (MPT 31 fingers) to keep R's value at the 2:1 null.
+
+**The new servo loop rang.** The NMOS pair drives E through the PMOS mirror from its weak
+side, so its transconductance at the null is (1 + 4) times the change in MA instead of
+1.25 times, and with the old CC (26 um square) and RZ (L 100) the first cut had -5 degrees
+at tt (servo_loop). RZ is now L 12 and CC 50 um square, the output stage eight lvt W 2 L 1
+units against a sink of five IREP units, and the margin is 72.4 (ff_cold) to 87.3 degrees
+(ss_hot). The planted fault puts RZ back at L 100, which leaves 33.3 degrees at ss_cold.
+
+**The new servo came up late.** osc at ff_cold (extracted core) gave 268.7 mV of rail
+room after EN, against 422.1 mV in the sign-off run. VC stayed near 0 V until 0.8 us after
+EN: E was parked at VDD, and the ITEST mirror (W 20 L 5, six gates) reached its current
+0.2 us after the replica tail, so the servo read X = Y as an R far too small and held VC
+down. With R open the three phases fell together to 0.27 V at 1.0 us. E now parks at VSS
+with the output stage's supply opened by MS11, so VC rises to about 1.4 V within 0.1 us
+of EN, and the ITEST mirror is W 10 L 2.5. The same run gives 659.1 mV.
+
+**B over supply, second step.** At ss and 27 C, B still rose 2.3 % from 1.62 to 1.98 V
+(4.699 to 4.807 MHz, opamp_loaded) with the op-amp bias up 1.5 %. The NMOS copies in
+gm_bias (L 8, drains near 0.12 V) sat behind cascodes of L 0.5, whose drains moved 4 mV
+with VDD, and M2's cascode MC2 (L 1) let M2's Vsd move 6 mV. The NMOS cascodes are now
+W 40 L 2 in eight fingers and MC2 W 20 L 4: the bias rises 0.27 % and B 1.46 % (4.722 to
+4.791 MHz). What is left is the op-amp's own tail, whose Vsd grows by 0.27 V.
+
+**PTAT share with the new replica.** osc at code 49 at ss (extracted core, a copy of the
+osc deck at a fixed code), against 27 C and 1.8 V. With the 45 % share the ring fell
+2.39 % at -40 C and 4.87 % at 125 C at 1.8 V, and 3.74 % and 7.60 % at 1.62 V, against
+10.2 % and 13.0 % at 125 C with the PMOS replica. With 55 % (trim_dac MQD 30 units,
+gain_mirror MN1 147 and MN2 285 units, the unit current kept) it falls 4.04 % and 3.50 %
+at 1.8 V, and 5.33 % and 6.23 % at 1.62 V. The trim bench then gives:
+
+TRIM_TABLE
 
 **A larger op-amp pair for offset raised THD.** The op-amp's input offset is 4.0 mV one
 sigma (opamp_loaded, 20 samples at tt). A pair of W/L 7/2.1 gives 3.3 mV, but the held
@@ -846,7 +897,8 @@ of this revision before OTA2's redraw (code 48 at ss_hot) the held frequency fel
 the clean-clone sign-off run (code 49) it falls 13.37 %. A
 flatter target trades this point for ss_cold (about 1.6 points gained at ss_hot and 1.9
 lost at ss_cold, scratch runs), because both ss corners sit at 1.62 V and fall with the
-supply. The DAC's temperature share is the lever left; it was not run.
+supply. The replica of OTA1's own pair and a PTAT share of 55 % later took it to 5.91 %
+(trim at ss_hot, code 47, see Held frequency).
 
 **The regulator loses the amplitude at ff, 125 C and 1.62 V.** At the crossing of ff
 devices with the low supply when hot (make crossings, extracted core) the ring at the mid
@@ -862,6 +914,12 @@ core), 3.7 % under 2.0 MHz, a little outside the 3 % that centring the trim rang
 frequency_typ (1.7 to 2.3 MHz) holds, and the trim keeps codes 20 to 49 at the corners.
 
 ## Departures from the plan
+
+**Replica pair's common mode.** The servo's replica pair is OTA1's own device at OTA1's
+density, but its dividers return X and Y toward VCM at OTA1's share of 1/5, so its gates
+sit at VCM - (VCM - VR)/5, about 90 mV under OTA1's common mode, and its sources 90 mV
+lower too. gm1 R over IB1/I_rep stays within about 2 to 3 % over temperature instead of
+the 1.5 % of the plan (see Held frequency).
 
 **gm_bias core devices.** The op-amp's input pair is pfet_01v8_lvt, but gm_bias's
 constant-gm core is built from plain pfet_01v8. B then follows 1/(Rb Cc) only as far as
