@@ -501,7 +501,7 @@ C {devices/lab_pin.sym} 1060 2690 0 1 {name=l239 lab=VDD}
 C {devices/lab_pin.sym} 1020 2720 0 0 {name=l240 lab=ENB}
 C {devices/lab_pin.sym} 1060 2750 0 1 {name=l241 lab=VO}
 C {devices/lab_pin.sym} 1060 2720 0 1 {name=l242 lab=VDD}
-T {W/L 8/0.15: supply of the output stage, 20 mV drop} 1080 2645 0 0 0.16 0.16 {}
+T {W/L 8/0.15: output stage supply. E parks low, so VC rises as soon as EN does} 1080 2645 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2720 0 0 {name=MS12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -224,9 +224,21 @@ was replaced by two units of OTA1's pair (W 50 L 0.5 nf 5 a side) on a tail of t
 which is OTA1's density at the mid code. Its gates come from two dividers of five L 100
 units, from X and from Y to VCM, each tapped one unit from VCM. That keeps OTA1's share of
 1/5 and lifts the pair from VR to VCM - (VCM - VR)/5, about 90 mV under OTA1's common
-mode, where its tail keeps 108 mV above saturation at ss_cold (servo_loop, tail_room_v).
-The pair nulls at MA = 2 MB through a 1:2 PMOS mirror, and the smaller units raise the
-offset that counts five times through the dividers. PENDING_SAMPLES
+mode, where its tail keeps 107 mV above saturation at ss_cold (servo_loop, tail_room_v).
+The pair nulls at MA = 2 MB through a 1:2 PMOS mirror.
+
+The smaller pair raised the spread. Over 12 seeds of servo_loop at tt, VC - VR spreads by
+17.4 mV (one sigma), about 3.6 % of R, against 3.9 mV with the PMOS pair. With the pair's
+own mismatch removed (a large `mult` on MA and MB, as in Mismatch of the ring) it falls to
+11.3 mV, and with the load mirror's removed only to 16.0 mV. A stronger-inversion ITEST
+mirror (W 2.5 L 10, and W 4 L 8 for the X source) gave 16.0 mV and was not kept. What is
+left most likely comes from the two dividers, whose ratio mismatch acts on the 0.4 V
+between X or Y and VCM; that was not confirmed. The replica's offset moves R in all three
+sections together, so it moves the frequency, which the trim takes out, and k, by up to
+11 % at three sigma. osc at tt over six mismatch samples (extracted core) ran from 1.859
+to 2.238 MHz at the mid code, which eats into the trim range, and started within 3.3 to
+4.1 us with at least 137.8 mV in every phase. A larger null (MA = 3 MB) or more pair units
+would lower the spread; neither was run.
 
 ## Mismatch of the ring
 
@@ -452,13 +464,15 @@ of OTA1's own device type and current density is the next step.
 
 **The replica of OTA1's pair.** With the PMOS replica, gm1 R over IB1/I_rep fell against
 27 C by 2.25 % at -40 C and 4.36 % at 125 C at ss, and by 2.80 % and 3.65 % at ff
-(section_gain). With OTA1's own pair in the servo (see Servo offset) and a null at
-MA = 4 MB it rose instead, -3.9 % and +3.1 % at ss. The pair works in moderate inversion
+(section_gain). With OTA1's own pair in the servo (see Servo offset) and a null at MA
+= 4 MB it rose instead, -3.9 % and +3.1 % at ss. The pair works in moderate inversion
 (27 mV between its gates for a 2:1 split at tt, so n UT near 39 mV), and a smaller null
 brings its large-signal split nearer to OTA1's small-signal gm. At MA = 2 MB the ratio is
-SG_FINAL, nearly a straight line in temperature where the old one peaked at 27 C, so the
-DAC's PTAT share can take it. It is still outside the 1.5 % that the plan asks. ITEST went
-from 11 to 6.2 uA (MPT 31 fingers) to keep R's value at the 2:1 null.
+-1.71 % and +2.14 % at ss and -1.41 % and +2.61 % at ff (section_gain, with the 55 % PTAT
+share below, figure gm1r_irep), nearly a straight line in temperature where the old one
+peaked at 27 C, so the DAC's PTAT share can take it. It is still outside the 1.5 % that
+the plan asks. ITEST went from 11 to 6.2 uA (MPT 31 fingers) to keep R's value at the 2:1
+null.
 
 **The new servo loop rang.** The NMOS pair drives E through the PMOS mirror from its weak
 side, so its transconductance at the null is (1 + 4) times the change in MA instead of
@@ -475,21 +489,42 @@ down. With R open the three phases fell together to 0.27 V at 1.0 us. E now park
 with the output stage's supply opened by MS11, so VC rises to about 1.4 V within 0.1 us
 of EN, and the ITEST mirror is W 10 L 2.5. The same run gives 659.1 mV.
 
+**Power-down current through the replica pair.** With E parked at VSS and D at VDD, the
+pair's gates still sat near VCM through the dividers, so MB and MA carried current from D
+to E, and powerdown at ff_hot read 299.4 uA. The dividers now open at their VCM ends
+(MDA, MDB, lvt W 10 L 0.15) and MS12 and MS13 park the pair's gates at VSS: 2.217 uA at
+ff_hot, against 1.575 uA with the PMOS replica.
+
 **B over supply, second step.** At ss and 27 C, B still rose 2.3 % from 1.62 to 1.98 V
 (4.699 to 4.807 MHz, opamp_loaded) with the op-amp bias up 1.5 %. The NMOS copies in
 gm_bias (L 8, drains near 0.12 V) sat behind cascodes of L 0.5, whose drains moved 4 mV
 with VDD, and M2's cascode MC2 (L 1) let M2's Vsd move 6 mV. The NMOS cascodes are now
 W 40 L 2 in eight fingers and MC2 W 20 L 4: the bias rises 0.27 % and B 1.46 % (4.722 to
-4.791 MHz). What is left is the op-amp's own tail, whose Vsd grows by 0.27 V.
+4.791 MHz). What is left is the op-amp's own tail, whose Vsd grows by 0.27 V. The ring
+itself at ss and 27 C (osc at code 49, extracted core) runs 1.43 % faster at 1.8 V than at
+1.62 V.
 
 **PTAT share with the new replica.** osc at code 49 at ss (extracted core, a copy of the
 osc deck at a fixed code), against 27 C and 1.8 V. With the 45 % share the ring fell
 2.39 % at -40 C and 4.87 % at 125 C at 1.8 V, and 3.74 % and 7.60 % at 1.62 V, against
 10.2 % and 13.0 % at 125 C with the PMOS replica. With 55 % (trim_dac MQD 30 units,
 gain_mirror MN1 147 and MN2 285 units, the unit current kept) it falls 4.04 % and 3.50 %
-at 1.8 V, and 5.33 % and 6.23 % at 1.62 V. The trim bench then gives:
+at 1.8 V, and 5.33 % and 6.23 % at 1.62 V. The trim bench (extracted core, the other
+blocks as schematic) then gives:
 
-TRIM_TABLE
+| Corner | Code | freq_held | Over temperature at 1.8 V | Trim error | Model error | THD | Start-up |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 47 | 5.91 % | 3.59 % | 0.27 % | 1.68 % | 2.38 % | 5.24 us |
+| ss_cold | 47 | 4.72 % | 3.83 % | 0.27 % | 0.60 % | 1.69 % | 5.76 us |
+| ff_hot | 19 | 4.11 % | 7.75 % | 0.18 % | 1.07 % | 2.10 % | 2.71 us |
+| ff_cold | 19 | 2.62 % | 3.73 % | 0.03 % | 1.07 % | 1.84 % | 4.41 us |
+
+At ss_hot the held frequency falls 3.59 % from temperature (125 C at 1.8 V) and about 2.4
+points more from the supply (1.62 V). The runs at ss_hot, ss_cold and ff_hot were made
+before the pair's gates got their power-down parks and the dividers their switches
+(above), which moved VC by under 1 mV at tt. ff_hot still misses the 4 % stretch over
+temperature, because the ring at ff falls at both ends (4.0 % at -40 C, 7.5 % at 125 C at
+code 20, osc), a curvature that the PTAT share cannot take. The trim at tt was not run.
 
 **A larger op-amp pair for offset raised THD.** The op-amp's input offset is 4.0 mV one
 sigma (opamp_loaded, 20 samples at tt). A pair of W/L 7/2.1 gives 3.3 mV, but the held
