@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 20 2690 0 1 {name=l231 lab=VC}
 C {devices/lab_pin.sym} -20 2720 0 0 {name=l232 lab=ENB}
 C {devices/lab_pin.sym} 20 2750 0 1 {name=l233 lab=VSS}
 C {devices/lab_pin.sym} 20 2720 0 1 {name=l234 lab=VSS}
-T {VC parks low, so R starts large and k approaches 2.2 from below} 40 2645 0 0 0.16 0.16 {}
+T {VC parks low while off} 40 2645 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2720 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
