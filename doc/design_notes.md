@@ -468,7 +468,7 @@ of OTA1's own device type and current density is the next step.
 = 4 MB it rose instead, -3.9 % and +3.1 % at ss. The pair works in moderate inversion
 (27 mV between its gates for a 2:1 split at tt, so n UT near 39 mV), and a smaller null
 brings its large-signal split nearer to OTA1's small-signal gm. At MA = 2 MB the ratio is
--1.71 % and +2.14 % at ss and -1.41 % and +2.61 % at ff (section_gain, with the 55 % PTAT
+-1.70 % and +2.15 % at ss and -1.41 % and +2.61 % at ff (section_gain, with the 55 % PTAT
 share below, figure gm1r_irep), nearly a straight line in temperature where the old one
 peaked at 27 C, so the DAC's PTAT share can take it. It is still outside the 1.5 % that
 the plan asks. ITEST went from 11 to 6.2 uA (MPT 31 fingers) to keep R's value at the 2:1
