@@ -518,13 +518,14 @@ blocks as schematic) then gives:
 | ss_cold | 47 | 4.72 % | 3.83 % | 0.27 % | 0.60 % | 1.69 % | 5.76 us |
 | ff_hot | 19 | 4.11 % | 7.75 % | 0.18 % | 1.07 % | 2.10 % | 2.71 us |
 | ff_cold | 19 | 2.62 % | 3.73 % | 0.03 % | 1.07 % | 1.84 % | 4.41 us |
+| tt | 33 | 0.09 % | 0.09 % | 0.09 % | 0.71 % | 1.72 % | 3.50 us |
 
 At ss_hot the held frequency falls 3.59 % from temperature (125 C at 1.8 V) and about 2.4
 points more from the supply (1.62 V). The runs at ss_hot, ss_cold and ff_hot were made
 before the pair's gates got their power-down parks and the dividers their switches
 (above), which moved VC by under 1 mV at tt. ff_hot still misses the 4 % stretch over
 temperature, because the ring at ff falls at both ends (4.0 % at -40 C, 7.5 % at 125 C at
-code 20, osc), a curvature that the PTAT share cannot take. The trim at tt was not run.
+code 20, osc), a curvature that the PTAT share cannot take.
 
 **A larger op-amp pair for offset raised THD.** The op-amp's input offset is 4.0 mV one
 sigma (opamp_loaded, 20 samples at tt). A pair of W/L 7/2.1 gives 3.3 mV, but the held
