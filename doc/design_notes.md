@@ -1017,6 +1017,42 @@ sections shortened the V1 nets only to 177 to 197 fF, and the crossing still giv
 The case is kept as the row thd_hot_low_supply (osc at ff_hot with VDD at 1.62 V), and
 the lag has to come back out of OTA1's inner wiring and the V1 nets.
 
+**A softer limiter, tried and not taken.** THD over the 20 mismatch samples comes from the
+output offsets (20 to 70 mV at PH), which put OTA1's limiter off centre so that its limited
+output carries second harmonic. The limiter pair sits on the taps at 3/10 and 7/10 of the
+attenuator (share 0.4) with half the main pair's tail, so at the 140 mV target its tanh
+argument is x = 0.84. We moved it onto the main pair's taps (share 0.2) at the main pair's
+size and tail (IB1), which halves x to 0.42 and keeps the small-signal gain on OUTN, with a
+soft clamp on OUTN (the next V1) from a VCM divider as the backstop. osc over the 20
+samples at tt (extracted core) then gave 3.14 % at worst (sample 9, next 2.61 %), against
+8.03 %, and 0.87 to 1.0 % at tt without mismatch, but the limiter's compression was also
+the envelope's restoring term. The envelope became an integrator (about 50 mV per uA per
+us of added IB2 at tt), the old loop overshot 50 % (regulation, tt), and the ring grew far
+over the target at the release because the preset had not finished charging CREG. Four
+loops were tried (the last an lvt error pair with 100 kOhm in each source, RZ 0.9 MOhm,
+CREG 2 pF, CF 3.5 um square, the preset fed with 10 uA). The best of them met start-up
+(3.96 to 7.97 us), rail room (434 mV at worst) and overshoot (16.2 % at worst) at every
+corner, but the envelope was still moving when the target stepped at 9.5 us: drift 2.38 %
+at tt and 8.02 % at ss_cold against the 2 % row, and 3.09 us of settling at ss_cold
+(regulation, extracted core). The added current that the soft limiter needs at the target
+runs from about 3.5 uA at ss_hot to about 9 uA at the other corners, so no single preset
+suits them all: a larger preset stopped the ring at ss_hot, and a later release did too.
+Those rows were met with the old limiter, so the old limiter stays, and thd_mismatch stays
+on the pending list. A preset that follows each corner's need (from the same replica that
+sets the target, say) is the next step. An intermediate limiter at x = 0.63 (taps 3 and 6,
+two thirds of IB1) started no faster at ss_cold (8.08 us) and raised THD at ss to 1.9 to
+2.2 %.
+
+**The regulator at its lower end at ss_hot.** With the new servo replica the ring at ss_hot
+needs almost no added IB2 at the target, so the regulation bench's target step (30 kOhm in
+series with each detector input) moves the envelope only 3.1 % there, against 11.7 to
+15.8 % at the other corners (regulation, extracted core). The loop is at the end of its
+range and the limiter holds the amplitude, at 182 mV and 1.87 % THD (osc, ss_hot). The planted
+fault regulator_zero_shorted then moves the envelope only 1.6 % at ss_hot, which the post
+script reports as an error (no step), and at ff_cold it gives 19.4 % of overshoot, under
+the 20 % row (0.36 % on the design). The fault is a listed miss until the loop has range
+at every corner again.
+
 **The mid code at tt after OTA2's redraw.** The regulated ring ran at 1.960 MHz at the mid
 code at tt before OTA2's attenuator went to L 7.2 and at 1.926 MHz after it (osc, extracted
 core), 3.7 % under 2.0 MHz, a little outside the 3 % that centring the trim range aimed at.
