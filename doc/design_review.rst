@@ -532,3 +532,173 @@ start-up at ss_cold, ss_hot and ff_hot, a sleep and wake, detector mismatch over
 current), the detector's ripple and its answer to phase offsets and harmonics, and the
 target's temperature law, and found the faults above; trim, the model bench, powerdown,
 the ring over mismatch and the crossings were not run in the review.
+
+The held frequency and the limited output
+-----------------------------------------
+
+The plan's section on the regulated ring over temperature and its limited output was
+reviewed before the change (rows L1 to L3, failing cases worked by hand). Rows B1 to B7
+are repairs of this revision found by a review of the previous one, and rows from 38 on
+come from a review of this revision's circuits by a reviewer who had no part in them.
+Figures come from runs of this revision on the extracted core with the other blocks as
+schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 34 20
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - serious
+     - A softer limiter (x from 0.84 to 0.45) removes the envelope's restoring term,
+       so the old loop overshoots 25 to 35 % and settles in about 4 us, and nothing
+       bounds the growth at the hot low-supply crossing.
+     - Tried and not taken. The limiter at x = 0.42 with a clamp on OUTN and four
+       loops brought thd_mismatch to 3.14 %, but the envelope was still moving at the
+       target step (drift 2.38 % at tt and 8.02 % at ss_cold against 2 %), because the
+       added current the soft limiter needs spreads from about 3.5 to 9 uA over the
+       corners and one preset cannot serve them all (design notes, A softer limiter).
+       The old limiter stays and thd_mismatch stays pending.
+     - ``regulation`` at every corner; ``osc`` over 20 samples at tt (thd_mismatch
+       7.89 %, pending)
+   * - L2
+     - serious
+     - An nfet_01v8_lvt replica pair at VR has no tail room at ss_cold.
+     - The replica is OTA1's own device at OTA1's density, with its gates returned
+       toward VCM by dividers at OTA1's share of 1/5. Its common mode sits about
+       90 mV under OTA1's, so gm1 R over IB1/I_rep stays within 1.4 to 2.6 % from
+       -40 to 125 C at ss and ff, not the 1.5 % of the plan, but nearly linear in
+       temperature, which the DAC's PTAT share (now 55 %) takes out.
+     - ``servo_loop`` tail_room_v 0.107 V at ss_cold; ``section_gain`` gm1r_irep at
+       -40, 27 and 125 C at ss and ff (schematic)
+   * - L3
+     - serious
+     - A linear limiter does not free the target's slope, because OUTP's tanh alone
+       sets the pole.
+     - The target stays on OTA1's scale. The held drift is closed by the replica and
+       the PTAT share.
+     - ``trim`` freq_held at every corner: 0.64 % (tt), 2.71 % (ff_cold), 4.07 % (ff_hot), 5.37 % (ss_cold) and 6.07 % (ss_hot), clean-clone sign-off run
+   * - B1
+     - serious
+     - freq_held stood on the pending list after it had been met.
+     - Mended in this revision by the replica of OTA1's own pair, gm_bias's longer
+       cascodes (B rises 1.46 % from 1.62 to 1.98 V at ss, 27 C, against 2.30 %) and
+       the PTAT share. The row is off the pending list.
+     - ``trim`` at every corner (row freq_held); ``opamp_loaded`` at ss with vdd 1.62 and
+       1.98 (schematic)
+   * - B2
+     - moderate
+     - The regulator was drawn as one row 991 um long, which tripled the core's area.
+     - amp_control is drawn in four rows with the detector's taps kept at 30 to 46 fF;
+       the leaf drawer takes a row break in any cell's placement list. The core is
+       385 by 684 um (266,845 um2, from 621,750 um2).
+     - signoff/core.toml, SIGNOFF PASS; core.area_um2
+   * - B3
+     - moderate
+     - The regulation post script took the level before the step while the envelope
+       could still move.
+     - The step comes at 9.5 us and the envelope's drift before it is a figure with its
+       own row (regulation_drift, at most 2 %). The planted fault is no longer caught
+       on this revision's loop (19.4 % overshoot at ff_cold, and no step at ss_hot,
+       where the regulator sits at its lower end), so it stands as a listed miss.
+     - ``regulation`` at every corner; the patched copy at every corner
+   * - B4
+     - minor
+     - inphase_loop ran 0 and 8 uA of added IB2 while the regulator reaches 22 to
+       32 uA, read while VINT still ramped.
+     - regulator_range reads the high end 12 us into the far-over set (0.11 % of drift
+       over its last 2 us at ss_hot, 15.7 uA there and 32.2 uA at ff_cold), and the
+       in-phase row runs 0 and 33 uA. The margin grows with the added current.
+     - ``inphase_loop`` at every corner at 0 and 33 uA; ``regulator_range``
+   * - B5
+     - minor
+     - The rows table said schematic for the regulation bench, which runs the drawn
+       core.
+     - The datasheet's generator names the drawn core for every deck that holds it,
+       alone or through the IP's levels, with a test; signoff's words "on the schematic"
+       are left out of the Status column where the Netlist column names the drawn core.
+     - tests/test_datasheet.py; the rows table of README.md and doc/datasheet.md
+   * - B6
+     - moderate
+     - CI took 166 CPU-minutes of user time against an aim of 90.
+     - Not met. The clean-clone run of this revision took 9,011 s of user time (150
+       CPU-minutes) and 44:22 of wall time. Its longest single run is testmode (one
+       43 us run on one core, about 15 minutes): scratch copies of its deck cut at
+       10 us ran 2.3 times slower per microsecond once the counter counts than before,
+       from GCLK's edges and the counter's co-simulation, so the run cannot be
+       shortened without shortening the 64-period window. The new thd_hot_low_supply
+       row adds one osc run and the regulation run grew from 12.5 to 14.5 us.
+     - ``.ci/run`` on a clean clone under ``/usr/bin/time -v``
+   * - B7
+     - minor
+     - The quadrature output was not built and not on the pending list.
+     - Listed as quadrature_output, a key without a colon, until it is built.
+     - signoff/pending
+   * - 38
+     - serious
+     - The NMOS replica sets R from an NMOS slope factor while gm2 comes from OTA2's
+       PMOS pair, so k = 1/(R gm2) is no longer a pure current ratio and falls at the
+       hot corners: 2.155 to 1.900 at ss_hot, 2.112 to 1.984 at ff_hot, 2.318 to
+       2.176 at ss_cold and 2.198 to 2.134 at tt (section_gain, mid code, schematic,
+       before and after the replica change). ss_hot and ff_hot sit under the plan's
+       2.09 before any mismatch, and the regulator at ss_hot has nothing left to remove.
+     - Not fixed in this revision. A share of the fixed IB2 mirror that follows the
+       NMOS replica against OTA2's PMOS pair would re-centre k; section_k then needs a
+       lower bound at every corner.
+     - ``section_gain`` at every corner (section_k, reported)
+   * - 39
+     - serious
+     - The new replica's offset (VC - VR 17.4 mV at one sigma, 3.6 % of R) moves k in
+       all three sections together. At ss_hot, R raised 5.9 % and 9.2 % by a smaller
+       ITEST (1.6 and 2.6 sigma of that offset) gives 121.7 mV and 71.7 mV at the mid
+       code, the latter still falling at the end of the run, against the 100 mV row, so
+       about 2 % of parts at ss_hot would miss the amplitude row from this source alone.
+       CI's 20 samples run at tt, where the same R gives 150.6 mV.
+     - Not fixed in this revision, with row 38. The replica's offset comes down with a
+       3:1 null, more pair units or larger divider units (design notes, Servo offset),
+       and osc over 20 samples at ss_hot shows it.
+     - review copies of ``osc`` at ss_hot, ss_cold, tt and ff_hot with ITEST lowered
+   * - 40
+     - serious
+     - The softer limiter, merged with the regulator's earlier wake: osc at ss_cold
+       starts in 12.0 us (envelope at 302.8 mV at 3.9 us, decaying with about 2.2 us),
+       regulation drifts 9.52 % at ss_cold and 3.61 % at tt before the step, and rail
+       room at ff_cold is 274.1 mV (42.4 mV at ff, -40 C and 1.62 V).
+     - The softer limiter was not taken (row L1). Its last loop mended start-up and rail
+       room at the CI corners but not the drift.
+     - review runs of ``osc`` and ``regulation`` on the softer limiter's circuit
+   * - 41
+     - moderate
+     - The soft clamp on OUTN sits at 0.8 VCM, only VR + 0.243 V at 1.62 V, so at ff,
+       125 C and 1.62 V the softer limiter's ring holds 422 mV with 6.45 % THD and the
+       clamp limits nothing.
+     - Not taken with the softer limiter (row L1). A later clamp is set against PH's
+       excursion at that condition and shown acting there.
+     - review run of ``osc`` at ff_hot with VDD 1.62 V on the softer limiter's circuit
+   * - 42
+     - moderate
+     - regulator_zero_shorted straddles its row: 19.40 % overshoot at ff_cold with the
+       step at 9.5 us, 21.18 % with the step at 11.5 us.
+     - The fault stands as a listed miss (row B3). A fault of the loop that fails a row
+       by a clear margin comes with the loop's next change; the step time is not moved
+       to catch it.
+     - ``regulation`` on the patched copy at ff_cold, steps at 9.5 and 11.5 us
+   * - 43
+     - minor
+     - The datasheet printed k, gm1 R and the model's start-up margin from before the
+       replica change.
+     - The rows table is written again from the clean-clone sign-off run of this
+       revision.
+     - ``make datasheet`` on that run
+
+Rows 38 to 43 come from a review of this revision by a reviewer who had no part in its
+circuits. The reviewer worked k and R over the corners, the replica's offset against the
+amplitude row at ss_hot, power-down and the VCM pin's current at ff_hot, bias start-up at
+ss_hot, ss_cold and ff_cold, the trim range left by the replica's offset, the drift
+measurement of the regulation bench, the planted fault at two step times, and the softer
+limiter's start-up, drift, rail room and clamp. Trim, real mismatch samples, servo_loop,
+section_loop, opamp_loaded, inphase_loop and regulator_range were not run in the review.

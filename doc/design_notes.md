@@ -1017,6 +1017,17 @@ sections shortened the V1 nets only to 177 to 197 fF, and the crossing still giv
 The case is kept as the row thd_hot_low_supply (osc at ff_hot with VDD at 1.62 V), and
 the lag has to come back out of OTA1's inner wiring and the V1 nets.
 
+**k at the hot corners with the NMOS replica.** The old replica pair and OTA2 were both
+PMOS, so k = I_rep/(N IB2) was a ratio of currents. The new replica sets R from the slope
+factor of OTA1's NMOS pair, while gm2 still comes from OTA2's PMOS pair, and k now moves
+with temperature: section_gain at the mid code (schematic) gives 1.900 at ss_hot against
+2.155 before, 1.984 at ff_hot against 2.112, 2.176 at ss_cold and 2.134 at tt. The ring
+still starts at every corner (osc, extracted core: 3.13 us at ss_hot), but at ss_hot the
+regulator has almost nothing left to remove, and with the replica's offset a sample whose
+R sits 2 sigma high would settle under 100 mV there (review copies of osc at ss_hot with
+ITEST lowered: 121.7 mV at R + 5.9 %, 71.7 mV at R + 9.2 %). A share of the fixed IB2
+mirror that follows the NMOS replica would re-centre k. Not done in this revision.
+
 **A softer limiter, tried and not taken.** THD over the 20 mismatch samples comes from the
 output offsets (20 to 70 mV at PH), which put OTA1's limiter off centre so that its limited
 output carries second harmonic. The limiter pair sits on the taps at 3/10 and 7/10 of the
