@@ -63,6 +63,8 @@ def step_response(grid, amplitude, step_time, period=0.0):
     # A ring still moving before the step gives no sound figures, so its
     # movement is printed as a figure of its own and fails that row.
     quiet = (grid >= step_time - WINDOW - period) & (grid < step_time - period)
+    if not np.any(quiet):
+        raise MeasureError("the record holds no envelope a period before the step")
     drift = float(np.ptp(amplitude[quiet])) / initial
     change = final - initial
     if abs(change) < BAND * initial and drift <= BAND:

@@ -109,3 +109,11 @@ def test_command_line(capsys):
     assert regulation.main(["regulation", str(CASES / "regulation_up.raw")]) == 2
     assert regulation.main(["regulation", str(CASES / "regulation_up.raw"), "soon"]) == 2
 
+
+
+def test_period_longer_than_the_record_before_the_step_fails():
+    record = cases.record(0.154)
+    grid, amplitude = regulation.envelope(record["time"], [record[n] for n in regulation.PHASES],
+                                          1 / cases.FREQUENCY)
+    with pytest.raises(MeasureError, match="a period before the step"):
+        regulation.step_response(grid, amplitude, cases.STEP_TIME, cases.STEP_TIME)
