@@ -694,6 +694,13 @@ schematic, unless a row says otherwise.
      - The rows table is written again from the clean-clone sign-off run of this
        revision.
      - ``make datasheet`` on that run
+   * - 44
+     - minor
+     - The datasheet claimed its figures over every process, a count good to one count
+       from EN and the trim's first-order span, and kept older figures.
+     - The exceptions, the count's start and the first-order figures are stated; figures
+       come from this revision's runs.
+     - ``make typ``, ``make heavy``, ``make testmode``, model at tt, ``make crossings``
 
 Rows 38 to 43 come from a review of this revision by a reviewer who had no part in its
 circuits. The reviewer worked k and R over the corners, the replica's offset against the

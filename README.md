@@ -61,7 +61,15 @@ inphase_loop runs the three sections' leaves with their share of the drawn core'
 as the model's block runs do. The table is the same as the datasheet's (`doc/datasheet.md`). `make datasheet` writes both
 from the run folders named above the table, which for a release are those of the last
 sign-off run (tt, ss_hot, ss_cold, ff_cold and ff_hot, and the 20 fixed-seed mismatch
-samples at tt). A row that those runs did not reach reads "not run".
+samples at tt). A row that those runs did not reach reads "not run". Phase spacing is read
+from the phases of the three fundamentals over the whole periods in the last eight periods
+of the record, the window in which THD is taken, not from zero crossings, which each
+phase's harmonics and offset move.
+
+The rows hold over the supply and temperature ranges at typical, slow and fast transistors
+with the passives that follow them, except with ff transistors hot at low supply (below
+the table). With fast NMOS and slow PMOS (fs), hot and at low supply, the ring loses its
+amplitude regulation and clips; no bench of the project runs fs transistors.
 
 In this revision the table comes from the sign-off run of CI on a clean clone of the
 repository at commit a062cea (its build/signoff/euphony, every corner and the 20
@@ -152,7 +160,8 @@ replica leaves k at 1.90 there (section_gain, schematic), and the limiter holds 
 at 182 mV. `doc/crossings.md` records the runs at the crossings of the ranges for this
 revision (make crossings). Two crossings miss: at ff, 125 C and 1.62 V the ring loses the
 amplitude (319 mV, 7.8 % THD at the mid code, held frequency 24 %), and at ff, 125 C and
-1.98 V with high passives the trim needs its last code.
+1.98 V with high passives the trim needs its last code. The second crossing at 1.62 V, the
+thd_hot_low_supply row's condition, gives 3.6 % THD at the mid code.
 
 ## The model
 
@@ -172,8 +181,9 @@ sections apart and 120 degrees apart so that VR and VCM stay still, as in the ri
 the extracted core's wiring annotated into each leaf and onto V1, V2 and PH. A second run
 (`bench/model_drive.spice`) feeds V1 with sines of rising amplitude near the oscillation
 frequency and gives each block's describing response. The large signal matters: at code 32
-and tt the model bench gives 2.04 MHz for the small-signal ring and 1.76 MHz for the limit
-cycle (sign-off run of this revision, model on the extracted wiring). The model's
+and tt the model bench gives 2.09 MHz for the small-signal ring and 1.97 MHz for the limit
+cycle (`signoff sim signoff/euphony.toml model --corner tt` on this revision, model on the
+extracted wiring; the limit cycle is the model_frequency row). The model's
 noise figure is an estimate from `.noise` of one section (`bench/model_noise.spice`),
 because ngspice has no periodic noise analysis; the same run checks that the poly
 resistors make noise.
@@ -245,6 +255,6 @@ prints after the sign-off run:
 | thd_mismatch | output offsets of 20 to 70 mV still put OTA1's limiter off centre: 2.1 to 7.9 % THD over the 20 samples at tt; a softer limiter reached 3.1 % but left the regulation rows missed, so it was not taken |
 | thd_hot_low_supply | at ff, 125 C and 1.62 V the drawn wiring of OTA1 and the V1 nets leaves the ring clipped at 319 mV with 7.8 % THD |
 | faults:regulator_zero_shorted | the planted zero fault is no longer caught by the regulation bench (19.4 % overshoot at ff_cold against the 20 % row) |
-| crossings:spec:* | at ff, 125 C and 1.62 V (freq_held 24 %, THD 7.2 %, rail room 153 mV, model 11 %); at ff, 125 C and 1.98 V with high passives the trim needs code 63 |
+| crossings:spec:* | at ff, 125 C and 1.62 V (freq_held 24 %, THD 7.2 %, rail room 153 mV, model 11 %); at ff, 125 C and 1.98 V with high passives the trim needs code 63, and the same crossing at 1.62 V gives 3.6 % THD at the mid code |
 | mc:spec:* | over mismatch at ss_cold (make mc CORNER=ss_cold, outside CI) phase spacing reaches 3.51 degrees, the smallest amplitude 96.8 mV and THD 8.8 % |
 | quadrature_output | the quadrature output is not built yet |

@@ -48,10 +48,22 @@ through 1 kOhm and CLK with 1 ns edges through 200 Ohm.
 | CLK | 10 MHz, 0 to VDD |
 | Load on each of PHA, PHB, PHC | 2 pF to VSS and 200 kOhm to VCM |
 
-Every figure below holds for these conditions. The corners of the sign-off run are tt
-(1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and
-ff_hot (1.98 V, 125 C), with the passives at the end that goes with the transistors. The
-trim code is always set at 27 C and 1.8 V and then held at the corner's own supply and
+Every figure below holds for these conditions, except with ff transistors hot at low
+supply. At ff, 125 C and 1.62 V the ring loses its amplitude regulation (held frequency
+24 %, THD 7.8 % at the mid code), which is listed as unmet. The held frequency is the trim
+bench's at the crossing ff_hot_low_vdd (`make crossings`, `doc/crossings.md`), and the THD
+is the osc bench's thd_hot_low_supply row in the sign-off run that the rows table names,
+both on the extracted core.
+
+The corners of the sign-off run are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold
+(1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), with the passives at
+the end that goes with the transistors. The figures hold at typical, slow and fast
+transistors with the passives that follow them. With fast NMOS and slow PMOS (fs), hot and
+at low supply, the ring loses its amplitude regulation and clips. With ff transistors and
+high passives at 125 C and 1.62 V its THD passes the 3 % row: 3.6 % at the mid code at
+the crossing ff_hot_high_rc at 1.62 V (`make crossings`, osc, extracted core). Neither
+case is a corner of the sign-off run, and no bench of the project runs fs transistors.
+The trim code is always set at 27 C and 1.8 V and then held at the corner's own supply and
 temperature.
 
 ## Performance
@@ -59,9 +71,11 @@ temperature.
 `make datasheet` writes the table from the run folders named above it, which for a release
 are those of the sign-off run. A row that those runs did not reach reads "not run". Every
 row gives its typical value (tt) and its worst value with the corner or mismatch sample
-where it occurs. The Netlist column says
-what was simulated. The drawn core (three sections and the preset) is extracted from the
-layout with its capacitance in every bench that holds the whole IP (osc, trim, testmode,
+where it occurs. Phase spacing is read from the phases of the three fundamentals over the
+whole periods in the last eight periods of the record, the window in which THD is taken,
+not from zero crossings, which each phase's harmonics and offset move. The Netlist column
+says what was simulated. The drawn core (three sections and the preset) is extracted from
+the layout with its capacitance in every bench that holds the whole IP (osc, trim, testmode,
 powerdown, regulation), while the blocks around it (mirrors, bias, DAC, servo, release, comparator,
 clock gate) stay schematic with estimated wire loads. The benches of single blocks and
 sections run on the schematic. signoff
@@ -177,12 +191,19 @@ power-down the outputs sit at VCM, where the coil driver's 200 kOhm holds them (
 
 ## Trim
 
-The DAC gives IB1 = Iu (32 + TRIM), so to first order the frequency is proportional to
-32 + TRIM. The codes span 0.5 to 1.48 times the mid-code frequency, and one step is 1.6 %
-of the frequency at the mid code and 2 % near code 18. In the sign-off run of this
-revision the trim keeps code 35 at tt, 49 at ss and 20 at ff, at least 14 codes from
-either end. The crossing of ff transistors with high passives at 125 C and 1.98 V needs
-code 63 (make crossings, doc/crossings.md).
+The DAC gives IB1 = Iu (32 + TRIM). To first order the frequency is proportional to
+32 + TRIM, so the codes would span 0.5 to 1.48 times the mid-code frequency, with a step of
+1.6 % of the frequency at the mid code and 2 % near code 18. These are first-order
+figures: on transistors the frequency rises less than in proportion to IB1, so the span
+and the step are smaller. In the sign-off run that the rows table names (extracted core),
+the mid code runs at 1.985 MHz at tt (osc) and code 33 at 2.013 MHz (trim), a step of
+1.4 %. The model's recorded code curve at tt (`doc/model_codes.csv`, `make model-curves`,
+from the model before the regulator) spans 0.56 to 1.32 times the mid-code frequency. The
+tester's search (Test mode) counts at every step and does not rely on the step's size.
+
+In the same run the trim keeps code 33 at tt, 46 at ss and 19 at ff, at least 17 codes
+from either end (trim_code_room). The crossing of ff transistors with high passives at
+125 C and 1.98 V needs code 63 (make crossings, doc/crossings.md).
 
 The figure gives the frequency at 27 C and 1.8 V at the codes that the trim bench ran on
 transistors for each corner (extracted core). The model's recorded code curves
@@ -196,8 +217,8 @@ frequency against temperature (left) and supply (right). The full dots are the t
 bench's held runs at the corner's own supply and temperature, so each dot moves both, and
 the hollow dots are the trimmed runs at 27 C and 1.8 V. The model's held records
 (`doc/model_held.csv`, `make model-held`) are from the model before the regulator and are
-not drawn. The grey band is 2.0 MHz within 10 %, and every corner holds inside it (6.07 %
-at worst, ss_hot).
+not drawn. The grey band is 2.0 MHz within 10 %, and every corner of the sign-off run
+holds inside it (6.07 % at worst, ss_hot), but ff at 125 C and 1.62 V does not (24 %).
 
 ![held frequency against temperature and supply](held.png)
 
@@ -207,12 +228,15 @@ In test mode the IP measures its own frequency. With TM high, the clock gate pas
 to the counter and the counter synchronises SQA to CLK with two flops. It counts CLK
 periods from one rising SQA edge to the edge 64 periods later, which is 320 at 2.0 MHz and
 10 MHz, then raises DONE and holds COUNT. BELOW rises with a count under WIN_LO and ABOVE
-with one over WIN_HI. TM low or EN low clears the counter. A count is good to one count
-(0.31 % at 320), and a higher count means a lower frequency. COUNT saturates at 1023,
-which is any frequency under 0.63 MHz.
+with one over WIN_HI. TM low or EN low clears the counter; DONE and COUNT hold until then.
+A count started once the ring has settled is good to one count (0.31 % at 320). A count
+started with EN reads high, because its window then takes in the ring's start-up, during
+which the ring runs slower. A higher count means a lower frequency. COUNT saturates at
+1023, which is any frequency under 0.63 MHz.
 
 The tester sets WIN_LO and WIN_HI to 320 and searches the code from the MSB in six steps.
-Each step sets the next bit, waits for DONE and keeps the bit while the count stays above
+Each step sets the next bit, drops TM to clear the counter, raises it again once the ring
+has settled on the new code, waits for DONE and keeps the bit while the count stays above
 320 (still too slow). After the sixth step, the code and the one above it are the two
 neighbours of 2.0 MHz, and the tester takes the one whose count is nearer 320. The code
 is then confirmed on the bench. For example, if the mid code counted 356 and the
@@ -221,11 +245,12 @@ frequency followed 32 + TRIM exactly, the steps would try 32, 48, 40, 36, 38 and
 
 The testmode bench runs the whole circuit at tt with the counter in the same ngspice run
 (Icarus through d_cosim, extracted core, mid code). EN rises at 0.2 us and TM at 5.2 us,
-after the ring has settled. The testmode_count row compares the counter's result with
-64 x 10 MHz / f, where f is PHA's frequency over exactly the SQA periods that were counted.
-In the sign-off run of this revision (the clean-clone CI run whose folder the rows table
-names, extracted core), PHA runs at 1.924 MHz over the window, which gives 332.59, and the
-counter reads 333 with ABOVE raised against the window of 320.
+after the ring has settled, so the bench does not measure a count started with EN. The
+testmode_count row compares the counter's result with 64 x 10 MHz / f, where f is PHA's
+frequency over exactly the SQA periods that were counted. `make testmode` on this revision (build/run_tm, extracted core) gives the row's figure of
+the sign-off run that the rows table names, 0.66 counts: PHA runs at 1.9835 MHz over the
+counted window, which gives 322.66, and the counter reads 322 with ABOVE raised against
+the window of 320.
 
 The counter's synchroniser is set at the clear, so a counted window always starts on a
 real rising edge of SQA, whether SQA is high or low as TM rises.
@@ -235,34 +260,37 @@ real rising edge of SQA, whether SQA is high or low as TM rises.
 The frequency comes from a Python model of the ring (`euphony/model.py`) built from block
 runs of the three sections at the corner, with the extracted core's wiring. amp_control
 is run alone against a stand-in ring at the same condition, with the drawn regulator's
-wiring, and where it settles gives the regulated amplitude (154 mV at tt). The ring is
-then solved at that amplitude for its frequency and for the rise of gm2 that brings its
-loop gain to one, with each block's compression taken from a large-signal drive near the
-ring's frequency. The trim bench runs the tester's search on the model and confirms the
-chosen code on transistors, and model_agreement holds the model to 3 % of the transistors
-at the confirmed code, trimmed and held. In the sign-off run of this revision the model
-agrees within 0.93 to 1.73 % at every corner, and its search lands one code above the
-code that the transistors keep. The model's noise figure (model_noise_estimate, at PH
-from 0.1 to 10 MHz) is an estimate from `.noise` of one section, because ngspice has no
-periodic noise analysis.
+wiring, and where it settles gives the regulated amplitude (154.6 mV at tt in the model
+bench on this revision). The ring is then solved at that amplitude for its frequency and
+for the rise of gm2 that brings its loop gain to one, with each block's compression taken
+from a large-signal drive near the ring's frequency. The trim bench runs the tester's
+search on the model and confirms the chosen code on transistors, and model_agreement holds
+the model to 3 % of the transistors at the confirmed code, trimmed and held. In the
+sign-off run that the rows table names the model agrees within 0.83 % at tt and 1.53 % at
+worst (ss_hot). The model's noise figure (model_noise_estimate, at PH from 0.1 to 10 MHz)
+is an estimate from `.noise` of one section, because ngspice has no periodic noise
+analysis.
 
 ## Output load
 
 The figures hold for the coil driver's input on each output, 2 pF to VSS and 200 kOhm to
 VCM. A heavier load adds phase lag at each op-amp's output, and every degree of lag in a
-section costs about 4 % of frequency. We ran the osc bench once at tt with 4 pF and
+section costs about 4 % of frequency. The table compares the osc bench at tt with 4 pF and
 100 kOhm on every output (bench/osc_heavy.spice through bench/heavy.toml, `make heavy`,
-outside CI, mid code, extracted core, this revision) and compare it with the osc run at tt
-of the sign-off run that the rows table names.
+outside CI) with the osc bench at tt with the normal load (`make typ`), both at the mid
+code on the extracted core and on this revision. `make typ` gives the same frequency,
+amplitude and power as the osc run at tt of the sign-off run that the rows table names.
 
 | Load on each output | Frequency | Amplitude | THD, worst phase | Phase error | Start-up | Power |
 |---|---|---|---|---|---|---|
-| 2 pF, 200 kOhm | 1.926 MHz | 149 mV | 1.67 % | 0.22 deg | 3.12 us | 1.423 mW |
-| 4 pF, 100 kOhm | 1.790 MHz | 149 mV | 1.73 % | 0.20 deg | 2.51 us | 1.463 mW |
+| 2 pF, 200 kOhm | 1.985 MHz | 150.1 mV | 1.71 % | 0.22 deg | 3.27 us | 1.432 mW |
+| 4 pF, 100 kOhm | 1.841 MHz | 149.5 mV | 1.77 % | 0.19 deg | 3.26 us | 1.471 mW |
 
-The heavier load lowers the frequency by 7 %, which the trim takes up at every corner
-(the kept codes leave at least 14 codes to spare), while the regulator holds the
-amplitude and THD. The rows table does not hold for such a load.
+The heavier load lowers the frequency by 7 %, about five codes at the 1.4 % step of the
+mid code, while the regulator holds the amplitude and THD. The codes that the sign-off run
+keeps leave at least 17 codes to spare, but the crossing of ff with high passives, which
+already needs code 63, has none; the trim was not run with the heavier load. The rows
+table does not hold for such a load.
 
 ## Layout
 
