@@ -61,15 +61,9 @@ inphase_loop runs the three sections' leaves with their share of the drawn core'
 as the model's block runs do. The table is the same as the datasheet's (`doc/datasheet.md`). `make datasheet` writes both
 from the run folders named above the table, which for a release are those of the last
 sign-off run (tt, ss_hot, ss_cold, ff_cold and ff_hot, and the 20 fixed-seed mismatch
-samples at tt). A row that those runs did not reach reads "not run". Phase spacing is read
-from the phases of the three fundamentals over the whole periods in the last eight periods
-of the record, the window in which THD is taken, not from zero crossings, which each
-phase's harmonics and offset move.
-
-The rows hold over the supply and temperature ranges at typical, slow and fast transistors
-with the passives that follow them, except with ff transistors hot at low supply (below
-the table). With fast NMOS and slow PMOS (fs), hot and at low supply, the ring loses its
-amplitude regulation and clips; no bench of the project runs fs transistors.
+samples at tt). A row that those runs did not reach reads "not run". The datasheet's
+Operating conditions say where the rows hold and where they do not (ff transistors hot at
+low supply, fs transistors), and its Performance section says how phase spacing is read.
 
 In this revision the table comes from the sign-off run of CI on a clean clone of the
 repository at commit a062cea (its build/signoff/euphony, every corner and the 20

@@ -247,10 +247,10 @@ The testmode bench runs the whole circuit at tt with the counter in the same ngs
 (Icarus through d_cosim, extracted core, mid code). EN rises at 0.2 us and TM at 5.2 us,
 after the ring has settled, so the bench does not measure a count started with EN. The
 testmode_count row compares the counter's result with 64 x 10 MHz / f, where f is PHA's
-frequency over exactly the SQA periods that were counted. `make testmode` on this revision (build/run_tm, extracted core) gives the row's figure of
-the sign-off run that the rows table names, 0.66 counts: PHA runs at 1.9835 MHz over the
-counted window, which gives 322.66, and the counter reads 322 with ABOVE raised against
-the window of 320.
+frequency over exactly the SQA periods that were counted. `make testmode` on this revision
+(build/run_tm, extracted core) gives the row's figure of the sign-off run that the rows
+table names, 0.66 counts: PHA runs at 1.9835 MHz over the counted window, which gives
+322.66, and the counter reads 322 with ABOVE raised against the window of 320.
 
 The counter's synchroniser is set at the clear, so a counted window always starts on a
 real rising edge of SQA, whether SQA is high or low as TM rises.
